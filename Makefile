@@ -1,0 +1,80 @@
+# kousa read path: netlists, logic, benches and checks
+
+SHELL := /bin/bash
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+STDCELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+STDCELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+export TMPDIR ?= /tmp
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+LEAF_NETLISTS := $(patsubst xschem/%.sch,build/sch/%.spice,$(SCHEMATICS))
+CELLS := rom_ctrl row_decoder rom_array replica_timing sense_amp sa_row out_row
+CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
+
+leaves = $(patsubst xschem/%.sch,build/sch/%.spice,$(wildcard $(patsubst %,xschem/%.sch,$(1))))
+
+.PHONY: all netlists read check test clean fault-predecode
+all: netlists
+
+netlists: $(CELL_NETLISTS)
+
+# xschem leaves, with the top .subckt lines restored
+build/sch/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $< > $@.log 2>&1
+	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $@
+	@grep -q '^\.subckt' $@ || { echo "xschem wrote no subcircuit for $<"; exit 1; }
+
+# ROM image to array netlist and row map
+spice/rom_array.spice rom/row_map.csv &: rom/image.hex scripts/gen_array.py
+	$(PYTHON) scripts/gen_array.py rom/image.hex --netlist spice/rom_array.spice --map rom/row_map.csv
+
+# rom_ctrl, synthesised to kit cells
+build/rom_ctrl/rom_ctrl.json: rtl/rom_ctrl.sv scripts/synth_rom_ctrl.tcl
+	@mkdir -p $(@D)
+	STDCELL_LIB=$(STDCELL_LIB) OUT=$@ yosys -q -l build/rom_ctrl/yosys.log -c scripts/synth_rom_ctrl.tcl
+
+build/cells/rom_ctrl.spice: build/rom_ctrl/rom_ctrl.json scripts/netlist_spice.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/netlist_spice.py $< --top rom_ctrl --kit-spice $(STDCELL_SPICE) \
+	  --ports "CLK RST_N A0 A1 A2 A3 SPEED ADDR0 ADDR1 ADDR2 ADDR3 ADDR_N0 ADDR_N1 ADDR_N2 ADDR_N3 FAST RESET_N" -o $@
+
+# one self-contained netlist per listed cell: its leaves, then its upper level
+build/cells/row_decoder.spice: $(call leaves,dec_*) spice/row_decoder.spice
+build/cells/rom_array.spice: $(call leaves,rom_cell arr_*) spice/rom_array.spice
+build/cells/replica_timing.spice: $(call leaves,rt_* dec_pre3 dec_row rom_cell out_latch ol_*) spice/replica_timing.spice
+build/cells/sense_amp.spice: $(call leaves,sense_amp sa_*)
+build/cells/sa_row.spice: spice/sa_row.spice
+build/cells/out_row.spice: $(call leaves,out_latch ol_*) spice/out_row.spice
+build/cells/row_decoder.spice build/cells/rom_array.spice build/cells/replica_timing.spice \
+build/cells/sense_amp.spice build/cells/sa_row.spice build/cells/out_row.spice:
+	@mkdir -p $(@D)
+	cat $^ | grep -v '^\.end$$' > $@
+
+# the transistor read at typical, both modes
+read: netlists
+	signoff sim signoff/kousa.toml read --corner tt --at speed=0,1
+
+# recorded run: the read at tt on a copy whose ADDR[3:2] predecode lines are swapped; it must report wrong bits
+fault-predecode:
+	rm -rf build/faults/predecode && mkdir -p build/faults/predecode
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C build/faults/predecode
+	cd build/faults/predecode && patch -p1 < tests/faults/swap_predecode_hi.patch && \
+	  $(MAKE) netlists && { signoff sim signoff/kousa.toml read --corner tt --at speed=1 || true; } | tee read.log
+	@grep -q 'bit_errors=[1-9]' build/faults/predecode/read.log && echo "swapped predecode lines caught" || \
+	  { echo "swapped predecode lines NOT caught"; exit 1; }
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# tests, then every configuration, then the list of what is still open
+check: netlists test
+	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "== signoff run $$config"; signoff run $$config; done
+	@echo "== signoff/pending"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reviewers who read only the specification, the plan, the
+locked limits, the reference paper and the kit. A second reading of the plan and the specification added two
+cases (R2-1 and R2-2). Nothing was simulated in either review. The table keeps each finding with the fix that
+went into the design and the test or run that covers it. "Later" marks a test that does not exist yet; each
+such item is also a row of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - DR-1
+     - high
+     - Even words hold 0x55 and odd words 0xAA, so the data depend on ADDR0 alone. Swapped ADDR[3:2]
+       predecode lines, a wrong word-to-row map or wordlines that fire in pairs would all read with zero
+       wrong bits.
+     - The read post counts eight wrong bits for any access where the mapped wordline does not rise above
+       VDD/2, another wordline passes 0.25 VDD, or SAE_N does not pulse exactly once. The read order ends
+       with 15, 0, 10, 5 and 7. The array generator writes the word-to-row map the post checks.
+     - Now: pytest cases of the read post with a wrong wordline, an extra wordline and swapped ADDR[3:2]
+       lines. A recorded read (``make fault-predecode``, tt, fast mode, schematic) on a copy with the PHI1
+       and PHI2 predecode lines swapped reported 88 wrong bits (eleven accesses of words 4 to 11, each counted as eight) with every other figure unchanged.
+   * - DR-2
+     - high
+     - Sampling the latch at ENSAII = 0.8 VDD adds one or two regeneration time constants after the
+       pass-gates have already turned off, so a weak design reads above 100%.
+     - The coupling bench takes the turn-off instant where ENSAII reaches V(BL) minus the pass-gate
+       threshold, found in the same deck from a spare PMOS at 100 nA times W/L. The 25 mV develops on
+       floating bitlines. The 0.8 VDD reading is printed as a second figure only.
+     - Now: coupling bench at all five corners in CI, and the planted fault ``mp5_wide`` (MP5 four times
+       wider), which must fail coupling_fraction. Recorded runs at 0.9 V, -40 C on the schematic: MP5 four
+       times wider reads 0 at all five corners; MP5 at half width reads 1098% at tt and 1248% at ss
+       against 694% and 753% for the design. The half-width case reads higher, so this check of DR-2 is
+       still open (``mp5_half_width`` in the pending list): with the pass-gates still on, the latch keeps
+       regenerating into the bitlines, and a later turn-off reads more.
+   * - DR-3
+     - high
+     - A replica that copies only the column falls about 2.2 N times faster than a real bitline, which also
+       carries the amplifier input behind the open pass-gate, so the split lands near 45 to 70 mV.
+     - The replica bitline carries a real column's junctions and wire, the column precharge device, an idle
+       sense_amp and an out_latch on its latch nodes.
+     - Now: the split row in CI at every corner in both modes. Later: a block run printing the slew ratio
+       of a real column with sa_row against the replica.
+   * - DR-4
+     - medium
+     - SAE_N returned high at half restore and MN6 on SAE_N reopened the pass-gates before the tail was off,
+       so DOUT could change after it was valid.
+     - MN6 is driven by a second local inverter from ENSAI. SAE_N and the start flop's reset are held until
+       the restore detector and its delay see the replica above 0.9 VDD.
+     - Now: the read post checks DOUT again 50 ps before the next edge. The replica block bench prints the
+       replica level when SAE_N rises (95 to 99% of VDD at tt, ss_cold, sf_cold and ff_hot). Later: a
+       recorded read at sf_cold printing the least of DL and DLB after SAE_N rises.
+   * - DR-5
+     - medium
+     - A NAND3 predecode without an inverter fires three neighbours during precharge; the detector inverter
+       made SAE_N high during a read.
+     - NAND3 and NAND2 predecode each with an inverter, so every predecoded line is active high. The
+       detector gives SAE and an inverting driver gives SAE_N, which falls to fire.
+     - Now: the wordline check of DR-1 and the energy row at tt.
+   * - DR-6
+     - medium
+     - A CLK edge before the self-timed cycle ends loads a new address while WLEN is high.
+     - The minimum period of each mode is a condition of use in the datasheet. The restore detector ends
+       the cycle.
+     - Later: the minimum-period make target at ss_cold and sf_cold in both modes.
+   * - DR-7
+     - medium
+     - RST_N released inside the flops' recovery window lets the address flops and the start flop leave
+       reset on different edges.
+     - rom_ctrl releases reset through two flops on the falling CLK edge, and drives the registers and
+       RESET_N from the same synchroniser.
+     - Now: every read run releases RST_N and checks the first read. Later: the logic bench's reset
+       sequences, and a recorded read at ss_cold in low-voltage mode with RST_N released 0, 50 and 100 ps
+       before the first edge.
+   * - DR-8
+     - medium
+     - The CPU of the long runs was priced too low, near 400 CPU minutes in all.
+     - Low-voltage period 20 ns, seven-step bisection, a coarse step on the standby tail, and a cap of 8 CPU
+       minutes for a read run. The read runs with a relative tolerance of 1e-3 and KLU.
+     - Now: the README records the CPU of each bench at ss_cold and the wall time of CI on 8 cores.
+   * - DR-9
+     - medium
+     - CLK to wordline could not be 1.0 ns in fast mode at 1.08 V.
+     - ADDR_N comes from the flops' Q_N. The read bench prints CLK to WLEN, CLK to wordline and the last
+       predecode settle.
+     - Now: read bench at ss_cold in CI. CLK to wordline there is 1.74 ns (schematic, 3e-4 tolerance), above the plan's 1.4 ns line
+       because of the margin of R2-1; the access still meets its limit.
+   * - DR-10
+     - medium
+     - Minimum pass-gates add about 7 mV of offset, for about 8.5 mV in all.
+     - Pass-gates of at least 0.5 um2, latch lengths well above minimum, a 7 mV budget that counts them.
+     - Now: offset bench at tt, 0.9 V, -40 and 125 C, 50 seeds, in CI. Later: the recorded run with
+       mismatch only in MP1 and MP2.
+   * - DR-11
+     - medium
+     - Replica wordlines with two or three gates fire early and shrink the split.
+     - Each replica wordline has a copy of the predecode gate and the row driver, 16 cell gates and the
+       wordline wire.
+     - Now: the replica block bench compares the replica and real wordline edges (within 1.5% at tt and
+       ss_cold).
+   * - DR-12
+     - medium
+     - A planted fault caught only by a read row would add 80 CPU minutes.
+     - Each planted fault aims at a short row (coupling, offset, the LU.b check, the logic bench).
+     - Later: the faults, with the parts they test.
+   * - R2-1
+     - medium
+     - The address-to-WLEN race is checked on the synthesised rom_ctrl, which has no clock tree or port
+       buffers. Three buffers of about 0.1 ns would use up a 30% margin at ss_cold in fast mode.
+     - The WLEN delay is built from a copy of the predecode gate and five stages of the kit buffer's sizes,
+       and keeps at least three buffer delays beyond the 30% margin at every corner the replica bench ran.
+     - Later: the routed rom_ctrl with its clock tree in the read bench, and CLK to ADDR, ADDR_N and FAST
+       constrained in the flow.
+   * - R2-2
+     - medium
+     - With MP5 four times wider the pass-gates close before VS falls, the latch still holds the 25 mV, and
+       the coupling bench reads about 100%.
+     - The coupling bench also measures VS at the turn-off instant and reports the fraction as 0 unless VS
+       has fallen below 10% of VDD. Below that the tail is in triode and what is left of the VS swing
+       couples only a few millivolts.
+     - Now: coupling bench in CI and the planted fault ``mp5_wide``. In the recorded runs MP5 four times
+       wider left VS at 15 to 38% of VDD at turn-off and read 0 at all five corners.

@@ -1,0 +1,77 @@
+Design failures
+===============
+
+Each failure met while building the read path, with its cause and the fix.
+
+Cell current too high
+---------------------
+
+The first cell (0.3 um by 0.13 um) slewed a bitline at about 5 V/ns at ff_hot, so the bitline kept
+falling by hundreds of millivolts during the detector and driver delay and the split could not be held
+near the replica's swing divided by N. The cell is now 0.15 um by 1.5 um, which slews 946 mV/ns at ff_hot
+and 336 mV/ns at ss_cold, 0.9 V (decoder block bench).
+
+Start flop D from a tie cell
+----------------------------
+
+The start flop's D came from the kit's tie-high cell. After a supply ramp at ss_cold, 0.9 V, that cell
+took about 10 ns to bias itself, so D was still low at the first edge and the first read was lost. D is
+tied straight to VDD now.
+
+Precharge back before the pass-gates were off
+---------------------------------------------
+
+With a done delay of two minimum inverters, PCH_N fell 63 ps before ENSAII reached VDD/2 at ff_hot, so the
+precharge pulled the latch nodes through half-open pass-gates. The done delay is four inverters of 0.3 um
+length, which leaves 51 ps at ff_hot and 0.26 ns at tt.
+
+Tail too strong for the coupling check
+--------------------------------------
+
+With a 3 um tail, VS fell so fast that an MP5 four times wider still closed the pass-gates after VS had
+fallen, so the coupling bench could not tell the two apart. The tail is 1 um and the first local inverter
+is stronger, so the MP5 delay sets the pass-gate timing.
+
+Latch regenerating into the bitlines
+------------------------------------
+
+In the first cut the pass-gates turned off about 285 ps after VS had fallen, at 0.9 V and -40 C. The latch
+regenerated with the bitlines attached, pulled the losing bitline down and read 2700 to 3100% in the
+coupling bench, and a half-width MP5 read higher still. The enable timing was retuned: the tail is 2.5 um,
+the first local inverter 6 um of PMOS and MP5 1.3 um by 0.13 um, so the pass-gates turn off 16 to 60 ps
+after VS falls below 10% of VDD at the five corners. The latch regenerates already while VS falls, and the
+corners skew the tail against MP5 by about 45 ps, so the fraction is still 444 to 811%. A tail much wider
+than 2.5 um would let VS fall first at fs even with MP5 four times wider, which the coupling bench must
+catch.
+
+Slow latch node recovery
+------------------------
+
+In the sense path block bench at ss_cold the second read failed at first. DLB took about 1.5 ns to recover
+through MP2 after the pass-gates reopened, and the bench's 0.8 ns of precharge was too short. The bench now
+precharges for 2.75 ns. The recovery bears on the minimum period (DR-6).
+
+Decision input moved by the bench's sinks
+-----------------------------------------
+
+In the decisions bench at 125 C some samples saw a bitline split near 0 mV instead of 25 mV, because the
+weak sinks that developed it had mismatch of their own. The bench now charges each bitline through a bench PMOS
+switch from one of two sources 25 mV apart and floats them before SAE_N falls, and it prints the least
+input it saw (24.5 mV or more in 40 samples).
+
+Replica cell netlist refused
+----------------------------
+
+signoff resolves a cell's subcircuits from that cell's own netlist and the other listed cells. The
+replica_timing netlist lacked the decoder, cell and output latch leaves it instantiates, so every read was
+refused. The Makefile now puts those leaves into the replica_timing netlist as well.
+
+Read too slow
+-------------
+
+The first full read at tt took 5.5 CPU minutes in fast mode with a relative tolerance of 1e-4, so the
+low-voltage read would have passed the 8-minute cap. A tolerance of 1e-3 with KLU was 2.7 times faster,
+but at ss_cold in fast mode it stopped once with a time step too small, and against 1e-4 it moved CLK to
+WLEN by 9% and the access by 5%. The maximum step made no difference, because the edges set the step.
+The read and standby benches run with 3e-4 and KLU, 1.6 times faster than 1e-4 and within 2.6% of it on
+every timing figure of that run.

@@ -1,0 +1,45 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 0 0 0 {name=p1 lab=START}
+C {ipin.sym} -400 40 0 0 {name=p2 lab=RWL}
+C {opin.sym} -400 80 0 0 {name=p3 lab=PCH_N}
+C {iopin.sym} -400 120 0 0 {name=p4 lab=VDD}
+C {iopin.sym} -400 160 0 0 {name=p5 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l0D lab=X}
+C {lab_pin.sym} -20 0 2 0 {name=l0G lab=START}
+C {lab_pin.sym} 20 30 0 0 {name=l0S lab=VSS}
+C {lab_pin.sym} 20 0 0 0 {name=l0B lab=VSS}
+T {NOR2 of START and the replica wordline} 40 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l1D lab=X}
+C {lab_pin.sym} 380 0 2 0 {name=l1G lab=RWL}
+C {lab_pin.sym} 420 30 0 0 {name=l1S lab=VSS}
+C {lab_pin.sym} 420 0 0 0 {name=l1B lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=l2S lab=VDD}
+C {lab_pin.sym} 780 0 2 0 {name=l2G lab=START}
+C {lab_pin.sym} 820 30 0 0 {name=l2D lab=Y1}
+C {lab_pin.sym} 820 0 0 0 {name=l2B lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l3S lab=Y1}
+C {lab_pin.sym} 1180 0 2 0 {name=l3G lab=RWL}
+C {lab_pin.sym} 1220 30 0 0 {name=l3D lab=X}
+C {lab_pin.sym} 1220 0 0 0 {name=l3B lab=VDD}
+T {series pull-up, sets how soon precharge returns} 1240 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MN3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 0 {name=l4D lab=PCH_N}
+C {lab_pin.sym} 1580 0 2 0 {name=l4G lab=X}
+C {lab_pin.sym} 1620 30 0 0 {name=l4S lab=VSS}
+C {lab_pin.sym} 1620 0 0 0 {name=l4B lab=VSS}
+T {24 precharge gates (about 25 fF) and 10 fF of wire} 1640 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MP3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 0 {name=l5S lab=VDD}
+C {lab_pin.sym} 1980 0 2 0 {name=l5G lab=X}
+C {lab_pin.sym} 2020 30 0 0 {name=l5D lab=PCH_N}
+C {lab_pin.sym} 2020 0 0 0 {name=l5B lab=VDD}
+T {PCH_N rises one stage after START} 2040 -60 0 0 0.2 0.2 {}
