@@ -75,3 +75,11 @@ but at ss_cold in fast mode it stopped once with a time step too small, and agai
 WLEN by 9% and the access by 5%. The maximum step made no difference, because the edges set the step.
 The read and standby benches run with 3e-4 and KLU, 1.6 times faster than 1e-4 and within 2.6% of it on
 every timing figure of that run.
+
+Replica bench with no operating point
+-------------------------------------
+
+The replica block bench found no DC solution at ss_cold, 1.08 V: the operating point gave NaN and the
+kit tie cells' bias node barely moved. The bench now ramps the supply from zero with uic and releases
+RESET_N before the first edge. The read and standby benches still start from an operating point, which
+converged at every corner; the power-up run will cover the ramp.

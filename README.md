@@ -44,7 +44,7 @@ benches with `signoff sim signoff/kousa.toml BENCH` at the corners named.
 | coupling_fraction | at least 90% | 694% (0.9 V, -40 C) | 444% at sf (0.9 V, -40 C) | coupling |
 | energy | at most 3 pJ | 2.41 pJ per access (1.2 V, fast mode) | only typical | read |
 | standby_leakage (stretch) | at most 2 uA | 0.027 uA | 6.11 uA at ff_hot, 1.32 V, 125 C | standby |
-| wrong_decisions (stretch) | reported | 0 in 20 samples at -40 C and at 125 C (0.9 V, 25 mV) | only typical process | decisions |
+| wrong_decisions (stretch) | reported | 0 wrong in 100 samples of eight decisions at -40 C and at 125 C (0.9 V, 25 mV, sign-off run of the first commit) | only typical process | decisions |
 
 The coupling fraction reads far above 100% because the latch already regenerates while VS falls and keeps
 regenerating into the bitlines until the pass-gates turn off 16 to 60 ps later. With MP5 four times wider
@@ -113,4 +113,7 @@ runs of the call):
 | coupling | 5, and 5 more for the planted fault | 9.9 s |
 | standby | 1 | 22 s |
 
-A read stays well under the 8 CPU minutes allowed for it. `.ci/run` prints its own wall time at the end.
+A read stays well under the 8 CPU minutes allowed for it. The whole of `.ci/run` on a clean clone of the
+first commit took 446 s of wall time on 8 cores (57 CPU minutes), and ended in `SIGNOFF OPEN` with the
+rows of the model, the logic and the flow open. The sign-off figures of that run agree with the table
+above.
