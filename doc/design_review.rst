@@ -5,7 +5,8 @@ The plan was reviewed before any circuit existed, by reviewers who read only the
 locked limits, the reference paper and the kit. A second reading of the plan and the specification added two
 cases (R2-1 and R2-2). Nothing was simulated in either review. The table keeps each finding with the fix that
 went into the design and the test or run that covers it. "Later" marks a test that does not exist yet; each
-such item is also a row of ``signoff/pending``.
+such item is also a row of ``signoff/pending``. Every figure in the table comes from the schematic, in the
+bench or recorded run named beside it.
 
 .. list-table::
    :header-rows: 1

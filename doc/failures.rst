@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each failure met while building the read path, with its cause and the fix.
+Each failure met while building the read path, with its cause and the fix. Every figure here comes from
+the schematic, in the bench named beside it, run with ``signoff sim`` at the corner given.
 
 Cell current too high
 ---------------------
@@ -15,7 +16,7 @@ Start flop D from a tie cell
 ----------------------------
 
 The start flop's D came from the kit's tie-high cell. After a supply ramp at ss_cold, 0.9 V, that cell
-took about 10 ns to bias itself, so D was still low at the first edge and the first read was lost. D is
+took about 10 ns to bias itself (replica block bench), so D was still low at the first edge and the first read was lost. D is
 tied straight to VDD now.
 
 Precharge back before the pass-gates were off
@@ -23,14 +24,14 @@ Precharge back before the pass-gates were off
 
 With a done delay of two minimum inverters, PCH_N fell 63 ps before ENSAII reached VDD/2 at ff_hot, so the
 precharge pulled the latch nodes through half-open pass-gates. The done delay is four inverters of 0.3 um
-length, which leaves 51 ps at ff_hot and 0.26 ns at tt.
+length, which leaves 51 ps at ff_hot and 0.26 ns at tt (replica block bench).
 
 Tail too strong for the coupling check
 --------------------------------------
 
 With a 3 um tail, VS fell so fast that an MP5 four times wider still closed the pass-gates after VS had
 fallen, so the coupling bench could not tell the two apart. The tail is 1 um and the first local inverter
-is stronger, so the MP5 delay sets the pass-gate timing.
+is stronger, so the MP5 delay sets the pass-gate timing (coupling bench, 0.9 V, -40 C).
 
 Latch regenerating into the bitlines
 ------------------------------------
@@ -40,7 +41,8 @@ regenerated with the bitlines attached, pulled the losing bitline down and read 
 coupling bench, and a half-width MP5 read higher still. The enable timing was retuned: the tail is 2.5 um,
 the first local inverter 6 um of PMOS and MP5 1.3 um by 0.13 um, so the pass-gates turn off 16 to 60 ps
 after VS falls below 10% of VDD at the five corners. The latch regenerates already while VS falls, and the
-corners skew the tail against MP5 by about 45 ps, so the fraction is still 444 to 811%. A tail much wider
+corners skew the tail against MP5 by about 45 ps, so the fraction is still 444 to 811% (coupling bench,
+0.9 V, -40 C, five corners, and 1.08 V at ss). A tail much wider
 than 2.5 um would let VS fall first at fs even with MP5 four times wider, which the coupling bench must
 catch.
 
@@ -57,7 +59,7 @@ Decision input moved by the bench's sinks
 In the decisions bench at 125 C some samples saw a bitline split near 0 mV instead of 25 mV, because the
 weak sinks that developed it had mismatch of their own. The bench now charges each bitline through a bench PMOS
 switch from one of two sources 25 mV apart and floats them before SAE_N falls, and it prints the least
-input it saw (24.5 mV or more in 40 samples).
+input it saw (24.5 mV or more in 40 samples at tt, 0.9 V, -40 and 125 C).
 
 Replica cell netlist refused
 ----------------------------
