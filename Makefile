@@ -56,7 +56,8 @@ build/cells/sense_amp.spice build/cells/sa_row.spice build/cells/out_row.spice:
 
 # the transistor read at typical, both modes
 read: netlists
-	signoff sim signoff/kousa.toml read --corner tt --at speed=0,1
+	signoff sim signoff/kousa.toml read --corner tt --at speed=0,1 -j 2
+	@for mode in 0.0 1.0; do echo "== tt, speed=$$mode"; cat build/signoff/kousa.sim.read/spec/read/tt_speed_$$mode/post.log; done
 
 # recorded run: the read at tt on a copy whose ADDR[3:2] predecode lines are swapped; it must report wrong bits
 fault-predecode:
