@@ -36,7 +36,7 @@ Vspare_s spare_s 0 {vdd}
 Vspare_d spare_d 0 {vdd-0.05}
 Vspare_g spare_g 0 0
 
-.save v(vdd) v(bl) v(blb) v(dl) v(dlb) v(sae_n) v(xsa.ensaii) v(xsa.vs) v(xsa.ensai) i(Vspare_s)
+.save v(vdd) v(bl) v(blb) v(dl) v(dlb) v(sae_n) v(xsa.ensaii) v(xsa.vs) v(xsa.ensai) i(Vspare_s) @n.xsa.xmp1.nsg13_lv_pmos[vgs]
 .option method=gear reltol=1e-4
 
 .control
@@ -79,9 +79,9 @@ repeat 3
   set last_split = "$&split_at_sae"
 end
 
-* turn-off instant: ENSAII reaches V(BL) - |Vtp|
-let gate_margin = v(xsa.ensaii) - v(bl) + $threshold_value
-meas tran t_off when gate_margin=0 rise=1
+* turn-off instant: the source-gate voltage of MP1 falls to |Vtp|
+* The pass-gate's own bias is read, so a gate wired to another net is timed as it really turns off.
+meas tran t_off when @n.xsa.xmp1.nsg13_lv_pmos[vgs]=$threshold_value fall=1
 let latch = v(dl) - v(dlb)
 meas tran latch_at_off find latch at=t_off
 meas tran vs_at_off find v(xsa.vs) at=t_off
@@ -89,6 +89,10 @@ let vs_limit = 0.1 * $vdd_value
 meas tran t_vs when v(xsa.vs)=vs_limit fall=1
 meas tran t_08 when v(xsa.ensaii)=$vdd_value*0.8 rise=1
 meas tran latch_at_08 find latch at=t_08
+let latch_mag = abs(latch)
+meas tran t_res when latch_mag=$vdd_value/2 rise=1
+let sae_to_res_ps = (t_res - t_sae) * 1e12
+echo "sae_to_res_ps = $&sae_to_res_ps"
 
 * A design whose pass-gates close before VS has fallen reads zero. Below 10% of VDD the tail is
 * in triode and most of the VS swing is over, so what is left couples only a few mV into DL and DLB.

@@ -26,25 +26,28 @@ With a done delay of two minimum inverters, PCH_N fell 63 ps before ENSAII reach
 precharge pulled the latch nodes through half-open pass-gates. The done delay is four inverters of 0.3 um
 length, which leaves 51 ps at ff_hot and 0.26 ns at tt (replica block bench).
 
-Tail too strong for the coupling check
---------------------------------------
+Tail sized for a planted fault
+------------------------------
 
-With a 3 um tail, VS fell so fast that an MP5 four times wider still closed the pass-gates after VS had
-fallen, so the coupling bench could not tell the two apart. The tail is 1 um and the first local inverter
-is stronger, so the MP5 delay sets the pass-gate timing (coupling bench, 0.9 V, -40 C).
+The tail was first cut to 1 um and then held at 2.5 um so that an MP5 four times wider, the planted fault
+of the time, still closed the pass-gates before VS fell. That sized the amplifier for the fault, not for
+its own job, and left only 16 ps between VS reaching 10% of VDD and the pass-gate turn-off at sf_cold
+(coupling bench, 0.9 V, -40 C, schematic), which a layout parasitic on VS could reverse. The tail is 5 um
+now, chosen for that margin: 66 to 102 ps at the five corners at 0.9 V and -40 C, and 49 ps at ff_hot at its
+own 1.32 V and 125 C. A wider tail buys little, because the SAE_N to ENSAI edge and the latch load set the
+fall. The planted fault is now the pass-gate gates wired to ENSAI, and the coupling bench times the
+turn-off on MP1's own source-gate voltage, so a gate wired to another net is timed as it turns off.
 
 Latch regenerating into the bitlines
 ------------------------------------
 
 In the first cut the pass-gates turned off about 285 ps after VS had fallen, at 0.9 V and -40 C. The latch
 regenerated with the bitlines attached, pulled the losing bitline down and read 2700 to 3100% in the
-coupling bench, and a half-width MP5 read higher still. The enable timing was retuned: the tail is 2.5 um,
+coupling bench, and a half-width MP5 read higher still. The enable timing was retuned: the tail became 2.5 um,
 the first local inverter 6 um of PMOS and MP5 1.3 um by 0.13 um, so the pass-gates turn off 16 to 60 ps
 after VS falls below 10% of VDD at the five corners. The latch regenerates already while VS falls, and the
 corners skew the tail against MP5 by about 45 ps, so the fraction is still 444 to 811% (coupling bench,
-0.9 V, -40 C, five corners, and 1.08 V at ss). A tail much wider
-than 2.5 um would let VS fall first at fs even with MP5 four times wider, which the coupling bench must
-catch.
+0.9 V, -40 C, five corners, and 1.08 V at ss).
 
 Slow latch node recovery
 ------------------------

@@ -65,12 +65,12 @@ C {lab_pin.sym} 620 -230 0 0 {name=l63 lab=DLB}
 C {lab_pin.sym} 580 -200 0 0 {name=l64 lab=DL}
 C {lab_pin.sym} 620 -170 0 0 {name=l65 lab=VS}
 C {lab_pin.sym} 620 -200 2 0 {name=l66 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l68 lab=VS}
 C {lab_pin.sym} -20 0 0 0 {name=l69 lab=ENSAI}
 C {lab_pin.sym} 20 30 0 0 {name=l70 lab=VSS}
 C {lab_pin.sym} 20 0 2 0 {name=l71 lab=VSS}
-T {tail, VS reaches 10% of VDD 100 to 130 ps after ENSAI, any wider and it would beat the pass-gates of a four times wider MP5 at fs} 60 -20 0 0 0.2 0.2 {}
+T {tail, VS falls below 10% of VDD 50 to 110 ps before the pass-gates turn off at every corner, wider buys little since ENSAI and the latch load set the fall} 60 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPI1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l74 lab=VDD}
 C {lab_pin.sym} -20 200 0 0 {name=l75 lab=SAE_N}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 20 470 0 0 {name=l96 lab=ENSAI}
 C {lab_pin.sym} -20 500 0 0 {name=l97 lab=VSS}
 C {lab_pin.sym} 20 530 0 0 {name=l98 lab=ENSAII}
 C {lab_pin.sym} 20 500 2 0 {name=l99 lab=VDD}
-T {charges the pass-gate gates, turn-off lands 15 to 60 ps after VS falls, four times wider closes them before VS falls} 60 480 0 0 0.2 0.2 {}
+T {charges the pass-gate gates, slow enough that they turn off after VS has fallen and soon enough that the latch does not spend long pulling a bitline} 60 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MN6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 470 0 0 {name=l102 lab=ENSAII}
 C {lab_pin.sym} 380 500 0 0 {name=l103 lab=ENSAIB}
