@@ -16,7 +16,7 @@ CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
 leaves = $(patsubst xschem/%.sch,build/sch/%.spice,$(wildcard $(patsubst %,xschem/%.sch,$(1))))
 
-.PHONY: all netlists read check test clean fault-predecode
+.PHONY: all netlists read check test clean fault-predecode rules
 all: netlists
 
 netlists: $(CELL_NETLISTS)
@@ -70,6 +70,10 @@ fault-predecode:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# LU.b and wide-metal spacing by our own script; the layout target's rule writes the GDS
+rules: build/layout/sa_row.gds scripts/layout_rules.py
+	$(PYTHON) scripts/layout_rules.py $< --top sa_row
 
 # tests, then every configuration, then the list of what is still open
 check: netlists test

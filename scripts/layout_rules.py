@@ -86,10 +86,13 @@ def circle(radius):
     return db.Polygon(points)
 
 
-def reach(ties, radius):
-    if radius <= 0:
-        return ties.dup()
-    grown = ties.minkowski_sum(circle(radius))
+def reach(ties, edges, radius):
+    # Each edge is swept with the circle separately. Region.minkowski_sum gives the same area but took
+    # seconds on a single guard ring with its hole.
+    grown = ties.dup()
+    disk = circle(radius)
+    for edge in edges:
+        grown.insert(disk.minkowski_sum(edge, False))
     grown.merge()
     return grown
 
@@ -122,13 +125,14 @@ def judge_latchup(layout, top):
         return figures, nplus.count()
 
     # worst distance by bisection on the reach, to one database unit
+    edges = list(ties.edges().each())
     span = (nplus + ties).bbox()
     low = 0
-    high = int(math.hypot(span.width(), span.height())) + 1
+    high = int(1.01 * math.hypot(span.width(), span.height())) + 2
     last_left = nplus
     while high - low > 1:
         middle = (low + high) // 2
-        left = nplus - reach(ties, middle)
+        left = nplus - reach(ties, edges, middle)
         if left.is_empty():
             high = middle
         else:
@@ -139,7 +143,7 @@ def judge_latchup(layout, top):
     figures["LU.b.worst_x_um"] = x
     figures["LU.b.worst_y_um"] = y
 
-    beyond = nplus - reach(ties, dbu(layout, LU_B_REACH))
+    beyond = nplus - reach(ties, edges, dbu(layout, LU_B_REACH))
     violations = nplus.overlapping(beyond).count()
     figures["LU.b.violations"] = violations
     return figures, violations
@@ -204,7 +208,7 @@ def judge_metal(layout, top):
     return figures, violations, shapes
 
 
-def fmt(value):
+def figure_text(value):
     if isinstance(value, int):
         return str(value)
     if math.isinf(value):
@@ -227,7 +231,7 @@ def main(argv=None):
     latchup, latchup_violations = judge_latchup(layout, top)
     metal, metal_violations, metal_shapes = judge_metal(layout, top)
     for name, value in {**latchup, **metal}.items():
-        print(f"{name} = {fmt(value)}")
+        print(f"{name} = {figure_text(value)}")
 
     # a check with nothing to judge fails
     problems = []

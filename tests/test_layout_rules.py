@@ -89,6 +89,27 @@ def test_worst_area_is_picked(tmp_path, capsys, near_first):
     assert 14 <= figures["LU.b.worst_y_um"] <= 15
 
 
+@pytest.mark.parametrize("inner, code", [(19, 0), (21, 1)])
+def test_ring_around_the_area(tmp_path, capsys, inner, code):
+    # the centre of the N+ square is the point farthest from the ring's inner edge
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("top")
+    ring = db.DPolygon(db.DBox(-inner - 1, -inner - 1, inner + 2, inner + 2))
+    ring.insert_hole(db.DBox(-inner, -inner, inner + 1, inner + 1))
+    implant = db.DPolygon(db.DBox(-inner - 1.2, -inner - 1.2, inner + 2.2, inner + 2.2))
+    implant.insert_hole(db.DBox(-inner + 0.2, -inner + 0.2, inner + 0.8, inner + 0.8))
+    cell.shapes(layout.layer(*ACTIV)).insert(ring)
+    cell.shapes(layout.layer(*PSD)).insert(implant)
+    cell.shapes(layout.layer(*ACTIV)).insert(db.DBox(0, 0, 1, 1))
+    cell.shapes(layout.layer(*METAL[1])).insert(db.DBox(0, 0, 1, 1))
+    path = tmp_path / "ring.gds"
+    layout.write(str(path))
+    result, figures = run(capsys, str(path))
+    assert result == code
+    assert figures["LU.b.worst_um"] == pytest.approx(inner + 0.5, abs=0.003)
+
+
 def test_nplus_in_nwell_is_not_counted(tmp_path, capsys):
     shapes = [(ACTIV, (0, 0, 1, 1)), (ACTIV, (40, 0, 41, 1)), (NWELL, (39, -1, 42, 2))] + tie(4, 0, 5, 1)
     result, figures = run(capsys, write(tmp_path, shapes))
