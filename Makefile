@@ -16,7 +16,7 @@ CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
 leaves = $(patsubst xschem/%.sch,build/sch/%.spice,$(wildcard $(patsubst %,xschem/%.sch,$(1))))
 
-.PHONY: all netlists read check test clean fault-predecode rules
+.PHONY: all netlists read read-images check test clean fault-predecode rules
 all: netlists
 
 netlists: $(CELL_NETLISTS)
@@ -67,6 +67,28 @@ fault-predecode:
 	  $(MAKE) netlists && { signoff sim signoff/kousa.toml read --corner tt --at speed=1 || true; } | tee read.log
 	@grep -q 'bit_errors=[1-9]' build/faults/predecode/read.log && echo "swapped predecode lines caught" || \
 	  { echo "swapped predecode lines NOT caught"; exit 1; }
+
+# reads of the project's other ROM images at the cold corners in both modes, outside CI
+# The --at speed override also moves the rows' speed, so signoff's row verdicts mean nothing here:
+# each image is judged by its four read lines, which must all show zero wrong bits.
+IMAGES := $(wildcard tests/cases/image_*.hex)
+IMAGE_JOBS ?= 2
+read-images:
+	@for image in $(IMAGES); do \
+	  name=$$(basename $$image .hex); copy=build/images/$$name; \
+	  rm -rf $$copy && mkdir -p $$copy; \
+	  tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $$copy; \
+	  cp $$image $$copy/rom/image.hex; \
+	  ( cd $$copy && $(MAKE) -s netlists > netlists.log 2>&1 && \
+	    /usr/bin/time -f "%U %S" -o cpu.txt signoff sim signoff/kousa.toml read --corner ss_cold,sf_cold \
+	      --at speed=0,1 --at temp=-40 -j $(IMAGE_JOBS) > read.log 2>&1 ) & \
+	done; wait
+	@status=0; for image in $(IMAGES); do name=$$(basename $$image .hex); echo "== $$name"; \
+	  grep -E '^read (ss_cold|sf_cold)' build/images/$$name/read.log | cut -c1-240; \
+	  tail -n 1 build/images/$$name/cpu.txt | awk '{ printf "CPU of the four runs: %.0f s\n", $$1 + $$2 }'; \
+	  [ $$(grep -cE '^read (ss_cold|sf_cold).*bit_errors=0,' build/images/$$name/read.log) = 4 ] || \
+	    { echo "$$name: MISS, not every run read every word"; status=1; }; \
+	done; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests

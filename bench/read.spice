@@ -12,7 +12,9 @@
 
 * A relative tolerance of 3e-4 with KLU runs the read 1.6 times faster than 1e-4. At ss_cold in
 * fast mode it moved CLK to WLEN by 2.6% and the access by 1.5%. 1e-3 moved them by 9% and 5%.
-.option reltol=3e-4 klu
+* Without a shunt, KLU lost the solution as the amplifiers fired for some ROM images (timestep too
+* small); 1 pS from every node to ground keeps the matrix well conditioned and adds about 3 nA.
+.option reltol=3e-4 klu rshunt=1e12
 
 * supplies: the IP alone on VDD, the bench drivers on VDRV
 Vdd VDD 0 {speed == 1 ? vdd_fast : vdd}

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit existed, by reviewers who read only the specification, the plan, the
 locked limits, the reference paper and the kit. A second reading of the plan and the specification added two
-cases (R2-1 and R2-2). Nothing was simulated in either review. The table keeps each finding with the fix that
+cases (R2-1 and R2-2). Nothing was simulated in either review. A review of the first cut, which tried the
+read as a new user would, added R3-1 to R3-4. The table keeps each finding with the fix that
 went into the design and the test or run that covers it. "Later" marks a test that does not exist yet; each
 such item is also a row of ``signoff/pending``. Every figure in the table comes from the schematic, in the
 bench or recorded run named beside it.
@@ -35,12 +36,14 @@ bench or recorded run named beside it.
      - The coupling bench takes the turn-off instant where ENSAII reaches V(BL) minus the pass-gate
        threshold, found in the same deck from a spare PMOS at 100 nA times W/L. The 25 mV develops on
        floating bitlines. The 0.8 VDD reading is printed as a second figure only.
-     - Now: coupling bench at all five corners in CI, and the planted fault ``mp5_wide`` (MP5 four times
-       wider), which must fail coupling_fraction. Recorded runs at 0.9 V, -40 C on the schematic: MP5 four
-       times wider reads 0 at all five corners; MP5 at half width reads 1098% at tt and 1248% at ss
-       against 694% and 753% for the design. The half-width case reads higher, so this check of DR-2 is
-       still open (``mp5_half_width`` in the pending list): with the pass-gates still on, the latch keeps
-       regenerating into the bitlines, and a later turn-off reads more.
+     - Now: coupling bench at all five corners in CI, with the turn-off timed on MP1's own source-gate
+       voltage, and the planted fault ``pass_gates_on_ensai`` (pass-gate gates wired to ENSAI), which must
+       fail coupling_fraction. In the recorded run of that fault (coupling bench, 0.9 V, -40 C, schematic)
+       the pass-gates turned off 23 to 103 ps before VS fell below 10% of VDD, with VS at 42 to 107% of VDD,
+       and it read 0 at all five corners. The plan also asked that MP5 at half width must not read higher.
+       That check was wrong and is withdrawn: while the pass-gates are on, the latch regenerates into the
+       bitlines, so a later turn-off reads more (1098% at tt against 694% for the design, with the 2.5 um
+       tail of the first cut).
    * - DR-3
      - high
      - A replica that copies only the column falls about 2.2 N times faster than a real bitline, which also
@@ -126,5 +129,41 @@ bench or recorded run named beside it.
      - The coupling bench also measures VS at the turn-off instant and reports the fraction as 0 unless VS
        has fallen below 10% of VDD. Below that the tail is in triode and what is left of the VS swing
        couples only a few millivolts.
-     - Now: coupling bench in CI and the planted fault ``mp5_wide``. In the recorded runs MP5 four times
-       wider left VS at 15 to 38% of VDD at turn-off and read 0 at all five corners.
+     - Now: coupling bench in CI. With the 5 um tail, MP5 four times wider (recorded, coupling bench, 0.9 V,
+       -40 C, schematic) still turns the pass-gates off after VS has fallen at tt, ss_cold, fs_hot and ff_hot
+       (342 to 441%, VS at 3 to 6% of VDD) and reads 0 only at sf_cold (VS at 12.9%). The design tolerates
+       that slip at four corners, which is margin, so it is no longer a planted fault.
+   * - R3-1
+     - high
+     - The tail was held at 2.5 um so that the planted fault (MP5 four times wider) stayed caught. That
+       sized the amplifier for the fault and left about 15 ps between VS reaching 10% of VDD and the
+       pass-gate turn-off at sf_cold, which a layout parasitic or a mismatch draw could reverse.
+     - The tail is 5 um, sized for that margin. The coupling bench times the turn-off on MP1's own
+       source-gate voltage, so a pass-gate gate wired to another net is timed where it really turns off.
+       The planted fault is now the pass-gate gates wired to ENSAI.
+     - Now: coupling bench in CI (0.9 V, -40 C, schematic): VS falls below 10% of VDD 66 to 102 ps before
+       the turn-off at the five corners, and 49 ps before it at ff_hot at its own 1.32 V and 125 C
+       (recorded). Resolve time at 25 mV, 300 to 619 ps. Offset sigma 4.14 mV against 3.74 mV for the
+       2.5 um tail (tt, 0.9 V, -40 C, 20 samples, recorded). The fault ``pass_gates_on_ensai`` in CI.
+   * - R3-2
+     - medium
+     - The third check of DR-2 (MP5 at half width must not read higher) contradicts the physics, because
+       the latch regenerates into the bitlines while the pass-gates are on.
+     - Withdrawn as a wrong case. The threshold-defined instant and the VS condition stay.
+     - None needed.
+   * - R3-3
+     - high
+     - A ROM image of other content stopped the read with "timestep too small" at ss_cold in low-voltage
+       mode, and the walking-bit image stopped it at sf_cold in fast mode, as the amplifiers fired.
+     - The read deck adds 1 pS from every node to ground (``rshunt=1e12``, about 3 nA). See the failure
+       notes for what was tried.
+     - Now: ``make read-images``, outside CI, reads three images of the project's own at ss_cold and
+       sf_cold in both modes (``doc/images.rst``): 0 wrong bits in all twelve runs, about 210 s of CPU a run.
+   * - R3-4
+     - medium
+     - The slow process at 125 C in fast mode (1.08 V) is slower than ss_cold: access 3.30 ns against
+       3.06 ns, split 150 mV, and CI did not run it.
+     - Two rows of the project's own in ``signoff/kousa.toml``, access_fast_ss_hot and split_fast_ss_hot,
+       at ss_cold with 125 C in fast mode.
+     - Now: read bench in CI at that point.
+

@@ -88,3 +88,19 @@ The replica block bench found no DC solution at ss_cold, 1.08 V: the operating p
 kit tie cells' bias node barely moved. The bench now ramps the supply from zero with uic and releases
 RESET_N before the first edge. The read and standby benches still start from an operating point, which
 converged at every corner; the power-up run will cover the ramp.
+
+Read stopped by a ROM image
+---------------------------
+
+With the walking-bit image the read at sf_cold in fast mode stopped at 67 ns with "timestep too small"
+(trouble node xb_clk.net1, the bench's clock buffer), just as the amplifiers fired for word 4. An image
+tried earlier stopped the same way at ss_cold in low-voltage mode. The named node is static at that
+instant, so it only marks where the solution was lost. The same deck ran through with the default sparse
+solver in place of KLU (219 s of CPU), with a relative tolerance of 1e-4 (303 s), and with a shunt of 1 pS
+from every node to ground (184 s), and all three read every word with the access within 1.3% of each
+other. A 1 TOhm resistor on each of the 153 nodes that have no DC path (the drains of uncontacted cells
+and of the replica's open cells) fixed the operating point, which then needed no gmin stepping, but the
+run stopped at the same instant, so those nodes are not the whole cause. The read runs with
+``rshunt=1e12`` now, which adds about 3 nA, and ``make read-images`` reads three other images at ss_cold
+and sf_cold in both modes with no stop and no wrong bit.
+

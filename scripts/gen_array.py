@@ -15,14 +15,15 @@ class ImageError(ValueError):
 
 
 def read_image(path):
+    # '#' starts a comment; blank lines are skipped
     with open(path) as handle:
-        lines = [line.strip() for line in handle.read().splitlines()]
-    while lines and not lines[-1]:
-        lines.pop()
+        lines = [(number, line.split("#")[0].strip())
+                 for number, line in enumerate(handle.read().splitlines(), start=1)]
+    lines = [(number, line) for number, line in lines if line]
     if len(lines) != WORDS:
-        raise ImageError(f"{path}: {len(lines)} lines, expected {WORDS}")
+        raise ImageError(f"{path}: {len(lines)} words, expected {WORDS}")
     words = []
-    for number, line in enumerate(lines, start=1):
+    for number, line in lines:
         if not re.fullmatch(r"[0-9A-Fa-f]{2}", line):
             raise ImageError(f"{path}:{number}: '{line}' is not one hex byte")
         words.append(int(line, 16))
