@@ -16,8 +16,8 @@ CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
 leaves = $(patsubst xschem/%.sch,build/sch/%.spice,$(wildcard $(patsubst %,xschem/%.sch,$(1))))
 
-.PHONY: all netlists read check test clean fault-predecode
-all: netlists
+.PHONY: all netlists layout read check test clean fault-predecode
+all: netlists layout
 
 netlists: $(CELL_NETLISTS)
 
@@ -27,6 +27,14 @@ build/sch/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $< > $@.log 2>&1
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt' $@ || { echo "xschem wrote no subcircuit for $<"; exit 1; }
+
+# The same leaf without the instances marked lvs_ignore (estimated wire loads), for a drawn cell's LVS
+build/lvs/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set lvs_ignore 1' -o $(@D) $< > $@.log 2>&1
+	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $@
+	@grep -q '^\.subckt' $@ || { echo "xschem wrote no subcircuit for $<"; exit 1; }
+	@! grep -q cparasitic $@ || { echo "$@ still holds estimated wire loads"; exit 1; }
 
 # ROM image to array netlist and row map
 spice/rom_array.spice rom/row_map.csv &: rom/image.hex scripts/gen_array.py
@@ -47,12 +55,25 @@ build/cells/row_decoder.spice: $(call leaves,dec_*) spice/row_decoder.spice
 build/cells/rom_array.spice: $(call leaves,rom_cell arr_*) spice/rom_array.spice
 build/cells/replica_timing.spice: $(call leaves,rt_* dec_pre3 dec_row rom_cell out_latch ol_*) spice/replica_timing.spice
 build/cells/sense_amp.spice: $(call leaves,sense_amp sa_*)
-build/cells/sa_row.spice: spice/sa_row.spice
+# sa_row is drawn: its netlist carries its own sense_amp without the estimated wire loads,
+# for LVS against the layout. The sense_amp cell keeps them for the benches that use it.
+build/cells/sa_row.spice: build/lvs/sense_amp.spice spice/sa_row.spice
 build/cells/out_row.spice: $(call leaves,out_latch ol_*) spice/out_row.spice
 build/cells/row_decoder.spice build/cells/rom_array.spice build/cells/replica_timing.spice \
 build/cells/sense_amp.spice build/cells/sa_row.spice build/cells/out_row.spice:
 	@mkdir -p $(@D)
 	cat $^ | grep -v '^\.end$$' > $@
+
+# sa_row layout, drawn by Magic with the kit's device generators
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/sa_row.gds
+
+build/layout/sa_row.gds: layout/sa_row.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/sa_row.log 2>&1 || { tail -20 build/layout/sa_row.log; exit 1; }
+	@! grep -q -i -E '^error|error parsing' build/layout/sa_row.log || { grep -i error build/layout/sa_row.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
 
 # the transistor read at typical, both modes
 read: netlists
@@ -72,7 +93,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # tests, then every configuration, then the list of what is still open
-check: netlists test
+check: netlists layout test
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config; done
 	@echo "== signoff/pending"; cat signoff/pending
