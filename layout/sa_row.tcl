@@ -6,16 +6,17 @@ set latch_p {w 0.85 l 0.3}  ;# MP3A/B, MP4A/B: latch PMOS halves
 set latch_n {w 1.7  l 0.3}  ;# MN2A/B, MN3A/B: latch NMOS halves, 1 um2 per side
 set tail    {w 2.5  l 0.13} ;# MN1: tail, two halves of two fingers, room up to 6 um
 set inv1_p  {w 6.0  l 0.13} ;# MPI1: wide, for one fast ENSAI edge
-set inv1_n  {w 1.0  l 0.13} ;# MNI1
+set inv1_n  {w 1.0  l 0.13} ;# MNI1: holds ENSAI low while SAE_N is high
 set inv2_p  {w 0.3  l 0.13} ;# MPI2: small second inverter
-set inv2_n  {w 0.3  l 0.13} ;# MNI2
+set inv2_n  {w 0.3  l 0.13} ;# MNI2: fast, so MN6 lets go before MP5 charges ENSAII
 set delay_p {w 1.3  l 0.13} ;# MP5: always-on delay to ENSAII
 set hold_n  {w 0.3  l 0.13} ;# MN6: holds ENSAII low while idle
 
 # Floorplan
-# The amplifiers sit at the pitch of one bit pair, 8 um, which the latch rows need (six
-# 1.2 um device slots). The planned 4:1 column mux puts four pairs of 1 um columns under
-# the same amplifier, wide enough for the one-NMOS cell and its Metal2 bitline.
+# The amplifiers sit at the pitch of one bit pair, 8 um: the latch rows need six 1.3 um
+# slots (7.5 um) and keep clear of the next amplifier's. With the planned 4:1 column mux
+# the same amplifier takes four pairs of 1 um columns, wide enough for the one-NMOS cell
+# and its Metal2 bitline.
 set pitch 8.0
 set count 8
 set finger_max 3.0  ;# tallest finger the tail and inverter rows are drawn for
