@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each failure met while building the read path, with its cause and the fix. Every figure here comes from
-the schematic, in the bench named beside it, run with ``signoff sim`` at the corner given.
+the schematic, in the bench named beside it, run with ``signoff sim`` at the corner given, except in the
+notes on the drawing of sa_row, which say where a figure comes from the extracted layout.
 
 Cell current too high
 ---------------------
@@ -85,3 +86,43 @@ The replica block bench found no DC solution at ss_cold, 1.08 V: the operating p
 kit tie cells' bias node barely moved. The bench now ramps the supply from zero with uic and releases
 RESET_N before the first edge. The read and standby benches still start from an operating point, which
 converged at every corner; the power-up run will cover the ramp.
+
+Generated vias on small devices
+-------------------------------
+
+With the kit generator's own vias, every 0.3 um device of sa_row broke the Metal1 spacing, Via1 spacing
+and Metal1 area rules of the kit's KLayout deck, because the source and drain vias sat 0.19 um from the
+gate via. The generator now draws the devices without vias, and ``layout/sa_row.tcl`` adds a Metal1 leg
+and a via on each terminal on the side away from the gate contacts.
+
+ENSAII along the latch
+----------------------
+
+In the first drawing of sa_row, MP5 and MN6 sat with the first inverter at the bottom of the amplifier,
+and ENSAII ran the full height between DL and DLB. It carried 12.7 fF of wiring against the schematic's
+1 fF estimate, 4.5 fF and 5.4 fF of it to DL and DLB, which would slow the pass-gate turn-off that MP5
+times. MP5, MN6 and the second inverter now sit next to the pass-gates, and ENSAII carries 5.2 fF
+(sign-off extraction). ENSAI, driven by the 6 um MPI1, runs the height instead.
+
+Latch wiring out of balance
+---------------------------
+
+With the extracted row, the offset bench without mismatch (tt, 1.2 V, ``--samples 0``) read -24.5 mV
+on the first drawing and -14.1 mV once the enable head had moved, against -5.8 mV on the schematic. The
+DLB bars lay next to the VS and ENSAII bars, DL had the outer contacts of the ABBA rows next to the
+dummies and 1.7 fF more wiring than DLB, and ENSAI and the enable devices sat on one side. The fix keeps
+DL and DLB alike: the contacts read VS DL, DLB VS, VS DLB,
+DL VS, every moving net runs on the centre line or on mirrored columns, and the DL and DLB bars and
+strips have equal length. Run outside the project's benches, on a copy of the offset bench with the
+out_row load replaced by equal gate loads, the drawn row then read +0.53 mV at tt against -0.50 mV for
+the schematic. In the same copy, dropping one of the two mirrored ENSAI columns moved it to -8.4 mV, so
+the symmetry is not a refinement.
+
+Latch nodes coupled to each other
+---------------------------------
+
+With DL and DLB bars on neighbouring tracks and their Metal4 columns 1.2 um apart, the two nodes shared
+6.1 fF of coupling, which the latch sees twice in its differential load. The sense_row bench read the
+extracted row at 1.006 ns at ss_cold against its 1 ns limit. An empty track now separates DL and DLB bars, the columns are
+2.4 um apart and the ABBA slots 1.3 um wide, and the row reads 0.947 ns at ss_cold (``signoff run
+signoff/sense_row.toml``, extracted).
