@@ -160,8 +160,8 @@ loads each latch node with the gates of one out_latch input. It prints the worst
 amplifiers from SAE_N falling through VDD/2 to the latch differential reaching VDD/2. A wrong or
 unresolved bit prints 1 us, which fails the row.
 
-The figures below come from ``signoff run signoff/sense_row.toml`` on the extracted layout; the whole run
-took 11 s.
+The figures below come from ``signoff run signoff/sense_row.toml`` on the extracted layout. The whole run
+took 6 s of wall time and 23 s of CPU time, with KLayout's DRC on one thread.
 
 .. list-table::
    :header-rows: 1
