@@ -12,6 +12,9 @@ Vlow low 0 {vdd-input}
 Vpch pch_in 0 pwl(0 0 2.1n 0 2.15n {vdd})
 Vsae sae_in 0 pwl(0 {vdd} 2.6n {vdd} 2.65n 0)
 Xbpch pch_n pch_in vdd 0 sg13g2_buf_2
+* out_row reset at the start, so its input load does not hang on an arbitrary stored state
+Vrst rst_in 0 pwl(0 0 1n 0 1.05n {vdd})
+Xbrst rst_n rst_in vdd 0 sg13g2_buf_1
 Xbsae sae_n sae_in vdd 0 sg13g2_buf_2
 
 * The bitlines are charged to the two levels and float from 2.1 ns. Small switches keep their
@@ -56,7 +59,7 @@ Xrow bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7
 + dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7
 + dlb0 dlb1 dlb2 dlb3 dlb4 dlb5 dlb6 dlb7 vdd 0 sa_row
 Xout dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7
-+ dlb0 dlb1 dlb2 dlb3 dlb4 dlb5 dlb6 dlb7 vdd
++ dlb0 dlb1 dlb2 dlb3 dlb4 dlb5 dlb6 dlb7 rst_n
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd 0 out_row
 
 .save v(vdd) v(sae_n) v(bl0) v(blb0) v(dl0) v(dlb0) v(bl1) v(blb1) v(dl1) v(dlb1) v(bl2) v(blb2) v(dl2) v(dlb2) v(bl3) v(blb3) v(dl3) v(dlb3) v(bl4) v(blb4) v(dl4) v(dlb4) v(bl5) v(blb5) v(dl5) v(dlb5) v(bl6) v(blb6) v(dl6) v(dlb6) v(bl7) v(blb7) v(dl7) v(dlb7)
@@ -68,8 +71,8 @@ tran 10p 4.2n 0 10p
 let supply = v(vdd)[0]
 meas tran t_sae when v(sae_n)=supply/2 fall=1
 
-* Read 0.4 ns after SAE_N, mid-regeneration at 0.9 V. A correct latch has the sign of its input.
-let t_read = t_sae + 0.4n
+* Read 1 ns after SAE_N, the resolve budget at 0.9 V. A correct latch has the sign of its input.
+let t_read = t_sae + 1n
 let wrong = 0
 let least = 1
 let least_input = 1

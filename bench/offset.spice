@@ -12,6 +12,9 @@ Vblb_level blb_level 0 {input > 0 ? vdd-input : vdd}
 Vpch pch_in 0 pwl(0 0 2.1n 0 2.15n {vdd})
 Vsae sae_in 0 pwl(0 {vdd} 2.6n {vdd} 2.65n 0)
 Xbpch pch_n pch_in vdd 0 sg13g2_buf_1
+* out_row reset at the start, so its input load does not hang on an arbitrary stored state
+Vrst rst_in 0 pwl(0 0 1n 0 1.05n {vdd})
+Xbrst rst_n rst_in vdd 0 sg13g2_buf_1
 Xbsae sae_n sae_in vdd 0 sg13g2_buf_2
 
 * Bit 0 is charged to the two levels and floats from 2.1 ns. Small switches keep their
@@ -26,7 +29,7 @@ Xrow bl vdd vdd vdd vdd vdd vdd vdd blb vdd vdd vdd vdd vdd vdd vdd sae_n
 + dl dl1 dl2 dl3 dl4 dl5 dl6 dl7 dlb dlb1 dlb2 dlb3 dlb4 dlb5 dlb6 dlb7 vdd 0 sa_row
 
 * out_latch inputs as the load of bit 0
-Xout dl vdd vdd vdd vdd vdd vdd vdd dlb vdd vdd vdd vdd vdd vdd vdd vdd dout nc1 nc2 nc3 nc4 nc5 nc6 nc7 vdd 0 out_row
+Xout dl vdd vdd vdd vdd vdd vdd vdd dlb vdd vdd vdd vdd vdd vdd vdd rst_n dout nc1 nc2 nc3 nc4 nc5 nc6 nc7 vdd 0 out_row
 
 .save v(vdd) v(bl) v(blb) v(dl) v(dlb) v(sae_n)
 .option method=gear reltol=1e-4

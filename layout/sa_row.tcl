@@ -4,7 +4,7 @@
 set pass    {w 2.0  l 0.25} ;# MP1, MP2: pass-gates, 0.5 um2 each for low mismatch
 set latch_p {w 0.85 l 0.3}  ;# MP3A/B, MP4A/B: latch PMOS halves
 set latch_n {w 1.7  l 0.3}  ;# MN2A/B, MN3A/B: latch NMOS halves, 1 um2 per side
-set tail    {w 2.5  l 0.13} ;# MN1: tail, two halves of two fingers, room up to 6 um
+set tail    {w 5.0  l 0.13} ;# MN1: tail, two halves of two fingers, room up to 6 um
 set inv1_p  {w 6.0  l 0.13} ;# MPI1: wide, for one fast ENSAI edge
 set inv1_n  {w 1.0  l 0.13} ;# MNI1: holds ENSAI low while SAE_N is high
 set inv2_p  {w 0.3  l 0.13} ;# MPI2: small second inverter
