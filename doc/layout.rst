@@ -78,8 +78,7 @@ or through to a rail. Metal4 columns join the channels and carry BL, BLB, DL and
      - first inverter
      - MPI1 on the centre line, VDD rail at 0.6 with the well ties of the lower well
 
-MP5, MN6 and the second inverter sit next to the pass-gates, so ENSAII stays short (5.2 fF of wiring
-against the schematic's 1 fF estimate). ENSAI, which the 6 um MPI1 drives, is the net that runs the
+MP5, MN6 and the second inverter sit next to the pass-gates, so ENSAII stays short (5.2 fF of wiring). ENSAI, which the 6 um MPI1 drives, is the net that runs the
 height of the amplifier instead.
 
 Common centroid and symmetry
@@ -101,9 +100,11 @@ The wiring keeps DL and DLB alike, because any difference in what they couple to
 - DL and DLB bars never lie on neighbouring tracks, which keeps their mutual capacitance (counted twice
   in the latch's differential load) small.
 
-Sign-off's extraction of the row gives DL 10.0 fF and DLB 10.3 fF of wiring, VS 7.2 fF, ENSAI 20 fF and
-ENSAII 5.2 fF for bit 3 (summed from ``build/signoff/sense_row/netlists/sa_row.spice``). The schematic
-estimates 2 fF on DL and DLB and 1 fF on the other nodes.
+Sign-off's extraction of the row (``signoff extract signoff/sense_row.toml sa_row``, 5 um tail) gives DL
+10.0 fF and DLB 10.3 fF of wiring, VS 7.6 fF, ENSAI 19.9 fF and ENSAII 5.2 fF for bit 0, each summed over
+its ground and coupling capacitors. The sense_amp schematic, which the coupling bench and the replica
+simulate, carries these as its estimated wire loads (10, 10, 7.5, 20 and 5 fF). The first estimates were
+2 fF on DL and DLB and 1 fF on the other nodes.
 
 Ties and rails
 --------------
@@ -160,8 +161,9 @@ loads each latch node with the gates of one out_latch input. It prints the worst
 amplifiers from SAE_N falling through VDD/2 to the latch differential reaching VDD/2. A wrong or
 unresolved bit prints 1 us, which fails the row.
 
-The figures below come from ``signoff run signoff/sense_row.toml`` on the extracted layout. The whole run
-took 6 s of wall time and 23 s of CPU time, with KLayout's DRC on one thread.
+The figures below come from ``signoff run signoff/sense_row.toml`` on the extracted layout with the 5 um
+tail. The whole run took 11 s of wall time and 30 s of CPU time, with KLayout's DRC on one thread and the
+planted fault included.
 
 .. list-table::
    :header-rows: 1
@@ -178,18 +180,18 @@ took 6 s of wall time and 23 s of CPU time, with KLayout's DRC on one thread.
      - 136 devices and 35 ports match
    * - resolve, tt (1.2 V, 27 C)
      - at most 1 ns
-     - 0.333 ns
+     - 0.311 ns
    * - resolve, ss_cold (0.9 V, -40 C)
      - at most 1 ns
-     - 0.947 ns
+     - 0.871 ns
    * - resolve, ff_hot (1.32 V, 125 C)
      - at most 1 ns
-     - 0.281 ns
+     - 0.262 ns
 
-The margin at ss_cold is small. The same bench on the schematic of sa_row, which has no wire loads at
-all (``signoff sim signoff/sense_row.toml sense_row --schematic``), reads 0.232 ns at tt, 0.638 ns at
-ss_cold and 0.194 ns at ff_hot, so the wiring of ENSAI, VS and the latch nodes costs about 0.3 ns at
-ss_cold.
+With the 2.5 um tail of the first drawing the row read 0.333, 0.947 and 0.281 ns. The same bench on the
+schematic of sa_row without wire loads (``signoff sim signoff/sense_row.toml sense_row --schematic``, 2.5 um
+tail) read 0.232 ns at tt, 0.638 ns at ss_cold and 0.194 ns at ff_hot, so the wiring of ENSAI, VS and the
+latch nodes costs about 0.3 ns at ss_cold.
 
 In ``signoff/kousa.toml`` sa_row has its layout with ``parasitics = "c"``, so the read, offset and
 decisions benches simulate the extracted row and its wiring replaces the estimated loads. The coupling
@@ -202,5 +204,10 @@ Planted fault
 
 ``tests/faults/no_substrate_ties.patch`` leaves out the substrate ties under both VSS rails. On a copy
 with the patch applied, the kit's DRC reported 88 LU.b markers and LVS found the bodies of all 48 NMOS
-(parallel halves merged) on an untied substrate, while the resolve row still passed. The project's own LU.b check is to
-catch it.
+(parallel halves merged) on an untied substrate, while the resolve row still passed. It is a ``[[fault]]`` of ``signoff/sense_row.toml`` aimed at the
+project's own LU.b check (``make rules``), which reports all 88 N+ areas of the row beyond 20 um of a tie.
+On the clean row the worst N+ point lies 5.35 um from a tie.
+
+``tests/faults/latch_minimum_size.patch`` draws every latch half at the kit's minimum size, in the
+schematic and in the script. It is a ``[[fault]]`` of ``signoff/kousa.toml`` aimed at offset_sigma: a
+10-sample offset run on its extracted row read 25.9 mV (tt, 0.9 V, -40 C).

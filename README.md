@@ -28,30 +28,36 @@ levels. A SPEED pin selects fast mode (1.08 to 1.32 V, fewer cells of developmen
 
 ## Results
 
-Every figure below comes from the schematic and was taken before the amplifiers were drawn. sa_row is
-now drawn (see the layout notes in `doc/layout.rst`), and the benches that reach it simulate its
-extracted layout, but the read has not been rerun on it yet, which stays open in `signoff/pending`.
-The drawn row passes DRC and LVS in `signoff run signoff/sense_row.toml`. Reads were run on 2026-12-25 with
-`signoff sim signoff/kousa.toml read --corner tt,ss_cold,sf_cold,fs_hot,ff_hot --at speed=0,1`, the other
-benches with `signoff sim signoff/kousa.toml BENCH` at the corners named.
+The read, offset and decisions benches simulate the drawn sense-amplifier row as extracted from its
+layout (wiring capacitance, `parasitics = "c"`); every other block is a schematic with estimated wire
+loads. The coupling bench simulates the sense_amp schematic, as the specification sets it, with the wire
+loads of the drawn row as its estimates. The drawn row passes the kit's DRC and LVS in
+`signoff run signoff/sense_row.toml` (see `doc/layout.rst`). Figures were taken on 2026-12-25 with
+`signoff sim signoff/kousa.toml BENCH` at every corner of its rows (the read in 11 runs, 2270 s of CPU).
 
-| Row | Limit | Typical (tt) | Worst corner | Run |
-|---|---|---|---|---|
-| function_typical, function_corners | 0 wrong bits | 0 in both modes | 0 at all five corners in both modes | read |
-| access_fast | at most 4 ns | 1.99 ns | 3.06 ns at ss_cold, 1.08 V | read |
-| access_lv | at most 15 ns | 2.19 ns | 6.02 ns at ss_cold, 0.9 V | read |
-| split | at least 80 mV | 177 mV fast, 256 mV low-voltage | 163 mV at sf_cold, fast mode | read |
-| offset_sigma | at most 10 mV | 4.38 mV at -40 C, 4.67 mV at 125 C (0.9 V, 50 samples) | only typical process | offset |
-| coupling_fraction | at least 90% | 694% (0.9 V, -40 C) | 444% at sf (0.9 V, -40 C) | coupling |
-| energy | at most 3 pJ | 2.41 pJ per access (1.2 V, fast mode) | only typical | read |
-| standby_leakage (stretch) | at most 2 uA | 0.027 uA | 6.11 uA at ff_hot, 1.32 V, 125 C | standby |
-| wrong_decisions (stretch) | reported | 0 wrong in 100 samples of eight decisions at -40 C and at 125 C (0.9 V, 25 mV, sign-off run of the first commit) | only typical process | decisions |
+| Row | Limit | Typical (tt) | Worst corner | Level | Run |
+|---|---|---|---|---|---|
+| function_typical, function_corners | 0 wrong bits | 0 in both modes | 0 at all five corners in both modes | extracted row | read |
+| access_fast | at most 4 ns | 2.06 ns | 3.15 ns at ss_cold, 1.08 V | extracted row | read |
+| access_lv | at most 15 ns | 2.29 ns | 6.21 ns at ss_cold, 0.9 V | extracted row | read |
+| split | at least 80 mV | 151 mV fast, 224 mV low-voltage | 139 mV at sf_cold, fast mode | extracted row | read |
+| offset_sigma | at most 10 mV | 4.65 mV at -40 C, 4.49 mV at 125 C (0.9 V, 50 samples) | only typical process | extracted row | offset |
+| coupling_fraction | at least 90% | 742% (0.9 V, -40 C) | 599% at sf (0.9 V, -40 C) | schematic | coupling |
+| energy | at most 3 pJ | 2.81 pJ per access (1.2 V, fast mode) | only typical | extracted row | read |
+| wrong_decisions (stretch) | reported | 0 wrong in 100 samples of eight decisions at -40 C and at 125 C (0.9 V, 25 mV) | only typical process | extracted row | decisions |
+| access_fast_ss_hot (own) | at most 4 ns | | 3.42 ns at ss, 1.08 V, 125 C | extracted row | read |
+| split_fast_ss_hot (own) | at least 80 mV | | 131 mV at ss, 1.08 V, 125 C | extracted row | read |
+
+The energy has 6% of margin. It rose from 2.41 pJ on the first cut's schematic, because the drawn row
+carries about 20 fF of ENSAI wiring and 10 fF on each latch node per amplifier and SAE_N crosses the row
+on 25 fF, and because the tail is now 5 um.
 
 The coupling fraction reads far above 100% because the latch already regenerates while VS falls and keeps
-regenerating into the bitlines until the pass-gates turn off 16 to 60 ps later. With MP5 four times wider
-the pass-gates close before VS has fallen, and the bench reads 0 (see the design review, DR-2 and R2-2).
+regenerating into the bitlines until the pass-gates turn off. VS falls below 10% of VDD 65 to 106 ps before
+the turn-off at the five corners. With the pass-gate gates wired to ENSAI (the planted fault) the
+pass-gates turn off before VS falls and the bench reads 0 (see the design review, R3-1).
 
-Inside the read, CLK to WLEN is 1.27 ns and CLK to the selected wordline 1.74 ns at ss_cold in fast mode.
+Inside the read, CLK to WLEN is 1.26 ns and CLK to the selected wordline 1.74 ns at ss_cold in fast mode.
 The WLEN delay keeps the 30% margin over the address path plus three kit buffer delays for the clock tree
 and port buffers of the routed rom_ctrl, which the read does not simulate yet.
 
@@ -72,6 +78,8 @@ xschem, Yosys, Magic, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a r
 signed off. Until then the items that are still open are listed in `signoff/pending`, which CI prints.
 `.ci/run` installs what the checks import (numpy, pytest and klayout from `requirements.txt`) and runs `make check`.
 `make rules` measures LU.b and the wide-metal spacing on the drawn sense-amplifier row with our own script.
+`make read-images` reads the other ROM images in `tests/cases/` at ss_cold and sf_cold in both modes,
+outside CI (`doc/images.rst`).
 
 ## Pins
 
