@@ -44,6 +44,7 @@ loads of the drawn row as its estimates. The drawn row passes the kit's DRC and 
 | offset_sigma | at most 10 mV | 4.65 mV at -40 C, 4.49 mV at 125 C (0.9 V, 50 samples) | only typical process | extracted row | offset |
 | coupling_fraction | at least 90% | 742% (0.9 V, -40 C) | 599% at sf (0.9 V, -40 C) | schematic | coupling |
 | energy | at most 3 pJ | 2.81 pJ per access (1.2 V, fast mode) | only typical | extracted row | read |
+| standby_leakage (stretch) | at most 2 uA | | 6.29 uA at ff_hot, 1.32 V, 125 C, unmet | extracted row | standby |
 | wrong_decisions (stretch) | reported | 0 wrong in 100 samples of eight decisions at -40 C and at 125 C (0.9 V, 25 mV) | only typical process | extracted row | decisions |
 | access_fast_ss_hot (own) | at most 4 ns | | 3.42 ns at ss, 1.08 V, 125 C | extracted row | read |
 | split_fast_ss_hot (own) | at least 80 mV | | 131 mV at ss, 1.08 V, 125 C | extracted row | read |
