@@ -118,7 +118,8 @@ def within(times, start, stop):
 
 # the judgement
 
-def analyse(waves, image, row_of, order=READ_ORDER):
+def analyse(waves, image, row_of, order=READ_ORDER, initial=None):
+    """initial is DOUT before the first read (0 after reset), or None to leave that read out of access."""
     time = waves["time"]
     vdd = float(np.median(waves["supply"]))
     half = vdd / 2
@@ -129,7 +130,7 @@ def analyse(waves, image, row_of, order=READ_ORDER):
     stops = starts[1:] + [min(time[-1], starts[-1] + (starts[-1] - starts[-2]))]
 
     reads = []
-    previous = None
+    previous = initial
     for index, word in enumerate(order):
         start, stop = starts[index], stops[index]
         window = (time >= start) & (time < stop)
@@ -218,6 +219,8 @@ def analyse(waves, image, row_of, order=READ_ORDER):
     figures = {"bit_errors": bit_errors}
     if access is not None:
         figures["access_ns"] = access * 1e9
+    if reads[0]["toggles"] and reads[0]["access"] is not None:
+        figures["first_access_ns"] = reads[0]["access"] * 1e9
     splits = [record["split"] for record in reads if "split" in record]
     if len(splits) == len(reads):
         figures["split_mv"] = min(splits) * 1e3
@@ -255,12 +258,21 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--image", default="rom/image.hex")
     parser.add_argument("--map", default="rom/row_map.csv")
+    parser.add_argument("--order", help="words read, with commas between them (default: the read bench's order)")
+    parser.add_argument("--from-reset", action="store_true",
+                        help="DOUT is 0x00 before the first read, so that read counts toward access")
     args = parser.parse_args(argv)
     if not args.dir:
         parser.error("no run folder: give --dir or set SIGNOFF_DIR")
     try:
+        order = READ_ORDER
+        if args.order is not None:
+            order = [int(word) for word in args.order.split(",")]
+            if not order or any(not 0 <= word < ROWS for word in order):
+                raise ReadError(f"--order {args.order}: words run from 0 to {ROWS - 1}")
         waves = load_waves(os.path.join(args.dir, "read_waves.txt"))
-        figures, reads = analyse(waves, load_image(args.image), load_row_map(args.map))
+        figures, reads = analyse(waves, load_image(args.image), load_row_map(args.map), order,
+                                 0 if args.from_reset else None)
     except (ReadError, OSError, ValueError) as error:
         print(f"read post failed: {error}", file=sys.stderr)
         return 1

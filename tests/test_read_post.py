@@ -154,6 +154,36 @@ def test_row_map_is_followed():
     assert figures["bit_errors"] == 0
 
 
+# reads after reset, as the power-up bench makes them
+
+POWER_UP_ORDER = [0, 5, 10]
+
+
+@pytest.mark.parametrize("access, first, worst", [([3e-9, 2e-9, 2.5e-9], 3.0, 3.0), ([2e-9, 3e-9, 2.5e-9], 2.0, 3.0)])
+def test_first_read_from_reset_is_timed(access, first, worst):
+    waves = make_waves(access=access, order=POWER_UP_ORDER)
+    figures, reads = read_post.analyse(waves, IMAGE, IDENTITY, POWER_UP_ORDER, initial=0)
+    assert figures["bit_errors"] == 0
+    assert figures["first_access_ns"] == pytest.approx(first, abs=0.02)
+    assert figures["access_ns"] == pytest.approx(worst, abs=0.02)
+    assert [record["read"] for record in reads] == [0x55, 0xAA, 0x55]
+
+
+def test_first_read_is_left_out_of_access_without_a_reset_state():
+    figures, _ = analyse(make_waves(access=[3e-9] + [2e-9] * (len(read_post.READ_ORDER) - 1)))
+    assert "first_access_ns" not in figures
+    assert figures["access_ns"] == pytest.approx(2.0, abs=0.02)
+
+
+def test_first_read_that_stays_at_reset_is_wrong():
+    # word 0 reads 0x55; bit 2 stays at its reset value of 0
+    waves = make_waves(order=POWER_UP_ORDER, dout_override={0: (2, 0.1e-9, 0)})
+    figures, reads = read_post.analyse(waves, IMAGE, IDENTITY, POWER_UP_ORDER, initial=0)
+    assert reads[0]["wrong"] == 1
+    assert figures["bit_errors"] >= 1
+    assert "first_access_ns" not in figures
+
+
 # faults that must count wrong bits
 
 def test_wrong_wordline_counts_eight_bits():
@@ -235,6 +265,21 @@ def test_main_prints_figures_from_a_file(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "bit_errors = 0" in out
     assert "access_ns = " in out
+
+
+def test_main_reads_a_given_order_from_reset(tmp_path, capsys):
+    write_waves(tmp_path / "read_waves.txt", make_waves(order=POWER_UP_ORDER))
+    arguments = ["--dir", str(tmp_path), "--order", "0,5,10", "--from-reset"] + write_rom(tmp_path)
+    assert read_post.main(arguments) == 0
+    out = capsys.readouterr().out
+    assert "bit_errors = 0" in out
+    assert "first_access_ns = " in out
+
+
+@pytest.mark.parametrize("order", ["0,x,10", "0,16", ""])
+def test_bad_order_fails(tmp_path, order):
+    write_waves(tmp_path / "read_waves.txt", make_waves(order=POWER_UP_ORDER))
+    assert read_post.main(["--dir", str(tmp_path), "--order", order] + write_rom(tmp_path)) == 1
 
 
 def test_missing_file_fails(tmp_path):
