@@ -16,7 +16,7 @@ CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
 leaves = $(patsubst xschem/%.sch,build/sch/%.spice,$(wildcard $(patsubst %,xschem/%.sch,$(1))))
 
-.PHONY: all netlists layout read read-images check test clean fault-predecode rules
+.PHONY: all netlists layout read read-images check test clean fault-predecode rules min-period
 all: netlists layout
 
 netlists: $(CELL_NETLISTS)
@@ -110,6 +110,11 @@ read-images:
 	  [ $$(grep -cE '^read (ss_cold|sf_cold).*bit_errors=0,' build/images/$$name/read.log) = 4 ] || \
 	    { echo "$$name: MISS, not every run read every word"; status=1; }; \
 	done; exit $$status
+
+# recorded run, outside CI: least clock period at ss_cold and sf_cold in both modes, 20 reads of 1 to 3 CPU minutes
+min-period: netlists
+	@mkdir -p build/min_period
+	set -o pipefail; $(PYTHON) scripts/min_period.py --steps 5 -j 3 --out build/min_period | tee build/min_period/summary.txt
 
 test:
 	$(PYTHON) -m pytest -q tests
