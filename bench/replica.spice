@@ -18,15 +18,7 @@ Xbfast FAST FAST_SRC VDD VSS sg13g2_buf_1
 
 Xdut CLK RESET_N FAST PCH_N WLEN SAE_N VDD VSS replica_timing
 
-* PCH_N: the array's precharge devices and wire; column pair 0 is the measured column
-Xpre0 BL BLB PCH_N VDD arr_pre
-Xpre1 VDD VDD PCH_N VDD arr_pre
-Xpre2 VDD VDD PCH_N VDD arr_pre
-Xpre3 VDD VDD PCH_N VDD arr_pre
-Xpre4 VDD VDD PCH_N VDD arr_pre
-Xpre5 VDD VDD PCH_N VDD arr_pre
-Xpre6 VDD VDD PCH_N VDD arr_pre
-Xpre7 VDD VDD PCH_N VDD arr_pre
+* PCH_N wire; the array below carries its precharge devices
 Xw_pch PCH_N VSS cparasitic C=10f
 
 * WLEN: the four ADDR[3:2] predecode gates and wire; line 0 is selected
@@ -44,40 +36,9 @@ Xrow2 VSS PHI0 WLX2 VDD VSS dec_row
 Xrow3 VSS PHI0 WLX3 VDD VSS dec_row
 Xw_wl WL VSS cparasitic C=5f
 
-* measured column pair: the selected cell is on BLB (a 1 bit), seven more off cells on BLB, eight on BL
-Xcell BLB WL VSS rom_cell
-Xrowcell1 OPEN1 WL VSS rom_cell
-Xrowcell2 OPEN2 WL VSS rom_cell
-Xrowcell3 OPEN3 WL VSS rom_cell
-Xrowcell4 OPEN4 WL VSS rom_cell
-Xrowcell5 OPEN5 WL VSS rom_cell
-Xrowcell6 OPEN6 WL VSS rom_cell
-Xrowcell7 OPEN7 WL VSS rom_cell
-Xrowcell8 OPEN8 WL VSS rom_cell
-Xrowcell9 OPEN9 WL VSS rom_cell
-Xrowcell10 OPEN10 WL VSS rom_cell
-Xrowcell11 OPEN11 WL VSS rom_cell
-Xrowcell12 OPEN12 WL VSS rom_cell
-Xrowcell13 OPEN13 WL VSS rom_cell
-Xrowcell14 OPEN14 WL VSS rom_cell
-Xrowcell15 OPEN15 WL VSS rom_cell
-Xoffb0 BLB VSS VSS rom_cell
-Xoffb1 BLB VSS VSS rom_cell
-Xoffb2 BLB VSS VSS rom_cell
-Xoffb3 BLB VSS VSS rom_cell
-Xoffb4 BLB VSS VSS rom_cell
-Xoffb5 BLB VSS VSS rom_cell
-Xoffb6 BLB VSS VSS rom_cell
-Xoff0 BL VSS VSS rom_cell
-Xoff1 BL VSS VSS rom_cell
-Xoff2 BL VSS VSS rom_cell
-Xoff3 BL VSS VSS rom_cell
-Xoff4 BL VSS VSS rom_cell
-Xoff5 BL VSS VSS rom_cell
-Xoff6 BL VSS VSS rom_cell
-Xoff7 BL VSS VSS rom_cell
-Xw_bl BL VSS cparasitic C=6f
-Xw_blb BLB VSS cparasitic C=6f
+* the array with row 0 selected; column pair 0 is measured, and word 0 holds a 1 in bit 0, so BLB falls
+Xarr WL VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS PCH_N
++ BL BL1 BL2 BL3 BL4 BL5 BL6 BL7 BLB BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 VDD VSS rom_array
 Xsa BL BLB SAE_N DL DLB VDD VSS sense_amp
 Xol DL DLB RESET_N DOUT VDD VSS out_latch
 Xw_dout DOUT VSS cparasitic C=20f
