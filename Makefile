@@ -16,7 +16,8 @@ CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
 leaves = $(patsubst xschem/%.sch,build/sch/%.spice,$(wildcard $(patsubst %,xschem/%.sch,$(1))))
 
-.PHONY: all netlists layout read read-images check test clean fault-predecode rules min-period
+.PHONY: all netlists layout read read-images check test clean fault-predecode rules min-period records \
+  slew-ratio latch-restore reset-release offset-passgate crossings
 all: netlists layout
 
 netlists: $(CELL_NETLISTS)
@@ -115,6 +116,71 @@ read-images:
 min-period: netlists
 	@mkdir -p build/min_period
 	set -o pipefail; $(PYTHON) scripts/min_period.py --steps 5 -j 3 --out build/min_period | tee build/min_period/summary.txt
+
+# copies of the read and offset benches for the recorded runs, from bench/records/*.sed
+RECORDS := build/records/read_reset.spice build/records/read_latch.spice build/records/offset_passgate.spice
+records: $(RECORDS)
+
+# a line each copy must hold, so a read bench that no longer matches its script fails here
+sign_reset := T-lead
+sign_latch := latch_least_mv
+build/records/read_%.spice: bench/read.spice bench/records/read_%.sed
+	@mkdir -p $(@D)
+	sed -f bench/records/read_$*.sed $< > $@
+	@grep -q '^\.include \.\./\.\./spice/kousa.spice' $@ && grep -q '$(sign_$*)' $@ || \
+	  { echo "$@: bench/records/read_$*.sed no longer matches bench/read.spice"; rm -f $@; exit 1; }
+
+build/records/passgate_cells.spice: build/cells/sense_amp.spice build/cells/sa_row.spice build/cells/out_row.spice \
+  bench/records/passgate_cells.sed
+	@mkdir -p $(@D)
+	{ cat $(filter build/cells/%,$^); sed -n '/^\.subckt sg13g2_buf_[12] /,/^\.ends/p' $(STDCELL_SPICE); } | \
+	  sed -f bench/records/passgate_cells.sed > $@
+	@test "$$(grep ' sg13_lv_[np]mos ' $@ | grep -vc 'mm_ok=0')" = 2 || \
+	  { echo "$@: mismatch left on other devices than MP1 and MP2"; rm -f $@; exit 1; }
+build/records/offset_passgate.spice: bench/offset.spice bench/records/offset_passgate.sed build/records/passgate_cells.spice
+	sed -f bench/records/offset_passgate.sed $< > $@
+	@test "$$(grep -c '_pg$$' $@)" = 4 || { echo "$@: not every block moved to its copy"; rm -f $@; exit 1; }
+
+# recorded runs outside CI (DR-3, DR-4, DR-7, DR-10 of the design review)
+slew-ratio: netlists
+	signoff sim bench/records.toml slew_ratio --corner tt,ss_cold,sf_cold --at speed=0,1 -j 3 --out build/records/slew_ratio
+latch-restore: netlists build/records/read_latch.spice
+	signoff sim bench/records.toml latch_threshold --corner sf_cold --at speed=0,1 -j 2 --out build/records/latch_threshold
+	signoff sim bench/records.toml read_latch --corner sf_cold --at speed=0,1 -j 2 --out build/records/read_latch
+reset-release: netlists build/records/read_reset.spice
+	signoff sim bench/records.toml read_reset --corner ss_cold --at speed=0 --at lead=0,50p,100p -j 3 --out build/records/read_reset
+	@for lead in 0 50p 100p; do echo "== RST_N $$lead before the falling edge"; \
+	  head -3 build/records/read_reset/spec/read_reset/*lead_$${lead}_*/post.log; done
+offset-passgate: netlists build/records/offset_passgate.spice
+	signoff sim signoff/kousa.toml offset --corner tt --at temp=-40 -j 3 --out build/records/offset_all
+	signoff sim bench/records.toml offset_passgate --corner tt -j 3 --out build/records/offset_passgate
+
+# each block's shortest bench once at the crossings of the corners, outside CI; a run that fails is
+# listed at the end and fails the target
+CROSSINGS := ss_hot ff_cold ff_low_hot tt_rc_wcs tt_rc_bcs
+crossing_ss_hot := --corner ss_cold --at temp=125
+crossing_ff_cold := --corner ff_hot --at temp=-40
+crossing_ff_low_hot := --corner ff_hot --at vdd=0.9 --at vdd_fast=1.08 --at temp=125
+crossing_tt_rc_wcs := --corner tt_rc_wcs
+crossing_tt_rc_bcs := --corner tt_rc_bcs
+
+define crossing
+	signoff sim bench/records.toml decoder replica --at speed=0,1 $(crossing_$(1)) -j 3 \
+	  --out build/crossings/$(1)/blocks > build/crossings/$(1)_blocks.log 2>&1 || echo "$(1) blocks" >> build/crossings/failed
+	signoff sim bench/records.toml sense_path coupling $(crossing_$(1)) -j 3 \
+	  --out build/crossings/$(1)/amplifier > build/crossings/$(1)_amplifier.log 2>&1 || echo "$(1) amplifier" >> build/crossings/failed
+	signoff sim bench/records.toml offset --samples 10 $(crossing_$(1)) -j 3 \
+	  --out build/crossings/$(1)/offset > build/crossings/$(1)_offset.log 2>&1 || echo "$(1) offset" >> build/crossings/failed
+
+endef
+
+crossings: netlists
+	@mkdir -p build/crossings && rm -f build/crossings/failed
+	$(foreach name,$(CROSSINGS),$(call crossing,$(name)))
+	signoff sim bench/records.toml read --at speed=1 $(crossing_ss_hot) -j 1 \
+	  --out build/crossings/ss_hot/read > build/crossings/ss_hot_read.log 2>&1 || echo "ss_hot read" >> build/crossings/failed
+	@grep -h "^[a-z_]* [a-z_]*.*:\|^row " build/crossings/*.log
+	@test ! -e build/crossings/failed || { echo "runs that failed:"; cat build/crossings/failed; exit 1; }
 
 test:
 	$(PYTHON) -m pytest -q tests
