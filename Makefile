@@ -112,10 +112,11 @@ read-images:
 	    { echo "$$name: MISS, not every run read every word"; status=1; }; \
 	done; exit $$status
 
-# recorded run, outside CI: least clock period at ss_cold and sf_cold in both modes, 20 reads of 1 to 3 CPU minutes
+# recorded run, outside CI: least clock period at ss_cold and sf_cold in both modes and at ss 125 C in fast
+# mode, 30 reads of 1 to 3 CPU minutes
 min-period: netlists
 	@mkdir -p build/min_period
-	set -o pipefail; $(PYTHON) scripts/min_period.py --steps 5 -j 3 --out build/min_period | tee build/min_period/summary.txt
+	set -o pipefail; $(PYTHON) scripts/min_period.py --steps 6 -j 3 --out build/min_period | tee build/min_period/summary.txt
 
 # copies of the read and offset benches for the recorded runs, from bench/records/*.sed
 RECORDS := build/records/read_reset.spice build/records/read_latch.spice build/records/offset_passgate.spice
@@ -149,8 +150,7 @@ latch-restore: netlists build/records/read_latch.spice
 	signoff sim bench/records.toml read_latch --corner sf_cold --at speed=0,1 -j 2 --out build/records/read_latch
 reset-release: netlists build/records/read_reset.spice
 	signoff sim bench/records.toml read_reset --corner ss_cold --at speed=0 --at lead=0,50p,100p -j 3 --out build/records/read_reset
-	@for lead in 0 50p 100p; do echo "== RST_N $$lead before the falling edge"; \
-	  head -3 build/records/read_reset/spec/read_reset/*lead_$${lead}_*/post.log; done
+	@for run in build/records/read_reset/spec/read_reset/*/; do echo "== $$run"; head -3 $$run/post.log; done
 offset-passgate: netlists build/records/offset_passgate.spice
 	signoff sim signoff/kousa.toml offset --corner tt --at temp=-40 -j 3 --out build/records/offset_all
 	signoff sim bench/records.toml offset_passgate --corner tt -j 3 --out build/records/offset_passgate

@@ -7,12 +7,13 @@ import os
 import subprocess
 import sys
 
-CASES = [("ss_cold", 1), ("sf_cold", 1), ("ss_cold", 0), ("sf_cold", 0)]
+# corner, speed and temperature; the slow corner at 125 C is the slower one in fast mode
+CASES = [("ss_cold", 1, -40), ("sf_cold", 1, -40), ("ss_cold", 0, -40), ("sf_cold", 0, -40), ("ss_cold", 1, 125)]
 MODES = {1: "fast", 0: "low-voltage"}
 
 # Bounds in ns. The upper one is the period the read bench signs off at; the lower one is taken
 # to fail and is not run.
-BOUNDS = {1: (4.0, 10.0), 0: (6.0, 20.0)}
+BOUNDS = {1: (3.0, 10.0), 0: (4.0, 20.0)}
 MIN_SPLIT_MV = 80
 FIGURES = ("bit_errors", "split_mv", "access_ns")
 
@@ -34,31 +35,33 @@ def judge(figures):
     return figures["bit_errors"] == 0 and figures["split_mv"] >= MIN_SPLIT_MV
 
 
-def run(corner, speed, period, root):
-    out = os.path.join(root, f"{corner}_{MODES[speed].replace('-', '_')}", f"T_{period:.2f}n")
-    command = ["signoff", "sim", "signoff/kousa.toml", "read", "--corner", corner,
+def run(corner, speed, temp, period, root):
+    # The temperature is given even where it is the corner's own, because rows of the project's
+    # own add points at 125 C to every read run that leaves it out.
+    out = os.path.join(root, f"{corner}_{temp}C_{MODES[speed].replace('-', '_')}", f"T_{period:.2f}n")
+    command = ["signoff", "sim", "signoff/kousa.toml", "read", "--corner", corner, "--at", f"temp={temp}",
                "--at", f"speed={speed}", "--at", f"T={period:.2f}n", "-j", "1", "--out", out]
     os.makedirs(os.path.dirname(out), exist_ok=True)
     with open(out + ".log", "w") as log:
         subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
     posts = glob.glob(os.path.join(out, "spec", "read", "*", "post.log"))
     figures = read_figures(posts[0]) if len(posts) == 1 else {}
-    return {"period": period, "figures": figures, "passed": judge(figures), "log": out + ".log",
-            "note": "" if figures else "no figures: the run or its post failed"}
+    note = "" if figures else f"no figures: {len(posts)} post logs where one was expected"
+    return {"period": period, "figures": figures, "passed": judge(figures), "log": out + ".log", "note": note}
 
 
-def bisect(corner, speed, steps, root):
+def bisect(corner, speed, temp, steps, root):
     low, high = BOUNDS[speed]
     runs = []
     for _ in range(steps):
         middle = round((low + high) / 2, 2)
-        result = run(corner, speed, middle, root)
+        result = run(corner, speed, temp, middle, root)
         runs.append(result)
         if result["passed"]:
             high = middle
         else:
             low = middle
-    return {"corner": corner, "speed": speed, "period": high, "failing": low, "runs": runs}
+    return {"corner": corner, "speed": speed, "temp": temp, "period": high, "failing": low, "runs": runs}
 
 
 def describe(result):
@@ -70,7 +73,7 @@ def describe(result):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--steps", type=int, default=5)
+    parser.add_argument("--steps", type=int, default=6)
     parser.add_argument("-j", "--jobs", type=int, default=3, help="cases run at once, one ngspice each")
     parser.add_argument("--out", default="build/min_period")
     args = parser.parse_args(argv)
@@ -81,7 +84,7 @@ def main(argv=None):
     lost = 0
     for result in results:
         low, high = BOUNDS[result["speed"]]
-        print(f"{result['corner']}, {MODES[result['speed']]} mode: least passing period {result['period']:.2f} ns, "
+        print(f"{result['corner']} at {result['temp']} C, {MODES[result['speed']]} mode: least passing period {result['period']:.2f} ns, "
               f"{result['failing']:.2f} ns fails")
         if result["period"] == high:
             print(f"  no period below the bench's {high:.2f} ns passed")

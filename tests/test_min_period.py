@@ -35,13 +35,13 @@ def test_garbled_figure_fails(tmp_path):
 
 @pytest.mark.parametrize("speed, least", [(1, 5.3), (0, 13.1)])
 def test_bisection_closes_on_the_least_period(monkeypatch, speed, least):
-    def fake_run(corner, mode, period, root):
+    def fake_run(corner, mode, temp, period, root):
         passed = period >= least
         figures = {"bit_errors": 0 if passed else 8, "split_mv": 150.0}
         return {"period": period, "figures": figures, "passed": passed, "log": "", "note": ""}
 
     monkeypatch.setattr(min_period, "run", fake_run)
-    result = min_period.bisect("ss_cold", speed, 5, "unused")
+    result = min_period.bisect("ss_cold", speed, -40, 5, "unused")
     low, high = min_period.BOUNDS[speed]
     step = (high - low) / 2 ** 5
     assert result["failing"] < least <= result["period"]
@@ -50,9 +50,9 @@ def test_bisection_closes_on_the_least_period(monkeypatch, speed, least):
 
 
 def test_a_run_with_no_figures_fails(monkeypatch):
-    def fake_run(corner, mode, period, root):
+    def fake_run(corner, mode, temp, period, root):
         return {"period": period, "figures": {}, "passed": min_period.judge({}), "log": "", "note": "failed"}
 
     monkeypatch.setattr(min_period, "run", fake_run)
-    result = min_period.bisect("sf_cold", 1, 3, "unused")
+    result = min_period.bisect("sf_cold", 1, -40, 3, "unused")
     assert result["period"] == min_period.BOUNDS[1][1]
