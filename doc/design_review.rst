@@ -50,8 +50,15 @@ bench or recorded run named beside it.
        carries the amplifier input behind the open pass-gate, so the split lands near 45 to 70 mV.
      - The replica bitline carries a real column's junctions and wire, the column precharge device, an idle
        sense_amp and an out_latch on its latch nodes.
-     - Now: the split row in CI at every corner in both modes. Later: a block run printing the slew ratio
-       of a real column with sa_row against the replica.
+     - Now: the split row in CI at every corner in both modes. Recorded block run (``make slew-ratio``,
+       slew_ratio bench, schematic) of column pair 0 of rom_array with sa_row and out_row beside
+       replica_timing. From each wordline at VDD/2 to SAE_N at VDD/2 the replica falls 3.04, 3.27 and
+       3.31 times as fast as the real bitline in low-voltage mode at tt, ss_cold and sf_cold (N_LV = 4),
+       and 4.92, 5.13 and 5.16 times in fast mode (N_FAST = 7), 17 to 30% below N. Up to the replica's
+       VDD/2 crossing the ratios are 3.40, 3.89 and 3.68, and 5.94, 6.44 and 6.23, within 10% of N only at
+       ss_cold in both modes and at sf_cold in low-voltage mode. These are misses against the plan's N
+       within 10%, kept in ``signoff/pending``. The replica is slower than N real columns, so the split is
+       more than the replica swing over N, and the same runs read 163 to 257 mV.
    * - DR-4
      - medium
      - SAE_N returned high at half restore and MN6 on SAE_N reopened the pass-gates before the tail was off,
@@ -73,7 +80,11 @@ bench or recorded run named beside it.
      - A CLK edge before the self-timed cycle ends loads a new address while WLEN is high.
      - The minimum period of each mode is a condition of use in the datasheet. The restore detector ends
        the cycle.
-     - Later: the minimum-period make target at ss_cold and sf_cold in both modes.
+     - Recorded (``make min-period``, read bench, schematic, six-step bisection over the period): the
+       least passing period is 6.61 ns at ss_cold, 5.19 ns at sf_cold and 7.16 ns at ss and 125 C in fast
+       mode, and 12.75 ns at ss_cold and 9.25 ns at sf_cold in low-voltage mode. The failing runs next to
+       them read 72, 80 and 0 wrong bits (the last with a 4 mV split) in fast mode and 48 and 88 in
+       low-voltage mode. The runs are listed in the minimum clock period notes.
    * - DR-7
      - medium
      - RST_N released inside the flops' recovery window lets the address flops and the start flop leave
@@ -100,8 +111,11 @@ bench or recorded run named beside it.
      - medium
      - Minimum pass-gates add about 7 mV of offset, for about 8.5 mV in all.
      - Pass-gates of at least 0.5 um2, latch lengths well above minimum, a 7 mV budget that counts them.
-     - Now: offset bench at tt, 0.9 V, -40 and 125 C, 50 seeds, in CI. Later: the recorded run with
-       mismatch only in MP1 and MP2.
+     - Now: offset bench at tt, 0.9 V, -40 and 125 C, 50 seeds, in CI. Recorded runs (``make
+       offset-passgate``, tt, 0.9 V, -40 C, seeds 1 to 50, schematic): 4.47 mV with mismatch on every
+       device, and 2.64 mV with mismatch only in MP1 and MP2. The second run uses a copy of the bench in
+       which every other device of sa_row and out_row, the bench switches and the kit buffers have
+       ``mm_ok=0``, the kit's per-device switch for its mismatch draw.
    * - DR-11
      - medium
      - Replica wordlines with two or three gates fire early and shrink the split.

@@ -81,6 +81,17 @@ signed off. Until then the items that are still open are listed in `signoff/pend
 `make read-images` reads the other ROM images in `tests/cases/` at ss_cold and sf_cold in both modes,
 outside CI (`doc/images.rst`).
 
+The recorded runs stay outside CI and run the benches through `bench/records.toml`:
+
+| Target | Runs | CPU |
+|---|---|---|
+| `make min-period` | least clock period at ss_cold and sf_cold in both modes and at ss 125 C in fast mode | about 70 min |
+| `make crossings` | each block's shortest bench at ss 125 C, ff -40 C, ff 0.9 V 125 C and the passive corners on tt | about 30 min |
+| `make slew-ratio` | replica and real bitline slews against N, tt, ss_cold and sf_cold, both modes | 2 min |
+| `make latch-restore` | out_latch threshold and the higher latch node after SAE_N rises, sf_cold, both modes | 7 min |
+| `make reset-release` | reads with RST_N released 0, 50 and 100 ps before the first falling CLK edge, ss_cold | 9 min |
+| `make offset-passgate` | offset sigma with mismatch on every device and on the pass-gates only | 23 min |
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -92,8 +103,9 @@ outside CI (`doc/images.rst`).
 | DOUT[7:0] | output | Read data, held until the next read resolves. Each drives 20 fF. |
 | VDD, VSS | supply | 0.9 to 1.32 V in low-voltage mode, 1.08 to 1.32 V in fast mode, -40 to 125 C. |
 
-The benches clock at 10 ns in fast mode and 20 ns in low-voltage mode. The minimum period of each mode has
-not been measured yet.
+The benches clock at 10 ns in fast mode and 20 ns in low-voltage mode. On the schematic the read fails
+below 7.16 ns in fast mode (ss, 125 C) and 12.75 ns in low-voltage mode (ss_cold), as the minimum clock
+period notes record; the fast and skewed corners were not run there.
 
 ## Repository
 
