@@ -149,7 +149,7 @@ latch-restore: netlists build/records/read_latch.spice
 	signoff sim bench/records.toml latch_threshold --corner sf_cold --at speed=0,1 -j 2 --out build/records/latch_threshold
 	signoff sim bench/records.toml read_latch --corner sf_cold --at speed=0,1 -j 2 --out build/records/read_latch
 reset-release: netlists build/records/read_reset.spice
-	signoff sim bench/records.toml read_reset --corner ss_cold --at speed=0 --at lead=0,50p,100p -j 3 --out build/records/read_reset
+	signoff sim bench/records.toml read_reset --corner ss_cold --at speed=0 --at lead=0,50p,100p,300p,1n -j 3 --out build/records/read_reset
 	@for run in build/records/read_reset/spec/read_reset/*/; do echo "== $$run"; head -3 $$run/post.log; done
 offset-passgate: netlists build/records/offset_passgate.spice
 	signoff sim signoff/kousa.toml offset --corner tt --at temp=-40 -j 3 --out build/records/offset_all

@@ -66,8 +66,13 @@ bench or recorded run named beside it.
      - MN6 is driven by a second local inverter from ENSAI. SAE_N and the start flop's reset are held until
        the restore detector and its delay see the replica above 0.9 VDD.
      - Now: the read post checks DOUT again 50 ps before the next edge. The replica block bench prints the
-       replica level when SAE_N rises (95 to 99% of VDD at tt, ss_cold, sf_cold and ff_hot). Later: a
-       recorded read at sf_cold printing the least of DL and DLB after SAE_N rises.
+       replica level when SAE_N rises (95 to 99% of VDD at tt, ss_cold, sf_cold and ff_hot). Recorded read
+       at sf_cold (``make latch-restore``, a copy of the read bench with the latch nodes saved, schematic):
+       from each SAE_N rise to the next wordline, the higher of DL and DLB stays at or above 887 mV in
+       low-voltage mode (0.9 V) and 1055 mV in fast mode (1.08 V), over the eight bits and 21 reads, which
+       all read 0 wrong bits. The out_latch trips at 467 mV on either input at 0.9 V and at 546 mV (DL) and
+       544 mV (DLB) at 1.08 V (latch_threshold bench, DC sweep of one input with the other low, sf_cold),
+       which leaves 420 and 509 mV.
    * - DR-5
      - medium
      - A NAND3 predecode without an inverter fires three neighbours during precharge; the detector inverter
@@ -91,9 +96,16 @@ bench or recorded run named beside it.
        reset on different edges.
      - rom_ctrl releases reset through two flops on the falling CLK edge, and drives the registers and
        RESET_N from the same synchroniser.
-     - Now: every read run releases RST_N and checks the first read. Later: the logic bench's reset
-       sequences, and a recorded read at ss_cold in low-voltage mode with RST_N released 0, 50 and 100 ps
-       before the first edge.
+     - Now: every read run releases RST_N and checks the first read. Recorded reads at ss_cold in
+       low-voltage mode (``make reset-release``, a copy of the read bench, schematic) with RST_N released
+       0, 50, 100, 300 ps and 1 ns before the first falling CLK edge, which is the rising edge at the
+       synchroniser flops' clock pin (rom_ctrl clocks them through an inverter). At the pins the leads
+       were 88, 137, 190, 387 and 1087 ps. With 190 ps or less the first flop did not take the release on
+       that edge, and RESET_N rose one period later (61.4 ns instead of 41.4 ns), so the read at the first
+       rising edge was not made and the post counts its 8 bits as wrong. The address flops and the start
+       flop left reset together on the later edge, and the first read after it (word 1) and every later
+       read had 0 wrong bits. With 387 ps and 1 ns the first read (word 0) and all others had 0 wrong
+       bits. Later: the logic bench's reset sequences.
    * - DR-8
      - medium
      - The CPU of the long runs was priced too low, near 400 CPU minutes in all.

@@ -85,11 +85,11 @@ The recorded runs stay outside CI and run the benches through `bench/records.tom
 
 | Target | Runs | CPU |
 |---|---|---|
-| `make min-period` | least clock period at ss_cold and sf_cold in both modes and at ss 125 C in fast mode | about 70 min |
+| `make min-period` | least clock period at ss_cold and sf_cold in both modes and at ss 125 C in fast mode | 74 min |
 | `make crossings` | each block's shortest bench at ss 125 C, ff -40 C, ff 0.9 V 125 C and the passive corners on tt | about 30 min |
 | `make slew-ratio` | replica and real bitline slews against N, tt, ss_cold and sf_cold, both modes | 2 min |
 | `make latch-restore` | out_latch threshold and the higher latch node after SAE_N rises, sf_cold, both modes | 7 min |
-| `make reset-release` | reads with RST_N released 0, 50 and 100 ps before the first falling CLK edge, ss_cold | 9 min |
+| `make reset-release` | reads with RST_N released 0 ps to 1 ns before the first falling CLK edge, ss_cold | 16 min |
 | `make offset-passgate` | offset sigma with mismatch on every device and on the pass-gates only | 23 min |
 
 ## Pins
