@@ -160,12 +160,14 @@ offset-passgate: netlists build/records/offset_passgate.spice
 CROSSINGS := ss_hot ff_cold ff_low_hot tt_rc_wcs tt_rc_bcs
 crossing_ss_hot := --corner ss_cold --at temp=125
 crossing_ff_cold := --corner ff_hot --at temp=-40
-crossing_ff_low_hot := --corner ff_hot --at vdd=0.9 --at vdd_fast=1.08 --at temp=125
+crossing_ff_low_hot := --corner ff_hot --at vdd=0.9 --at temp=125
+# the fast mode's own low supply, for the benches that have a mode
+fast_ff_low_hot := --at vdd_fast=1.08
 crossing_tt_rc_wcs := --corner tt_rc_wcs
 crossing_tt_rc_bcs := --corner tt_rc_bcs
 
 define crossing
-	signoff sim bench/records.toml decoder replica --at speed=0,1 $(crossing_$(1)) -j 3 \
+	signoff sim bench/records.toml decoder replica --at speed=0,1 $(crossing_$(1)) $(fast_$(1)) -j 3 \
 	  --out build/crossings/$(1)/blocks > build/crossings/$(1)_blocks.log 2>&1 || echo "$(1) blocks" >> build/crossings/failed
 	signoff sim bench/records.toml sense_path coupling $(crossing_$(1)) -j 3 \
 	  --out build/crossings/$(1)/amplifier > build/crossings/$(1)_amplifier.log 2>&1 || echo "$(1) amplifier" >> build/crossings/failed

@@ -5,7 +5,7 @@ kousa row decoder and array block bench
 .param tper=10n tedge=50p
 .param tpch_off=1n twl_on=1.5n twl_off=5.5n tpch_on=6n
 
-vdd vdd 0 {vsup}
+vdd vdd 0 {speed == 1 ? vdd_fast : vdd}
 vss vss 0 0
 
 * words 5, 10, 3: every address bit toggles, and ADDR[3:2] changes at each step

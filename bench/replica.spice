@@ -5,7 +5,7 @@ kousa replica timing testbench
 .param period = {speed == 1 ? 10n : 20n}
 
 * supply ramp from zero: the tie cells and the start flop have no reliable DC solution at ss_cold
-Vdd VDD 0 PWL(0 0 0.2n {supply})
+Vdd VDD 0 PWL(0 0 0.2n {speed == 1 ? vdd_fast : vdd})
 Vss VSS 0 0
 
 * inputs through kit buffers; RESET_N is released 2 ns before the first edge

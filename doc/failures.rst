@@ -88,7 +88,9 @@ Replica bench with no operating point
 The replica block bench found no DC solution at ss_cold, 1.08 V: the operating point gave NaN and the
 kit tie cells' bias node barely moved. The bench now ramps the supply from zero with uic and releases
 RESET_N before the first edge. The read and standby benches still start from an operating point, which
-converged at every corner; the power-up run will cover the ramp.
+converged at every corner. The power-up bench now ramps the whole read path from 0 V with RST_N low and
+reads words 0, 5 and 10 with 0 wrong bits at ss_cold and tt in both modes (schematic). Its first flop
+took the release on the first falling edge after it, so the tie cell on that flop's D was high by then.
 
 Read stopped by a ROM image
 ---------------------------
@@ -144,3 +146,26 @@ With DL and DLB bars on neighbouring tracks and their Metal4 columns 1.2 um apar
 extracted row at 1.006 ns at ss_cold against its 1 ns limit. An empty track now separates DL and DLB bars, the columns are
 2.4 um apart and the ABBA slots 1.3 um wide, and the row reads 0.947 ns at ss_cold (``signoff run
 signoff/sense_row.toml``, extracted).
+
+Replica bench stopped at the precharge leaf
+-------------------------------------------
+
+The replica block bench placed arr_pre devices for the PCH_N load, but no netlist that the bench brings
+in defines arr_pre, so every run stopped at an unknown subcircuit. The measured column pair now comes
+from a rom_array instance with row 0 selected, which carries the same column and precharge devices.
+
+Start flop missed the first edge in the slew-ratio bench
+--------------------------------------------------------
+
+The slew-ratio bench first copied the replica bench's timing, with RESET_N released 2 ns before the first
+CLK edge. There RESET_N also drives the eight output latches, and at ss_cold in low-voltage mode the start
+flop's reset let go only 0.35 ns before the edge, so no read started. The bench now releases RESET_N 4 ns
+before the edge.
+
+Read runs doubled by the rows at 125 C
+--------------------------------------
+
+The rows of the slow corner at 125 C in fast mode give their own temperature, so every
+``signoff sim ... read`` that names a corner but no temperature also reads at 125 C. The first
+minimum-period bisection got two post logs for each step, took each step as a failure and ran twice the
+reads. The bisection now passes the temperature of each case.
