@@ -114,12 +114,13 @@ read-images:
 
 # recorded run, outside CI: least clock period at ss_cold and sf_cold in both modes and at ss 125 C in fast
 # mode, 30 reads of 1 to 3 CPU minutes
-min-period: netlists
+min-period: netlists layout
 	@mkdir -p build/min_period
 	set -o pipefail; $(PYTHON) scripts/min_period.py --steps 6 -j 3 --out build/min_period | tee build/min_period/summary.txt
 
 # copies of the read and offset benches for the recorded runs, from bench/records/*.sed
-RECORDS := build/records/read_reset.spice build/records/read_latch.spice build/records/offset_passgate.spice
+RECORDS := build/records/read_reset.spice build/records/read_latch.spice build/records/offset_copy.spice \
+  build/records/offset_passgate.spice
 records: $(RECORDS)
 
 # a line each copy must hold, so a read bench that no longer matches its script fails here
@@ -131,28 +132,38 @@ build/records/read_%.spice: bench/read.spice bench/records/read_%.sed
 	@grep -q '^\.include \.\./\.\./spice/kousa.spice' $@ && grep -q '$(sign_$*)' $@ || \
 	  { echo "$@: bench/records/read_$*.sed no longer matches bench/read.spice"; rm -f $@; exit 1; }
 
-build/records/passgate_cells.spice: build/cells/sense_amp.spice build/cells/sa_row.spice build/cells/out_row.spice \
-  bench/records/passgate_cells.sed
+# The offset copies run on the schematic of sense_amp with its wire loads, under names of their own,
+# once with mismatch everywhere and once on the pass-gates only.
+build/records/offset_cells.spice: build/cells/sense_amp.spice spice/sa_row.spice build/cells/out_row.spice \
+  bench/records/cells_copy.sed
 	@mkdir -p $(@D)
-	{ cat $(filter build/cells/%,$^); sed -n '/^\.subckt sg13g2_buf_[12] /,/^\.ends/p' $(STDCELL_SPICE); } | \
-	  sed -f bench/records/passgate_cells.sed > $@
+	{ cat $(filter-out %.sed,$^); sed -n '/^\.subckt sg13g2_buf_[12] /,/^\.ends/p' $(STDCELL_SPICE); } | \
+	  sed -f bench/records/cells_copy.sed > $@
+	@test "$$(grep -c '^\.subckt .*_copy ' $@)" = 6 || { echo "$@: not every subcircuit renamed"; rm -f $@; exit 1; }
+build/records/passgate_cells.spice: build/records/offset_cells.spice bench/records/passgate_only.sed
+	sed -f bench/records/passgate_only.sed $< > $@
 	@test "$$(grep ' sg13_lv_[np]mos ' $@ | grep -vc 'mm_ok=0')" = 2 || \
 	  { echo "$@: mismatch left on other devices than MP1 and MP2"; rm -f $@; exit 1; }
-build/records/offset_passgate.spice: bench/offset.spice bench/records/offset_passgate.sed build/records/passgate_cells.spice
-	sed -f bench/records/offset_passgate.sed $< > $@
-	@test "$$(grep -c '_pg$$' $@)" = 4 || { echo "$@: not every block moved to its copy"; rm -f $@; exit 1; }
+build/records/offset_copy.spice: bench/offset.spice bench/records/offset_copy.sed build/records/offset_cells.spice
+	sed -f bench/records/offset_copy.sed -e '1a .include offset_cells.spice' $< > $@
+	@! grep -qE ' (sa_row|out_row|sg13g2_buf_[12])$$' $@ || { echo "$@: not every block moved to its copy"; rm -f $@; exit 1; }
+build/records/offset_passgate.spice: bench/offset.spice bench/records/offset_copy.sed bench/records/passgate_only.sed \
+  build/records/passgate_cells.spice
+	sed -f bench/records/offset_copy.sed -f bench/records/passgate_only.sed -e '1a .include passgate_cells.spice' $< > $@
+	@! grep -qE ' (sa_row|out_row|sg13g2_buf_[12])$$' $@ || { echo "$@: not every block moved to its copy"; rm -f $@; exit 1; }
 
 # recorded runs outside CI (DR-3, DR-4, DR-7, DR-10 of the design review)
-slew-ratio: netlists
+slew-ratio: netlists layout
 	signoff sim bench/records.toml slew_ratio --corner tt,ss_cold,sf_cold --at speed=0,1 -j 3 --out build/records/slew_ratio
-latch-restore: netlists build/records/read_latch.spice
+latch-restore: netlists layout build/records/read_latch.spice
 	signoff sim bench/records.toml latch_threshold --corner sf_cold --at speed=0,1 -j 2 --out build/records/latch_threshold
 	signoff sim bench/records.toml read_latch --corner sf_cold --at speed=0,1 -j 2 --out build/records/read_latch
-reset-release: netlists build/records/read_reset.spice
+reset-release: netlists layout build/records/read_reset.spice
 	signoff sim bench/records.toml read_reset --corner ss_cold --at speed=0 --at lead=0,50p,100p,300p,1n -j 3 --out build/records/read_reset
 	@for run in build/records/read_reset/spec/read_reset/*/; do echo "== $$run"; head -3 $$run/post.log; done
-offset-passgate: netlists build/records/offset_passgate.spice
+offset-passgate: netlists layout build/records/offset_copy.spice build/records/offset_passgate.spice
 	signoff sim signoff/kousa.toml offset --corner tt --at temp=-40 -j 3 --out build/records/offset_all
+	signoff sim bench/records.toml offset_copy --corner tt -j 3 --out build/records/offset_copy
 	signoff sim bench/records.toml offset_passgate --corner tt -j 3 --out build/records/offset_passgate
 
 # each block's shortest bench once at the crossings of the corners, outside CI; a run that fails is
@@ -176,7 +187,7 @@ define crossing
 
 endef
 
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p build/crossings && rm -f build/crossings/failed
 	$(foreach name,$(CROSSINGS),$(call crossing,$(name)))
 	signoff sim bench/records.toml read --at speed=1 $(crossing_ss_hot) -j 1 \

@@ -12,7 +12,8 @@
 
 .include ../spice/kousa.spice
 
-.option reltol=3e-4 klu
+* the read bench's options, with its shunt for KLU
+.option reltol=3e-4 klu rshunt=1e12
 
 * supplies: the IP alone on VDD, the bench drivers on VDRV, both from 0 V
 Vdd VDD 0 PWL(0 0 {tramp} {vsup})
