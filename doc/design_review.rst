@@ -139,7 +139,10 @@ bench or recorded run named beside it.
      - medium
      - A planted fault caught only by a read row would add 80 CPU minutes.
      - Each planted fault aims at a short row (coupling, offset, the LU.b check, the logic bench).
-     - Later: the faults, with the parts they test.
+     - Now: three faults in CI, each on a short row: ``pass_gates_on_ensai`` (coupling_fraction, five
+       coupling runs), ``latch_minimum_size`` (offset_sigma, the 100 offset runs at tt) and
+       ``no_substrate_ties`` (the project's LU.b check, seconds). Their time is in the CI timing of the
+       README. Later: the logic fault, with the logic bench.
    * - R2-1
      - medium
      - The address-to-WLEN race is checked on the synthesised rom_ctrl, which has no clock tree or port
@@ -192,4 +195,17 @@ bench or recorded run named beside it.
      - Two rows of the project's own in ``signoff/kousa.toml``, access_fast_ss_hot and split_fast_ss_hot,
        at ss_cold with 125 C in fast mode.
      - Now: read bench in CI at that point.
+   * - R3-5
+     - medium
+     - The corners pair slow with cold and fast with hot, so a block could fail at a crossing that the
+       ranges allow and no sign-off corner runs.
+     - Each block's shortest bench was run once at ss with 125 C, ff with -40 C, ff with 0.9 V and 125 C,
+       and the kit's resistor and capacitor corners against typical transistors.
+     - Recorded (``make crossings``, schematic, ``doc/crossings.rst``): every block works and every row holds.
+       The slow corner at 125 C in fast mode is kept as rows of the project's own (R3-4).
+   * - R3-6
+     - medium
+     - The first read after power-up could be lost while the kit's tie cells bias themselves.
+     - A power-up bench ramps the supply from 0 V with RST_N low, then reads words 0, 5 and 10.
+     - Now: the row ``power_up`` of the project's own at ss_cold in low-voltage mode, in CI.
 
