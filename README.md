@@ -33,7 +33,8 @@ layout (wiring capacitance, `parasitics = "c"`); every other block is a schemati
 loads. The coupling bench simulates the sense_amp schematic, as the specification sets it, with the wire
 loads of the drawn row as its estimates. The drawn row passes the kit's DRC and LVS in
 `signoff run signoff/sense_row.toml` (see `doc/layout.rst`). Figures were taken on 2026-12-25 with
-`signoff sim signoff/kousa.toml BENCH` at every corner of its rows (the read in 11 runs, 2270 s of CPU).
+`signoff sim signoff/kousa.toml BENCH` at every corner of its rows (the read in 11 runs, 2270 s of CPU),
+and the `signoff run` of CI on a clean clone gave the same figures.
 
 | Row | Limit | Typical (tt) | Worst corner | Level | Run |
 |---|---|---|---|---|---|
@@ -48,6 +49,7 @@ loads of the drawn row as its estimates. The drawn row passes the kit's DRC and 
 | wrong_decisions (stretch) | reported | 0 wrong in 100 samples of eight decisions at -40 C and at 125 C (0.9 V, 25 mV) | only typical process | extracted row | decisions |
 | access_fast_ss_hot (own) | at most 4 ns | | 3.42 ns at ss, 1.08 V, 125 C | extracted row | read |
 | split_fast_ss_hot (own) | at least 80 mV | | 131 mV at ss, 1.08 V, 125 C | extracted row | read |
+| power_up (own) | 0 wrong bits | | 0 at ss_cold, 0.9 V, words 0, 5 and 10 after a supply ramp with RST_N low | extracted row | power_up |
 
 The energy has 6% of margin. It rose from 2.41 pJ on the first cut's schematic, because the drawn row
 carries about 20 fF of ENSAI wiring and 10 fF on each latch node per amplifier and SAE_N crosses the row
@@ -126,20 +128,11 @@ period notes record; the fast and skewed corners were not run there.
 
 ## Runtime
 
-CPU time of one run of each bench at ss_cold, measured on this machine with `/usr/bin/time` around one
-ngspice process (read) or around `signoff sim ... --corner ss_cold -j 1` (the others, averaged over the
-runs of the call):
-
-| Bench | Runs in one sign-off | CPU of one run at ss_cold |
-|---|---|---|
-| read, fast mode | 5 | 188 s |
-| read, low-voltage mode | 5 | 189 s |
-| offset | 100 (50 samples at two temperatures) | 11.5 s |
-| decisions | 200 (100 samples at two temperatures) | 2.0 s |
-| coupling | 5, and 5 more for the planted fault | 9.9 s |
-| standby | 1 | 22 s |
-
-A read stays well under the 8 CPU minutes allowed for it. The whole of `.ci/run` on a clean clone of the
-first commit took 446 s of wall time on 8 cores (57 CPU minutes), and ended in `SIGNOFF OPEN` with the
-rows of the model, the logic and the flow open. The sign-off figures of that run agree with the table
-above.
+A read run takes about 206 s of CPU (11 runs at the five corners and ss at 125 C, 2270 s in all, on the
+extracted row). The whole of `.ci/run` on a clean clone of main with an empty HOME took 2033 s of wall time
+on 8 cores and 9326 s (155 minutes) of CPU, and ended in `SIGNOFF OPEN` for `kousa.toml`, with only the
+rows of the model, the logic and the flow open, and `SIGNOFF PASS` for `sense_row.toml`. Of that, the
+benches of `kousa.toml` took 1348 s of wall time and its two planted faults 662 s, most of it the 100
+offset runs of `latch_minimum_size`. Three recorded runs of another worktree shared the cores during that
+run. On a 2-core machine the same CPU is about 78 minutes, within the 120 allowed, but past the 30 minutes
+that CI aims at.
