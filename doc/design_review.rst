@@ -51,14 +51,14 @@ bench or recorded run named beside it.
      - The replica bitline carries a real column's junctions and wire, the column precharge device, an idle
        sense_amp and an out_latch on its latch nodes.
      - Now: the split row in CI at every corner in both modes. Recorded block run (``make slew-ratio``,
-       slew_ratio bench, schematic) of column pair 0 of rom_array with sa_row and out_row beside
-       replica_timing. From each wordline at VDD/2 to SAE_N at VDD/2 the replica falls 3.04, 3.27 and
-       3.31 times as fast as the real bitline in low-voltage mode at tt, ss_cold and sf_cold (N_LV = 4),
-       and 4.92, 5.13 and 5.16 times in fast mode (N_FAST = 7), 17 to 30% below N. Up to the replica's
-       VDD/2 crossing the ratios are 3.40, 3.89 and 3.68, and 5.94, 6.44 and 6.23, within 10% of N only at
-       ss_cold in both modes and at sf_cold in low-voltage mode. These are misses against the plan's N
-       within 10%, kept in ``signoff/pending``. The replica is slower than N real columns, so the split is
-       more than the replica swing over N, and the same runs read 163 to 257 mV.
+       slew_ratio bench, extracted sa_row, other blocks schematic) of column pair 0 of rom_array with
+       sa_row and out_row beside replica_timing. From each wordline at VDD/2 to SAE_N at VDD/2 the replica
+       falls 3.12, 3.38 and 3.43 times as fast as the real bitline in low-voltage mode at tt, ss_cold and
+       sf_cold (N_LV = 4), and 5.19, 5.30 and 5.41 times in fast mode (N_FAST = 7), 14 to 26% below N.
+       Up to the replica's VDD/2 crossing the ratios are 3.40, 3.90 and 3.71, and 6.06, 6.54 and 6.36,
+       within 10% of N at ss_cold and sf_cold in both modes but 13 to 15% low at tt. These are misses
+       against the plan's N within 10%, kept in ``signoff/pending``. The replica is slower than N real
+       columns, so the split is more than the replica swing over N, and the same runs read 143 to 229 mV.
    * - DR-4
      - medium
      - SAE_N returned high at half restore and MN6 on SAE_N reopened the pass-gates before the tail was off,
@@ -67,12 +67,12 @@ bench or recorded run named beside it.
        the restore detector and its delay see the replica above 0.9 VDD.
      - Now: the read post checks DOUT again 50 ps before the next edge. The replica block bench prints the
        replica level when SAE_N rises (95 to 99% of VDD at tt, ss_cold, sf_cold and ff_hot). Recorded read
-       at sf_cold (``make latch-restore``, a copy of the read bench with the latch nodes saved, schematic):
-       from each SAE_N rise to the next wordline, the higher of DL and DLB stays at or above 887 mV in
-       low-voltage mode (0.9 V) and 1055 mV in fast mode (1.08 V), over the eight bits and 21 reads, which
-       all read 0 wrong bits. The out_latch trips at 467 mV on either input at 0.9 V and at 546 mV (DL) and
-       544 mV (DLB) at 1.08 V (latch_threshold bench, DC sweep of one input with the other low, sf_cold),
-       which leaves 420 and 509 mV.
+       at sf_cold (``make latch-restore``, a copy of the read bench with the latch nodes saved, extracted
+       sa_row): from each SAE_N rise to the next wordline, the higher of DL and DLB stays at or above
+       883 mV in low-voltage mode (0.9 V) and 1054 mV in fast mode (1.08 V), over the eight bits and 21
+       reads, which all read 0 wrong bits. The out_latch trips at 467 mV on either input at 0.9 V and at
+       546 mV (DL) and 544 mV (DLB) at 1.08 V (latch_threshold bench, schematic, DC sweep of one input with
+       the other low, sf_cold), which leaves 415 and 509 mV.
    * - DR-5
      - medium
      - A NAND3 predecode without an inverter fires three neighbours during precharge; the detector inverter
@@ -85,11 +85,11 @@ bench or recorded run named beside it.
      - A CLK edge before the self-timed cycle ends loads a new address while WLEN is high.
      - The minimum period of each mode is a condition of use in the datasheet. The restore detector ends
        the cycle.
-     - Recorded (``make min-period``, read bench, schematic, six-step bisection over the period): the
-       least passing period is 6.61 ns at ss_cold, 5.19 ns at sf_cold and 7.16 ns at ss and 125 C in fast
-       mode, and 12.75 ns at ss_cold and 9.25 ns at sf_cold in low-voltage mode. The failing runs next to
-       them read 72, 80 and 0 wrong bits (the last with a 4 mV split) in fast mode and 48 and 88 in
-       low-voltage mode. The runs are listed in the minimum clock period notes.
+     - Recorded (``make min-period``, read bench, extracted sa_row, six-step bisection over the period):
+       the least passing period is 7.05 ns at ss_cold, 5.52 ns at sf_cold and 7.59 ns at ss and 125 C in
+       fast mode, and 13.00 ns at ss_cold and 9.50 ns at sf_cold in low-voltage mode. The failing runs
+       next to them read 0 wrong bits with splits of 75, 74 and 51 mV in fast mode, and 88 wrong bits at
+       both corners in low-voltage mode. The runs are listed in the minimum clock period notes.
    * - DR-7
      - medium
      - RST_N released inside the flops' recovery window lets the address flops and the start flop leave
@@ -97,10 +97,10 @@ bench or recorded run named beside it.
      - rom_ctrl releases reset through two flops on the falling CLK edge, and drives the registers and
        RESET_N from the same synchroniser.
      - Now: every read run releases RST_N and checks the first read. Recorded reads at ss_cold in
-       low-voltage mode (``make reset-release``, a copy of the read bench, schematic) with RST_N released
+       low-voltage mode (``make reset-release``, a copy of the read bench, extracted sa_row) with RST_N released
        0, 50, 100, 300 ps and 1 ns before the first falling CLK edge, which is the rising edge at the
        synchroniser flops' clock pin (rom_ctrl clocks them through an inverter). At the pins the leads
-       were 88, 137, 190, 387 and 1087 ps. With 190 ps or less the first flop did not take the release on
+       were 87, 137, 191, 387 and 1087 ps. With 191 ps or less the first flop did not take the release on
        that edge, and RESET_N rose one period later (61.4 ns instead of 41.4 ns), so the read at the first
        rising edge was not made and the post counts its 8 bits as wrong. The address flops and the start
        flop left reset together on the later edge, and the first read after it (word 1) and every later
@@ -124,10 +124,15 @@ bench or recorded run named beside it.
      - Minimum pass-gates add about 7 mV of offset, for about 8.5 mV in all.
      - Pass-gates of at least 0.5 um2, latch lengths well above minimum, a 7 mV budget that counts them.
      - Now: offset bench at tt, 0.9 V, -40 and 125 C, 50 seeds, in CI. Recorded runs (``make
-       offset-passgate``, tt, 0.9 V, -40 C, seeds 1 to 50, schematic): 4.47 mV with mismatch on every
-       device, and 2.64 mV with mismatch only in MP1 and MP2. The second run uses a copy of the bench in
-       which every other device of sa_row and out_row, the bench switches and the kit buffers have
-       ``mm_ok=0``, the kit's per-device switch for its mismatch draw.
+       offset-passgate``, tt, 0.9 V, -40 C, seeds 1 to 50): 4.65 mV with the extracted row as CI runs it,
+       4.56 mV on a copied schematic of sa_row (sense_amp with the drawn row's wire loads) with mismatch
+       on every device, and 0.54 mV on the same copy with mismatch only in MP1 and MP2. The last copy gives
+       every other device of sa_row and out_row, the bench switches and the kit buffers ``mm_ok=0``, the
+       kit's per-device switch for its mismatch draw. So the pass-gates add little once the latch decides.
+       A first run, before the offset bench reset out_row and on the earlier 2 fF latch-node loads, read
+       2.64 mV for the pass-gates alone. Two check runs of the pass-gate copy with those loads (seeds 1 to
+       20, not kept as a target) read 2.95 mV without the out_row reset and 0.62 mV with it, so that figure
+       came from the output latches settling either way on an unreset start.
    * - DR-11
      - medium
      - Replica wordlines with two or three gates fire early and shrink the split.

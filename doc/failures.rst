@@ -89,7 +89,7 @@ The replica block bench found no DC solution at ss_cold, 1.08 V: the operating p
 kit tie cells' bias node barely moved. The bench now ramps the supply from zero with uic and releases
 RESET_N before the first edge. The read and standby benches still start from an operating point, which
 converged at every corner. The power-up bench now ramps the whole read path from 0 V with RST_N low and
-reads words 0, 5 and 10 with 0 wrong bits at ss_cold and tt in both modes (schematic). Its first flop
+reads words 0, 5 and 10 with 0 wrong bits at ss_cold and tt in both modes (extracted sa_row). Its first flop
 took the release on the first falling edge after it, so the tie cell on that flop's D was high by then.
 
 Read stopped by a ROM image

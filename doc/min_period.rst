@@ -12,10 +12,10 @@ wordline above VDD/2 or without exactly one SAE_N pulse, so a period that drops 
 Results
 -------
 
-Every figure below comes from the schematic (read bench, the read post, sense amplifier with the 5 um
-tail). The bisection runs six steps between 3 and 10 ns in fast mode and between 4 and 20 ns in
-low-voltage mode, so the period found is within 0.11 ns (fast) or 0.25 ns (low-voltage) of the true
-limit of the bench.
+The read runs the extracted sense-amplifier row and the schematic of every other block (read bench, the
+read post). The bisection runs six steps between 3 and 10 ns in fast mode and between 4 and 20 ns in
+low-voltage mode, so the period found is within 0.11 ns (fast) or 0.25 ns (low-voltage) of the true limit
+of the bench.
 
 .. list-table::
    :header-rows: 1
@@ -27,40 +27,46 @@ limit of the bench.
      - Failing run next to it
    * - ss_cold (-40 C)
      - fast, 1.08 V
-     - 6.61 ns
-     - 6.61 ns: 0 wrong bits, split 128 mV, access 3.05 ns
-     - 6.50 ns: 72 wrong bits
+     - 7.05 ns
+     - 7.05 ns: 0 wrong bits, split 110 mV, access 3.16 ns
+     - 6.94 ns: 0 wrong bits, split 75 mV
    * - sf_cold (-40 C)
      - fast, 1.08 V
-     - 5.19 ns
-     - 5.19 ns: 0 wrong bits, split 100 mV, access 2.43 ns
-     - 5.08 ns: 80 wrong bits
+     - 5.52 ns
+     - 5.52 ns: 0 wrong bits, split 113 mV, access 2.51 ns
+     - 5.41 ns: 0 wrong bits, split 74 mV
    * - ss at 125 C
      - fast, 1.08 V
-     - 7.16 ns
-     - 7.16 ns: 0 wrong bits, split 88 mV, access 3.31 ns
-     - 7.05 ns: 0 wrong bits, split 4 mV
+     - 7.59 ns
+     - 7.59 ns: 0 wrong bits, split 85 mV, access 3.45 ns
+     - 7.48 ns: 0 wrong bits, split 51 mV
    * - ss_cold (-40 C)
      - low-voltage, 0.9 V
-     - 12.75 ns
-     - 12.75 ns: 0 wrong bits, split 219 mV, access 5.97 ns
-     - 12.50 ns: 48 wrong bits
+     - 13.00 ns
+     - 13.00 ns: 0 wrong bits, split 123 mV, access 6.25 ns
+     - 12.75 ns: 88 wrong bits
    * - sf_cold (-40 C)
      - low-voltage, 0.9 V
-     - 9.25 ns
-     - 9.25 ns: 0 wrong bits, split 206 mV, access 4.39 ns
-     - 9.00 ns: 88 wrong bits
+     - 9.50 ns
+     - 9.50 ns: 0 wrong bits, split 151 mV, access 4.58 ns
+     - 9.25 ns: 88 wrong bits
 
-So the least period is 7.16 ns in fast mode, set by the slow corner at 125 C, and 12.75 ns in
-low-voltage mode, set by ss_cold. The benches run at 10 ns and 20 ns, which leaves 40% and 57% over those
+So the least period is 7.59 ns in fast mode, set by the slow corner at 125 C, and 13.00 ns in
+low-voltage mode, set by ss_cold. The benches run at 10 ns and 20 ns, which leaves 32% and 54% over those
 figures. The tt, ff_hot and fs_hot corners were not run.
 
-In fast mode the split shrinks before any bit goes wrong. At ss and 125 C with a 7.05 ns period every read
-after the first started from bitlines that had not recovered, and the splits were 4 to 38 mV while the
-words still read right, because the schematic has no mismatch. At ss_cold the split drops from 167 mV at
-6.94 ns to 128 mV at 6.61 ns. The split criterion sets the limit there, and a datasheet period should
-keep some margin above these figures. In low-voltage mode the split holds near 210 to 220 mV right down to
-the failing period, where whole reads are lost.
+The split shrinks before any bit goes wrong. In fast mode each failing run next to the limit still read
+every word, and failed only on the split (51 to 75 mV). There a read whose data differ from the read
+before starts from bitlines that have not recovered, and keeps 51 to 86 mV against 132 to 147 mV for the
+first read, while a read with the same data as the one before gains and reaches about 200 mV. The words
+still read right because the schematic has no mismatch, so the split criterion sets the limit,
+and a datasheet period should keep some margin above these figures. In low-voltage mode the split
+falls from about 190 mV (ss_cold) and 180 mV (sf_cold) at long periods to 123 and 151 mV at the least
+passing period, and the next step down loses whole reads.
+
+An earlier run of the same target, on the sense amplifier before its wiring loads came from the drawn
+row (schematic, 2 fF on each latch node), found 6.61, 5.19 and 7.16 ns in fast mode and 12.75 and 9.25 ns
+in low-voltage mode. The drawn row adds 0.2 to 0.4 ns.
 
 The runs of each step are in ``build/min_period``, one folder per case and period.
 
@@ -74,5 +80,5 @@ Running it
 This calls ``scripts/min_period.py --steps 6 -j 3``, which runs
 ``signoff sim signoff/kousa.toml read --corner CORNER --at temp=TEMP --at speed=SPEED --at T=PERIOD``
 for the five cases in parallel, three at a time. The temperature is always given, because the rows of the
-slow corner at 125 C would otherwise add a second read at 125 C to every run. The 30 reads took 74 CPU
-minutes and 30 minutes on three cores.
+slow corner at 125 C would otherwise add a second read at 125 C to every run. The 30 reads took 103 CPU
+minutes and 41 minutes on three cores.

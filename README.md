@@ -49,7 +49,7 @@ and the `signoff run` of CI on a clean clone gave the same figures.
 | wrong_decisions (stretch) | reported | 0 wrong in 100 samples of eight decisions at -40 C and at 125 C (0.9 V, 25 mV) | only typical process | extracted row | decisions |
 | access_fast_ss_hot (own) | at most 4 ns | | 3.42 ns at ss, 1.08 V, 125 C | extracted row | read |
 | split_fast_ss_hot (own) | at least 80 mV | | 131 mV at ss, 1.08 V, 125 C | extracted row | read |
-| power_up (own) | 0 wrong bits | | 0 at ss_cold, 0.9 V, words 0, 5 and 10 after a supply ramp with RST_N low | extracted row | power_up |
+| power_up (own) | 0 wrong bits | 0 in both modes | 0 at ss_cold, 0.9 V, words 0, 5 and 10 after a supply ramp with RST_N low (first access 6.09 ns) | extracted row | power_up |
 
 The energy has 6% of margin. It rose from 2.41 pJ on the first cut's schematic, because the drawn row
 carries about 20 fF of ENSAI wiring and 10 fF on each latch node per amplifier and SAE_N crosses the row
@@ -88,12 +88,12 @@ The recorded runs stay outside CI and run the benches through `bench/records.tom
 
 | Target | Runs | CPU |
 |---|---|---|
-| `make min-period` | least clock period at ss_cold and sf_cold in both modes and at ss 125 C in fast mode | 74 min |
-| `make crossings` | each block's shortest bench at ss 125 C, ff -40 C, ff 0.9 V 125 C and the passive corners on tt | about 30 min |
-| `make slew-ratio` | replica and real bitline slews against N, tt, ss_cold and sf_cold, both modes | 2 min |
-| `make latch-restore` | out_latch threshold and the higher latch node after SAE_N rises, sf_cold, both modes | 7 min |
-| `make reset-release` | reads with RST_N released 0 ps to 1 ns before the first falling CLK edge, ss_cold | 16 min |
-| `make offset-passgate` | offset sigma with mismatch on every device and on the pass-gates only | 23 min |
+| `make min-period` | least clock period at ss_cold and sf_cold in both modes and at ss 125 C in fast mode | 103 min |
+| `make crossings` | each block's shortest bench at ss 125 C, ff -40 C, ff 0.9 V 125 C and the passive corners on tt | 44 min |
+| `make slew-ratio` | replica and real bitline slews against N, tt, ss_cold and sf_cold, both modes | 3 min |
+| `make latch-restore` | out_latch threshold and the higher latch node after SAE_N rises, sf_cold, both modes | 9 min |
+| `make reset-release` | reads with RST_N released 0 ps to 1 ns before the first falling CLK edge, ss_cold | 22 min |
+| `make offset-passgate` | offset sigma, extracted as in CI, and on a copied schematic with mismatch on every device and on the pass-gates only | 57 min |
 
 ## Pins
 
@@ -106,9 +106,9 @@ The recorded runs stay outside CI and run the benches through `bench/records.tom
 | DOUT[7:0] | output | Read data, held until the next read resolves. Each drives 20 fF. |
 | VDD, VSS | supply | 0.9 to 1.32 V in low-voltage mode, 1.08 to 1.32 V in fast mode, -40 to 125 C. |
 
-The benches clock at 10 ns in fast mode and 20 ns in low-voltage mode. On the schematic the read fails
-below 7.16 ns in fast mode (ss, 125 C) and 12.75 ns in low-voltage mode (ss_cold), as the minimum clock
-period notes record; the fast and skewed corners were not run there.
+The benches clock at 10 ns in fast mode and 20 ns in low-voltage mode. With the extracted amplifier row
+the read fails below 7.59 ns in fast mode (ss, 125 C) and 13.00 ns in low-voltage mode (ss_cold), as the
+minimum clock period notes record; the fast and skewed corners were not run there.
 
 ## Repository
 
