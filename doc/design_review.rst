@@ -206,7 +206,8 @@ bench or recorded run named beside it.
        ranges allow and no sign-off corner runs.
      - Each block's shortest bench was run once at ss with 125 C, ff with -40 C, ff with 0.9 V and 125 C,
        and the kit's resistor and capacitor corners against typical transistors.
-     - Recorded (``make crossings``, schematic, ``doc/crossings.rst``): every block works and every row holds.
+     - Recorded (``make crossings``, ``doc/crossings.rst``; offset and read on the extracted row, the other
+       benches on schematics): every block works and every row holds.
        The slow corner at 125 C in fast mode is kept as rows of the project's own (R3-4).
    * - R3-6
      - medium
