@@ -129,10 +129,9 @@ minimum clock period notes record; the fast and skewed corners were not run ther
 ## Runtime
 
 A read run takes about 206 s of CPU (11 runs at the five corners and ss at 125 C, 2270 s in all, on the
-extracted row). The whole of `.ci/run` on a clean clone of main with an empty HOME took 2033 s of wall time
-on 8 cores and 9326 s (155 minutes) of CPU, and ended in `SIGNOFF OPEN` for `kousa.toml`, with only the
+extracted row). The whole of `.ci/run` on a clean clone of main with an empty HOME took 1723 s of wall time
+on 8 cores and 9142 s (152 minutes) of CPU, and ended in `SIGNOFF OPEN` for `kousa.toml`, with only the
 rows of the model, the logic and the flow open, and `SIGNOFF PASS` for `sense_row.toml`. Of that, the
-benches of `kousa.toml` took 1348 s of wall time and its two planted faults 662 s, most of it the 100
-offset runs of `latch_minimum_size`. Three recorded runs of another worktree shared the cores during that
-run. On a 2-core machine the same CPU is about 78 minutes, within the 120 allowed, but past the 30 minutes
-that CI aims at.
+benches of `kousa.toml` took 970 s of wall time and its two planted faults 722 s, most of it the 100
+offset runs of `latch_minimum_size`. On a 2-core machine the same CPU is about 76 minutes, within the 120
+allowed, but past the 30 minutes that CI aims at.
