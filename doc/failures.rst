@@ -169,3 +169,29 @@ The rows of the slow corner at 125 C in fast mode give their own temperature, so
 ``signoff sim ... read`` that names a corner but no temperature also reads at 125 C. The first
 minimum-period bisection got two post logs for each step, took each step as a failure and ran twice the
 reads. The bisection now passes the temperature of each case.
+
+Wire loads of the amplifier estimated too low
+---------------------------------------------
+
+The sense_amp schematic carried 2 fF on DL and DLB and 1 fF on VS, ENSAI and ENSAII. The drawn row
+extracts 10, 10, 7.6, 19.9 and 5.2 fF (``signoff extract signoff/sense_row.toml sa_row``), so the coupling
+bench and the replica had timed a lighter amplifier than the one that is read. The schematic now carries
+the extracted values. VS still falls below 10% of VDD 65 to 106 ps before the pass-gate turn-off at the
+five corners (coupling bench, 0.9 V, -40 C), and the access at ss_cold in fast mode went from 3.06 ns
+(first cut, schematic) to 3.15 ns (extracted row).
+
+Offset bench load on a stored state
+-----------------------------------
+
+The offset bench left out_row's latch in whatever state the operating point gave it, and the NAND
+latch loads DL and DLB unequally depending on that state. The same bench read -5.8 mV without mismatch on
+the schematic and +4.7 mV on the extracted row, partly from the stored state alone. The offset and
+decisions benches now hold RESET_N low for the first nanosecond, so out_row starts from its reset state.
+
+Decisions read mid-regeneration
+-------------------------------
+
+The decisions bench read the latch 0.4 ns after SAE_N. On the extracted row at 0.9 V and -40 C the latch
+had only 37 to 46 mV by then, so the bench mostly read back its 25 mV input. It now reads at 1 ns, the
+resolve budget at 0.9 V, where the least latch differential over 100 samples is 706 mV (tt, -40 and
+125 C, extracted row).
