@@ -17,7 +17,7 @@ CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 leaves = $(patsubst xschem/%.sch,build/sch/%.spice,$(wildcard $(patsubst %,xschem/%.sch,$(1))))
 
 .PHONY: all netlists layout read read-images check test clean fault-predecode rules min-period records \
-  slew-ratio latch-restore reset-release offset-passgate crossings
+  slew-ratio latch-restore reset-release offset-passgate crossings long-decisions standby-blocks plots
 all: netlists layout
 
 netlists: $(CELL_NETLISTS)
@@ -76,8 +76,14 @@ build/layout/sa_row.gds: layout/sa_row.tcl
 	@! grep -q -i -E '^error|error parsing' build/layout/sa_row.log || { grep -i error build/layout/sa_row.log; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
 
+# Python packages the scripts import, installed once per change of requirements.txt
+build/requirements.stamp: requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # the transistor read at typical, both modes
-read: netlists
+read: build/requirements.stamp netlists
 	signoff sim signoff/kousa.toml read --corner tt --at speed=0,1 -j 2
 	@for mode in 0.0 1.0; do echo "== tt, speed=$$mode"; cat build/signoff/kousa.sim.read/spec/read/tt_speed_$$mode/post.log; done
 
@@ -195,15 +201,36 @@ crossings: netlists layout
 	@grep -h "^[a-z_]* [a-z_]*.*:\|^row " build/crossings/*.log
 	@test ! -e build/crossings/failed || { echo "runs that failed:"; cat build/crossings/failed; exit 1; }
 
-test:
+test: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
+
+# recorded run, outside CI: standby leakage of each block at ff_hot, at the operating point with RST_N low
+standby-blocks: netlists layout
+	signoff sim bench/records.toml standby_blocks --corner ff_hot --out build/records/standby_blocks
+	@grep -h '_ua = ' build/records/standby_blocks/spec/standby_blocks/*/run.log
+
+# recorded run, outside CI: wrong decisions at 25 mV over 1250 mismatch samples of the decisions bench
+# (10,000 decisions) at tt, 0.9 V, at each end of the temperature range, seeds 1 to 1250
+LONG_JOBS ?= $(shell nproc)
+long-decisions: build/requirements.stamp netlists layout
+	@mkdir -p build/long
+	for temp in -40 125; do \
+	  signoff sim signoff/kousa.toml decisions --corner tt --at vdd=0.9 --at temp=$$temp --samples 1250 \
+	    -j $(LONG_JOBS) --out build/long/temp_$$temp > build/long/temp_$$temp.log || exit 1; \
+	done
+	$(PYTHON) scripts/long_decisions.py build/long/temp_-40 build/long/temp_125 | tee build/long/summary.txt
+
+# datasheet plots from the run folders of a whole sign-off run (make check leaves them in build/signoff/kousa)
+PLOT_RUN ?= build/signoff/kousa
+plots: build/requirements.stamp layout
+	$(PYTHON) scripts/plots.py --run $(PLOT_RUN) --gds build/layout/sa_row.gds --out doc
 
 # LU.b and wide-metal spacing by our own script; the layout target's rule writes the GDS
 rules: build/layout/sa_row.gds scripts/layout_rules.py
 	$(PYTHON) scripts/layout_rules.py $< --top sa_row
 
 # tests, then every configuration, then the list of what is still open
-check: netlists layout test rules
+check: build/requirements.stamp netlists layout test rules
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config; done
 	@echo "== signoff/pending"; cat signoff/pending

@@ -16,8 +16,8 @@ and Via1 spacing rules.
 
 .. image:: sa_row_layout.png
 
-The plot comes from the built GDS (``klayout -zz -rd gds=build/layout/sa_row.gds -rd
-png=doc/sa_row_layout.png -r scripts/plot_layout.py``).
+The plot comes from the built GDS, through ``scripts/plot_layout.py`` under KLayout, which ``make plots``
+runs with the other datasheet plots.
 
 Pitch
 -----
