@@ -17,7 +17,7 @@ CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 leaves = $(patsubst xschem/%.sch,build/sch/%.spice,$(wildcard $(patsubst %,xschem/%.sch,$(1))))
 
 .PHONY: all netlists layout read read-images check test clean fault-predecode rules min-period records \
-  slew-ratio latch-restore reset-release offset-passgate crossings
+  slew-ratio latch-restore reset-release offset-passgate crossings model-run logic-build logic
 all: netlists layout
 
 netlists: $(CELL_NETLISTS)
@@ -64,6 +64,35 @@ build/cells/row_decoder.spice build/cells/rom_array.spice build/cells/replica_ti
 build/cells/sense_amp.spice build/cells/sa_row.spice build/cells/out_row.spice:
 	@mkdir -p $(@D)
 	cat $^ | grep -v '^\.end$$' > $@
+
+# rom_ctrl and the real-number model in Icarus
+# Icarus stops at the ifnone paths of most kit cells, so only the flop that rom_ctrl uses is taken
+# from the kit's Verilog, with the timescale line ahead of it.
+KIT_VERILOG := $(KIT)/libs.ref/sg13g2_stdcell/verilog
+IVERILOG := iverilog -g2012
+build/kit/sg13g2_dfrbp_1.v: $(KIT_VERILOG)/sg13g2_stdcell.v
+	@mkdir -p $(@D)
+	awk '/^`timescale/ { scale = $$0 } /^module sg13g2_dfrbp_1 / { print scale; keep = 1 } \
+	  keep { print } keep && /^endmodule/ { exit }' $< > $@
+	@grep -q '^endmodule' $@ || { echo "no sg13g2_dfrbp_1 in $<"; rm -f $@; exit 1; }
+
+LOGIC_SOURCES := rtl/rom_ctrl.sv build/kit/sg13g2_dfrbp_1.v $(KIT_VERILOG)/sg13g2_udp.v
+build/model/model_run.vvp: model/model_run.sv model/kousa_model.sv $(LOGIC_SOURCES)
+	@mkdir -p $(@D)
+	$(IVERILOG) -s model_run -o $@ $^
+build/logic/logic_tb.vvp: bench/logic/logic_tb.sv model/kousa_model.sv $(LOGIC_SOURCES)
+	@mkdir -p $(@D)
+	$(IVERILOG) -s logic_tb -o $@ $^
+build/logic/reset_tb.vvp: bench/logic/reset_tb.sv $(LOGIC_SOURCES)
+	@mkdir -p $(@D)
+	$(IVERILOG) -s reset_tb -o $@ $^
+
+model-run: build/model/model_run.vvp
+logic-build: build/logic/logic_tb.vvp build/logic/reset_tb.vvp
+
+# the logic bench and the reset test, as signoff runs them
+logic:
+	$(PYTHON) scripts/logic_bench.py
 
 # sa_row layout, drawn by Magic with the kit's device generators
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc

@@ -105,7 +105,13 @@ bench or recorded run named beside it.
        rising edge was not made and the post counts its 8 bits as wrong. The address flops and the start
        flop left reset together on the later edge, and the first read after it (word 1) and every later
        read had 0 wrong bits. With 387 ps and 1 ns the first read (word 0) and all others had 0 wrong
-       bits. Later: the logic bench's reset sequences.
+       bits. Now: the logic bench and the reset test in CI (``logic``, rom_ctrl RTL with the kit's flop
+       model and the real-number model, Icarus, see the logic bench notes). The bench releases RST_N 100 ps
+       before and after a falling and a rising CLK edge and asserts it in mid-read in both modes, and
+       checks that RESET_N rises only on the second falling edge after the release, that no read is
+       made before it and that the first read after it is right: 0 failures in 984 checks. The reset
+       test counted 0 unknown outputs with RST_N low and A and SPEED unknown, with the clock running
+       and stopped.
    * - DR-8
      - medium
      - The CPU of the long runs was priced too low, near 400 CPU minutes in all.
@@ -147,7 +153,9 @@ bench or recorded run named beside it.
      - Now: three faults in CI, each on a short row: ``pass_gates_on_ensai`` (coupling_fraction, five
        coupling runs), ``latch_minimum_size`` (offset_sigma, the 100 offset runs at tt) and
        ``no_substrate_ties`` (the project's LU.b check, seconds). Their time is in the CI timing of the
-       README. Later: the logic fault, with the logic bench.
+       README. A fourth, ``reset_rising`` (the reset synchroniser clocked on the rising edge), must fail
+       logic_bench, whose two Icarus runs take under a second. On a patched copy the bench counted 12
+       failures (logic bench notes). Its time is not yet in the README.
    * - R2-1
      - medium
      - The address-to-WLEN race is checked on the synthesised rom_ctrl, which has no clock tree or port
