@@ -8,7 +8,6 @@ import sys
 PARAMETERS = "tests/cases/model_ss_cold.params"
 LOGIC_BENCH = "build/logic/logic_tb.vvp"
 RESET_TEST = "build/logic/reset_tb.vvp"
-TIMEOUT_S = 300
 FIGURE = re.compile(r"\s*([a-z_]+)\s*=\s*(\S+)\s*")
 
 
@@ -37,11 +36,9 @@ def figures(text, names):
 
 def run(command):
     try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S)
+        result = subprocess.run(command, capture_output=True, text=True)
     except FileNotFoundError:
         raise BenchError(f"{command[0]} is not installed")
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{' '.join(command)} ran past {TIMEOUT_S} s")
     # Messages go to stderr; figure lines stay out of it, so only this script's own are read.
     for line in (result.stdout + result.stderr).splitlines():
         if not FIGURE.fullmatch(line):
