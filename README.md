@@ -67,9 +67,10 @@ and port buffers of the routed rom_ctrl, which the read does not simulate yet.
 ## Use
 
 `make read` runs the transistor read at the typical corner in both modes and prints the words read with
-their figures. `make layout` draws sa_row into `build/layout/sa_row.gds`. `make check` builds the
-netlists and the layout, runs the tests, then `signoff run` on each configuration in `signoff/`, then
-prints `signoff/pending`.
+their figures. `make check` builds the netlists and the layout, runs the tests, then `signoff run` on each
+configuration in `signoff/`, then prints `signoff/pending`. Both first install the Python packages the
+scripts import (numpy, scipy, pytest, klayout and matplotlib, from `requirements.txt`), so they work on a
+fresh machine that has the kit and the tools below.
 
 ```
 make read
@@ -77,12 +78,15 @@ make check
 ```
 
 The project needs `signoff`, the sign-off command installed on the design machines, besides ngspice,
-xschem, Yosys, Magic, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is
-signed off. Until then the items that are still open are listed in `signoff/pending`, which CI prints.
-`.ci/run` installs what the checks import (numpy, pytest and klayout from `requirements.txt`) and runs `make check`.
-`make rules` measures LU.b and the wide-metal spacing on the drawn sense-amplifier row with our own script.
-`make read-images` reads the other ROM images in `tests/cases/` at ss_cold and sf_cold in both modes,
-outside CI (`doc/images.rst`).
+xschem, Yosys, Icarus Verilog, Magic, KLayout, OpenROAD with its flow scripts under `$FLOW_HOME`, and the
+IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Until then
+the items that are still open are listed in `signoff/pending`, which CI prints. `.ci/run` installs what
+the checks use and runs `make check`. `make rules` measures LU.b and the wide-metal spacing on the drawn
+sense-amplifier row with our own script. `make read-images` reads the other ROM images in `tests/cases/`
+at ss_cold and sf_cold in both modes, outside CI (`doc/images.rst`). `make plots` draws the datasheet's
+plots from the run folders that `make check` leaves in `build/signoff/kousa`.
+
+The datasheet is `doc/datasheet.rst`.
 
 The recorded runs stay outside CI and run the benches through `bench/records.toml`:
 
