@@ -35,7 +35,7 @@ class ReadError(Exception):
 
 # inputs
 
-def load_waves(path):
+def load_waves(path, required=WAVES):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
         raise ReadError(f"no waveform file {path}")
@@ -62,7 +62,7 @@ def load_waves(path):
     if np.any(np.diff(data[:, 0]) < 0):
         raise ReadError(f"{path}: time runs backwards")
     waves = {name: data[:, index] for index, name in enumerate(header)}
-    missing = [name for name in WAVES if name not in waves]
+    missing = [name for name in required if name not in waves]
     if missing:
         raise ReadError(f"{path}: missing {', '.join(missing)}")
     return waves
