@@ -18,7 +18,7 @@ leaves = $(patsubst xschem/%.sch,build/sch/%.spice,$(wildcard $(patsubst %,xsche
 
 .PHONY: all netlists layout read read-images check test clean fault-predecode rules min-period records \
   slew-ratio latch-restore reset-release offset-passgate crossings long-decisions standby-blocks plots \
-  model-run logic-build logic
+  model-run logic-build logic fault-latch-model
 all: netlists layout
 
 netlists: $(CELL_NETLISTS)
@@ -125,6 +125,26 @@ fault-predecode:
 	  $(MAKE) netlists && { signoff sim signoff/kousa.toml read --corner tt --at speed=1 || true; } | tee read.log
 	@grep -q 'bit_errors=[1-9]' build/faults/predecode/read.log && echo "swapped predecode lines caught" || \
 	  { echo "swapped predecode lines NOT caught"; exit 1; }
+
+# recorded run, outside CI: the model bench at tt, 0.9 V, low-voltage mode, on this clone and on a copy
+# with the latch pair at minimum size; the copy's offset sigma must come out at least twice as large.
+# A run that fails leaves no figures, and the target fails on that.
+LATCH_MODEL := build/faults/latch_model
+LATCH_POINT := --corner tt --at vdd=0.9 --at speed=0 -j 1
+fault-latch-model: netlists layout model-run
+	rm -rf $(LATCH_MODEL) && mkdir -p $(LATCH_MODEL)/copy
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(LATCH_MODEL)/copy
+	cd $(LATCH_MODEL)/copy && patch -p1 < tests/faults/latch_minimum_size.patch && $(MAKE) -s netlists layout model-run
+	signoff sim signoff/kousa.toml model $(LATCH_POINT) --out $(LATCH_MODEL)/clean > $(LATCH_MODEL)/clean.log 2>&1 || true
+	cd $(LATCH_MODEL)/copy && { signoff sim signoff/kousa.toml model $(LATCH_POINT) --out ../patched > ../patched.log 2>&1 || true; }
+	@for run in clean patched; do echo "== $$run"; \
+	  grep -E '^(offset_sigma_mv|offset_mean_mv|offset_clipped|p_wrong|wrong_expected|access_error_pct|tau_ns) = ' \
+	    $(LATCH_MODEL)/$$run/spec/model/*/command.log || { echo "$$run: no model figures"; exit 1; }; done
+	@clean=$$(sed -n 's/^offset_sigma_mv = //p' $(LATCH_MODEL)/clean/spec/model/*/command.log); \
+	  patched=$$(sed -n 's/^offset_sigma_mv = //p' $(LATCH_MODEL)/patched/spec/model/*/command.log); \
+	  awk -v clean="$$clean" -v patched="$$patched" 'BEGIN { exit !(patched >= 2 * clean) }' && \
+	  echo "minimum-size latch caught: offset sigma $$clean mV, $$patched mV with the patch" || \
+	  { echo "minimum-size latch NOT caught by the model bench's offset sigma"; exit 1; }
 
 # reads of the project's other ROM images at the cold corners in both modes, outside CI
 # The --at speed override also moves the rows' speed, so signoff's row verdicts mean nothing here:
@@ -260,7 +280,7 @@ rules: build/layout/sa_row.gds scripts/layout_rules.py
 	$(PYTHON) scripts/layout_rules.py $< --top sa_row
 
 # tests, then every configuration, then the list of what is still open
-check: build/requirements.stamp netlists layout test rules
+check: build/requirements.stamp netlists layout model-run test rules
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config; done
 	@echo "== signoff/pending"; cat signoff/pending

@@ -148,6 +148,11 @@ def signs_of(word):
     return [1 if (word >> bit) & 1 else -1 for bit in range(model_params.BITS)]
 
 
+def same_supply(waves, supply, run):
+    if abs(model_params.supply_of(waves) - supply) > 1e-3:
+        raise BenchError(f"{run} ran at {model_params.supply_of(waves):.3f} V, the decoder at {supply:.3f} V")
+
+
 def parameters_from_runs(folder, fast, image, row_of):
     word_on_row = {row: word for word, row in row_of.items()}
     replica_signs = signs_of(image[word_on_row[REPLICA_ROW]])
@@ -155,21 +160,26 @@ def parameters_from_runs(folder, fast, image, row_of):
     decoder = model_params.load(os.path.join(folder, "decoder", "waves.txt"), model_params.DECODER_WAVES)
     t_dec, _ = model_params.decoder_delay(decoder, [row_of[word] for word in DECODER_WORDS])
 
+    supply = model_params.supply_of(decoder)
     replica = {}
     for mode, label in ((1, "fast"), (0, "lv")):
         waves = model_params.load(os.path.join(folder, f"replica_{label}", "waves.txt"), model_params.REPLICA_WAVES)
+        same_supply(waves, supply, f"replica_{label}")
         replica[mode] = model_params.replica_read(waves, replica_signs)
 
-    sense = model_params.sense_fit(model_params.load(os.path.join(folder, "sense", "waves.txt"),
-                                                     model_params.SENSE_WAVES))
+    waves = model_params.load(os.path.join(folder, "sense", "waves.txt"), model_params.SENSE_WAVES)
+    same_supply(waves, supply, "sense")
+    sense = model_params.sense_fit(waves)
 
-    samples = []
+    samples, clipped = [], 0
     for seed in SEEDS:
-        samples += model_params.offset_samples(open(os.path.join(folder, f"offset_{seed}", "run.log")).read())
+        values, ends = model_params.offset_samples(open(os.path.join(folder, f"offset_{seed}", "run.log")).read())
+        samples += values
+        clipped += ends
     mean, sigma = model_params.offset_statistics(samples)
 
     parameters = {
-        "vdd_v": model_params.supply_of(decoder),
+        "vdd_v": supply,
         "t_dec_ns": t_dec * 1e9,
         "t_rep_fast_ns": replica[1]["t_rep"] * 1e9,
         "t_rep_lv_ns": replica[0]["t_rep"] * 1e9,
@@ -181,7 +191,7 @@ def parameters_from_runs(folder, fast, image, row_of):
         "t_cycle_fast_ns": replica[1]["t_cycle"] * 1e9,
         "t_cycle_lv_ns": replica[0]["t_cycle"] * 1e9,
     }
-    return parameters, len(samples)
+    return parameters, len(samples), clipped
 
 
 def transistor_read(folder, image_path, map_path):
@@ -200,8 +210,11 @@ def transistor_read(folder, image_path, map_path):
 
 
 def run_model(model, parameter_file, fast, folder):
-    if not os.path.isfile(model):
+    # Corners run at once, so the bench never builds the model itself; it only refuses a stale one.
+    if not os.path.isfile(os.path.join(ROOT, model)):
         raise BenchError(f"no model at {model}; build it first (make model-run)")
+    if model == MODEL and subprocess.run(["make", "-s", "-q", MODEL], cwd=ROOT).returncode != 0:
+        raise BenchError(f"{model} is older than its sources; run make model-run")
     command = ["vvp", "-n", model, f"+model_params={parameter_file}", f"+fast={fast}",
                "+words=" + "".join(f"{word:X}" for word in READ_WORDS),
                f"+period_ns={PERIOD_NS[fast]:g}", f"+input_mv={INPUT_MV}", f"+decisions={DECISIONS}"]
@@ -269,17 +282,20 @@ def main(argv=None):
         spice_cpu = run_all(jobs, args.jobs)
 
         # parameters
-        parameters, samples = parameters_from_runs(folder, fast, image, row_of)
+        parameters, samples, clipped = parameters_from_runs(folder, fast, image, row_of)
+        if abs(parameters["vdd_v"] - env["vdd"]) > 1e-3:
+            raise BenchError(f"the block runs ran at {parameters['vdd_v']:.3f} V, the corner's mode at {env['vdd']} V")
         parameter_file = place("model_params.txt")
         model_params.write_parameters(parameter_file, parameters, [
             f"kousa model parameters, {os.environ.get('SIGNOFF_CORNER', 'unnamed corner')}, "
             f"{'fast' if fast else 'low-voltage'} mode, written by scripts/model_bench.py",
             "both replica delays and cycles are from block runs at vdd_v; the slew is this mode's",
-            f"offset over {samples} amplifiers: eight of sa_row at each of {len(SEEDS)} seeds"])
+            f"offset over {samples} amplifiers, eight of sa_row at each of {len(SEEDS)} seeds, "
+            f"{clipped} of them at an end of the +-64 mV bisection"])
 
         # the transistor read and the model on the same words
         read = transistor_read(place("read"), image_path, map_path)
-        model = run_model(os.path.join(ROOT, args.model), parameter_file, fast, folder)
+        model = run_model(args.model, parameter_file, fast, folder)
         check_echo(model, parameters)
     except (BenchError, ParameterError, read_post.ReadError, OSError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
@@ -293,7 +309,7 @@ def main(argv=None):
                ("read_split_mv", read["split_mv"]), ("model_split_mv", model["split_mv"]),
                ("formula_split_mv", formula_split),
                ("model_bit_errors", model["bit_errors"]),
-               ("offset_samples", samples),
+               ("offset_samples", samples), ("offset_clipped", clipped),
                ("p_wrong", model["p_wrong"]), ("wrong_expected", model["wrong_expected"])]
     figures += [(name, parameters[name]) for name in model_params.PARAMETERS]
     figures.append(("spice_cpu_s", spice_cpu))

@@ -129,25 +129,27 @@ def sense_fit(waves, signs=SENSE_SIGNS, groups=SENSE_GROUPS):
 
 
 def offset_samples(text, bits=BITS):
-    """The offset of each amplifier from one seed's log, in mV."""
-    found = {}
+    """The offset of each amplifier from one seed's log in mV, and how many reached an end of the range."""
+    offsets, clipped = {}, {}
     for line in text.splitlines():
-        match = re.match(r"^offset_mv_(\d+)\s*=\s*(\S*)\s*$", line.strip())
+        match = re.match(r"^offset_(mv|clipped)_(\d+)\s*=\s*(\S*)\s*$", line.strip())
         if not match:
             continue
-        bit = int(match.group(1))
+        kind, bit, text_value = match.group(1), int(match.group(2)), match.group(3)
+        found = offsets if kind == "mv" else clipped
         if bit in found:
-            raise ParameterError(f"offset of bit {bit} printed twice")
+            raise ParameterError(f"offset_{kind} of bit {bit} printed twice")
         try:
-            value = float(match.group(2))
+            value = float(text_value)
         except ValueError:
-            raise ParameterError(f"offset of bit {bit} reads '{match.group(2)}'")
-        if not math.isfinite(value) or abs(value) > 100:
-            raise ParameterError(f"offset of bit {bit} reads {value} mV")
+            raise ParameterError(f"offset_{kind} of bit {bit} reads '{text_value}'")
+        if not math.isfinite(value) or abs(value) > 100 or (kind == "clipped" and value not in (0, 1)):
+            raise ParameterError(f"offset_{kind} of bit {bit} reads {value}")
         found[bit] = value
-    if sorted(found) != list(range(bits)):
-        raise ParameterError(f"offsets of bits {sorted(found)}, {bits} expected")
-    return [found[bit] for bit in range(bits)]
+    for kind, found in (("mv", offsets), ("clipped", clipped)):
+        if sorted(found) != list(range(bits)):
+            raise ParameterError(f"offset_{kind} of bits {sorted(found)}, {bits} expected")
+    return [offsets[bit] for bit in range(bits)], int(sum(clipped.values()))
 
 
 def offset_statistics(samples):

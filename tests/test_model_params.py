@@ -176,16 +176,19 @@ def test_sense_fit_rejects_equal_splits():
 OFFSETS = [1.0, -2.0, 3.0, 0.5, -1.5, 2.5, 4.0, -0.5]
 
 
-def offset_log(values):
-    return "\n".join(f"offset_mv_{bit} = {value}\nlast_latch_mv_{bit} = 100" for bit, value in enumerate(values))
+def offset_log(values, clipped=()):
+    return "\n".join(f"offset_mv_{bit} = {value}\noffset_clipped_{bit} = {int(bit in clipped)}\n"
+                     f"last_latch_mv_{bit} = 100" for bit, value in enumerate(values))
 
 
 OFFSET_LOG = offset_log(OFFSETS)
 
 
 def test_offset_samples_and_statistics():
-    samples = model_params.offset_samples("ngspice noise\n" + OFFSET_LOG)
+    samples, clipped = model_params.offset_samples("ngspice noise\n" + OFFSET_LOG)
     assert samples == [1.0, -2.0, 3.0, 0.5, -1.5, 2.5, 4.0, -0.5]
+    assert clipped == 0
+    assert model_params.offset_samples(offset_log(OFFSETS, clipped=(2, 6)))[1] == 2
     mean, sigma = model_params.offset_statistics(samples)
     assert mean == pytest.approx(0.875)
     assert sigma == pytest.approx(np.std(samples, ddof=1))
@@ -197,6 +200,8 @@ def test_offset_samples_and_statistics():
     (OFFSET_LOG.replace("offset_mv_2 = 3.0", "offset_mv_2 = nan"), "nan"),
     (OFFSET_LOG + "\noffset_mv_0 = 1.0", "twice"),
     (OFFSET_LOG.replace("offset_mv_2 = 3.0", "offset_mv_2 = 9000"), "9000"),
+    (OFFSET_LOG.replace("offset_clipped_4 = 0", "offset_clipped_4 = 0.5"), "0.5"),
+    (OFFSET_LOG.replace("offset_clipped_4 = 0\n", ""), "offset_clipped of bits"),
 ])
 def test_offset_samples_reject_a_missing_or_garbled_log(log, message):
     with pytest.raises(ParameterError, match=message):
@@ -263,15 +268,16 @@ def bench_folder(tmp_path):
     write_waves(str(tmp_path / "sense" / "waves.txt"), sense_waves())
     for seed in model_bench.SEEDS:
         os.makedirs(tmp_path / f"offset_{seed}")
-        (tmp_path / f"offset_{seed}" / "run.log").write_text(offset_log([value + seed for value in OFFSETS]))
+        (tmp_path / f"offset_{seed}" / "run.log").write_text(
+            offset_log([value + seed for value in OFFSETS], clipped=(seed - 1,) if seed < 3 else ()))
     return image, row_of
 
 
 @pytest.mark.parametrize("fast", [1, 0])
 def test_parameters_from_runs_keep_the_modes_apart(tmp_path, fast):
     image, row_of = bench_folder(tmp_path)
-    parameters, samples = model_bench.parameters_from_runs(str(tmp_path), fast, image, row_of)
-    assert samples == 64
+    parameters, samples, clipped = model_bench.parameters_from_runs(str(tmp_path), fast, image, row_of)
+    assert (samples, clipped) == (64, 2)
     assert parameters["vdd_v"] == pytest.approx(VDD)
     assert parameters["t_dec_ns"] == pytest.approx(1.2, abs=0.002)
     assert parameters["t_rep_fast_ns"] == pytest.approx(0.5, abs=0.002)
@@ -283,6 +289,15 @@ def test_parameters_from_runs_keep_the_modes_apart(tmp_path, fast):
     samples = [value + seed for seed in model_bench.SEEDS for value in OFFSETS]
     assert parameters["offset_mean_mv"] == pytest.approx(np.mean(samples))
     assert parameters["offset_sigma_mv"] == pytest.approx(np.std(samples, ddof=1))
+
+
+def test_parameters_from_runs_fail_on_another_supply(tmp_path):
+    image, row_of = bench_folder(tmp_path)
+    waves = sense_waves()
+    waves["supply"] = waves["supply"] * 0.75
+    write_waves(str(tmp_path / "sense" / "waves.txt"), waves)
+    with pytest.raises(model_bench.BenchError, match="sense ran at 0.900 V"):
+        model_bench.parameters_from_runs(str(tmp_path), 1, image, row_of)
 
 
 def test_parameters_from_runs_fail_on_a_missing_run(tmp_path):

@@ -92,6 +92,7 @@ let level = 0
 let offset = 0
 let offset_mv = 0
 let latch_mv = 0
+let clipped = 0
 
 op
 let supply = v(vdd)
@@ -130,7 +131,9 @@ repeat 7
   end
 end
 
+* An offset beyond the range is kept at the end reached and flagged as clipped.
 foreach n 0 1 2 3 4 5 6 7
+  let clipped = 1
   if split_low$n gt 8
     let offset = split_high$n
   else
@@ -138,11 +141,13 @@ foreach n 0 1 2 3 4 5 6 7
       let offset = split_low$n
     else
       let offset = (split_low$n + split_high$n) / 2
+      let clipped = 0
     end
   end
   let offset_mv = offset * 1000
   let latch_mv = abs(decision$n) * 1000
   echo "offset_mv_$n = $&offset_mv"
+  echo "offset_clipped_$n = $&clipped"
   echo "last_latch_mv_$n = $&latch_mv"
 end
 .endc
