@@ -195,3 +195,27 @@ The decisions bench read the latch 0.4 ns after SAE_N. On the extracted row at 0
 had only 37 to 46 mV by then, so the bench mostly read back its 25 mV input. It now reads at 1 ns, the
 resolve budget at 0.9 V, where the least latch differential over 100 samples is 706 mV (tt, -40 and
 125 C, extracted row).
+
+Second read of the model's sense deck lost at ss_cold
+-----------------------------------------------------
+
+The sense deck of the model bench first precharged for 3 ns between its two reads. At ss_cold, 0.9 V, the
+losing latch node held its bitline down through the reopened pass-gate until VS had recharged, about 3.5
+ns (extracted sa_row), so the second read still saw the first read's levels and the split came out of
+sign. The deck now precharges for 6.2 ns.
+
+Replica deck timed from a clock glitch
+--------------------------------------
+
+In the model bench's replica deck the supply ramps from zero, and the clock buffer's output crossed half
+the supply for a moment at 0.18 ns. The first measured cycle took that as the CLK edge and read 17.6 ns at
+ss_cold, 0.9 V (extracted sa_row). The edge is now the last rising CLK crossing ahead of the wordline, and
+the test waveform carries such a glitch.
+
+Fast-mode cycle cut off at the low-voltage supply
+-------------------------------------------------
+
+The replica deck first ran one period of its own mode, 10 ns in fast mode. In a low-voltage run at ss_cold
+it runs fast mode at 0.9 V too, where the cycle takes 11.5 ns (extracted sa_row), so the start flop's
+reset had not been released when the run ended and the bench failed. The deck now runs 20 ns after its one
+CLK edge in either mode.

@@ -95,6 +95,10 @@ The recorded runs stay outside CI and run the benches through `bench/records.tom
 | `make reset-release` | reads with RST_N released 0 ps to 1 ns before the first falling CLK edge, ss_cold | 22 min |
 | `make offset-passgate` | offset sigma, extracted as in CI, and on a copied schematic with mismatch on every device and on the pass-gates only | 57 min |
 
+`make fault-latch-model` runs the model bench at tt, 0.9 V in low-voltage mode, on the clone and on a copy
+with the latch pair at minimum size, and prints the offset sigma and the model's expected wrong decisions
+of both (6 min of CPU, `doc/model_bench.rst`).
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -134,4 +138,5 @@ on 8 cores and 9142 s (152 minutes) of CPU, and ended in `SIGNOFF OPEN` for `kou
 rows of the model, the logic and the flow open, and `SIGNOFF PASS` for `sense_row.toml`. Of that, the
 benches of `kousa.toml` took 970 s of wall time and its two planted faults 722 s, most of it the 100
 offset runs of `latch_minimum_size`. On a 2-core machine the same CPU is about 76 minutes, within the 120
-allowed, but past the 30 minutes that CI aims at.
+allowed, but past the 30 minutes that CI aims at. The model bench came later and is not in that timing.
+Its ten runs take 179 to 260 s of CPU each, 36 minutes in all (`doc/model_bench.rst`).
