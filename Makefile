@@ -260,15 +260,19 @@ standby-blocks: netlists layout
 	@grep -h '_ua = ' build/records/standby_blocks/spec/standby_blocks/*/run.log
 
 # recorded run, outside CI: wrong decisions at 25 mV over 1250 mismatch samples of the decisions bench
-# (10,000 decisions) at tt, 0.9 V, at each end of the temperature range, seeds 1 to 1250
+# (10,000 decisions) at tt, 0.9 V, at each end of the temperature range, seeds 1 to 1250, beside the
+# count that the model predicts from the model bench's offset at the same point
 LONG_JOBS ?= $(shell nproc)
-long-decisions: build/requirements.stamp netlists layout
+long-decisions: build/requirements.stamp netlists layout model-run
 	@mkdir -p build/long
 	for temp in -40 125; do \
 	  signoff sim signoff/kousa.toml decisions --corner tt --at vdd=0.9 --at temp=$$temp --samples 1250 \
 	    -j $(LONG_JOBS) --out build/long/temp_$$temp > build/long/temp_$$temp.log || exit 1; \
+	  signoff sim signoff/kousa.toml model --corner tt --at vdd=0.9 --at temp=$$temp --at speed=0 \
+	    --out build/long/model_$$temp > build/long/model_$$temp.log || exit 1; \
 	done
-	$(PYTHON) scripts/long_decisions.py build/long/temp_-40 build/long/temp_125 | tee build/long/summary.txt
+	$(PYTHON) scripts/long_decisions.py build/long/temp_-40 build/long/temp_125 \
+	  --model build/long/model_-40 build/long/model_125 | tee build/long/summary.txt
 
 # datasheet plots from the run folders of a whole sign-off run (make check leaves them in build/signoff/kousa)
 PLOT_RUN ?= build/signoff/kousa

@@ -35,9 +35,9 @@ Logic bench
 -----------
 
 ``bench/logic/logic_tb.sv`` puts rom_ctrl and the real-number model together as a system would use kousa.
-The model runs with ``tests/cases/model_ss_cold.params``, typed by hand from recorded runs at ss_cold.
-With it the access is 6.21 ns in low-voltage mode and 6.1 ns in fast mode (fast mode reads slow in this
-file, see the model notes), and the least periods are 13.00 ns and 7.05 ns, so the bench's 10 and 20 ns
+The model runs with ``tests/cases/model_ss_cold.params``, typed by hand from the model bench's run at
+ss_cold in low-voltage mode. With it the access is 6.31 ns in low-voltage mode and 5.94 ns in fast mode
+(fast mode runs at 0.9 V in this file, see the model notes), and the least periods are 13.00 ns and 7.05 ns, so the bench's 10 and 20 ns
 periods leave little room. Each cycle starts at a falling edge, where A and SPEED change, and the rising
 edge comes half a period later. The sequences, in order:
 

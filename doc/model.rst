@@ -51,8 +51,8 @@ output latch then drives DOUT after ``t_out``. The access time from the rising C
     access = t_dec + t_rep + t_reg + t_out
 
 For example, with the logic bench's parameters in low-voltage mode (``tests/cases/model_ss_cold.params``)
-the split is 336 mV/ns x 0.565 ns = 189.8 mV, the regeneration 0.214 ns x ln(450 / 189.8) = 0.185 ns,
-and the access 4.52 + 0.565 + 0.185 + 0.945 = 6.215 ns. The model keeps the access and split of the last
+the split is 129 mV/ns x 1.48 ns = 190.9 mV, the regeneration 0.058 ns x ln(450 / 190.9) = 0.050 ns,
+and the access 3.40 + 1.48 + 0.050 + 1.38 = 6.31 ns. The model keeps the access and split of the last
 read that resolved in ``last_access_ns`` and ``last_split_mv``.
 
 Amplifier offset
@@ -132,9 +132,10 @@ byte a line in word order, ``#`` comments, 16 words.
      - ns
      - CLK rising to the end of the self-timed cycle, the least period of the mode
 
-The parameters of a corner are meant to come from block runs at that corner, which the model bench
-makes. So far the project holds two hand-typed files in ``tests/cases/``.
-``model_ss_cold.params`` is the logic bench's, and each line names the recorded run it comes from.
+The parameters of a corner come from block runs at that corner, which the model bench makes
+(``doc/model_bench.rst``). The project also holds two hand-typed files in ``tests/cases/``.
+``model_ss_cold.params`` is the logic bench's, typed from the model bench's run at ss_cold in
+low-voltage mode with the least periods of the minimum clock period notes.
 ``model_equations.params`` is a made-up set for the test of the equations, in which the two modes differ
 in every term.
 
@@ -184,7 +185,7 @@ a bad option stops it with ``$fatal``. For example::
     make model-run
     vvp -n build/model/model_run.vvp +model_params=tests/cases/model_ss_cold.params +fast=0 +period_ns=20
 
-prints ``access_ns = 6.2147``, ``split_mv = 189.840``, ``bit_errors = 0`` and ``p_wrong = 3.800673e-08``.
+prints ``access_ns = 6.3097``, ``split_mv = 190.920``, ``bit_errors = 0`` and ``p_wrong = 1.395154e-06``.
 
 Tests
 -----

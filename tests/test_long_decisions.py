@@ -48,3 +48,32 @@ def test_count_above_eight_fails(tmp_path):
 
 def test_empty_folder_fails(tmp_path, capsys):
     assert main([str(tmp_path)]) == 1
+
+
+def write_model(root, text):
+    folder = root / "spec" / "model" / "tt_speed_0_temp_-40_vdd_0.9"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+
+
+def test_model_prediction(tmp_path, capsys):
+    runs = tmp_path / "runs"
+    model = tmp_path / "model"
+    for index in range(1, 5):
+        write_sample(runs, index, sample(0, 800))
+    write_model(model, "offset_sigma_mv = 5.2\np_wrong = 2.5e-03\nwrong_expected = 2\n")
+    assert main([str(runs), "--model", str(model)]) == 0
+    assert "model predicts 0.08 wrong" in capsys.readouterr().out
+
+
+def test_model_without_p_wrong_fails(tmp_path):
+    runs = tmp_path / "runs"
+    model = tmp_path / "model"
+    write_sample(runs, 1, sample(0, 800))
+    write_model(model, "offset_sigma_mv = 5.2\np_wrong = n/a\n")
+    assert main([str(runs), "--model", str(model)]) == 1
+
+
+def test_model_count_must_match(tmp_path):
+    write_sample(tmp_path, 1, sample(0, 800))
+    assert main([str(tmp_path), str(tmp_path), "--model", str(tmp_path)]) == 1
