@@ -3,6 +3,8 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
 KIT := $(PDK_ROOT)/ihp-sg13g2
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 STDCELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -17,7 +19,7 @@ CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 leaves = $(patsubst xschem/%.sch,build/sch/%.spice,$(wildcard $(patsubst %,xschem/%.sch,$(1))))
 
 .PHONY: all netlists layout read read-images check test clean fault-predecode rules min-period records \
-  slew-ratio latch-restore reset-release offset-passgate crossings
+  slew-ratio latch-restore reset-release offset-passgate crossings wlen-margin
 all: netlists layout
 
 netlists: $(CELL_NETLISTS)
@@ -41,14 +43,19 @@ build/lvs/%.spice: xschem/%.sch
 spice/rom_array.spice rom/row_map.csv &: rom/image.hex scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py rom/image.hex --netlist spice/rom_array.spice --map rom/row_map.csv
 
-# rom_ctrl, synthesised to kit cells
-build/rom_ctrl/rom_ctrl.json: rtl/rom_ctrl.sv scripts/synth_rom_ctrl.tcl
-	@mkdir -p $(@D)
-	STDCELL_LIB=$(STDCELL_LIB) OUT=$@ yosys -q -l build/rom_ctrl/yosys.log -c scripts/synth_rom_ctrl.tcl
+# rom_ctrl, routed by the ORFS flow, with the extracted wire capacitance of each net
+ROUTED := build/flow/results/ihp-sg13g2/rom_ctrl/base
+$(ROUTED)/6_final.v $(ROUTED)/6_final.spef &: rtl/rom_ctrl.sv $(wildcard flow/*) scripts/flow.sh scripts/flow_report.py
+	scripts/flow.sh build/flow
 
-build/cells/rom_ctrl.spice: build/rom_ctrl/rom_ctrl.json scripts/netlist_spice.py
+build/rom_ctrl/routed.json: $(ROUTED)/6_final.v
 	@mkdir -p $(@D)
-	$(PYTHON) scripts/netlist_spice.py $< --top rom_ctrl --kit-spice $(STDCELL_SPICE) \
+	yosys -q -l build/rom_ctrl/yosys.log \
+	  -p 'read_liberty -lib $(STDCELL_LIB); read_verilog $<; hierarchy -check -top rom_ctrl; write_json $@'
+
+build/cells/rom_ctrl.spice: build/rom_ctrl/routed.json $(ROUTED)/6_final.spef scripts/netlist_spice.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/netlist_spice.py $< --spef $(ROUTED)/6_final.spef --top rom_ctrl --kit-spice $(STDCELL_SPICE) \
 	  --ports "CLK RST_N A0 A1 A2 A3 SPEED ADDR0 ADDR1 ADDR2 ADDR3 ADDR_N0 ADDR_N1 ADDR_N2 ADDR_N3 FAST RESET_N" -o $@
 
 # one self-contained netlist per listed cell: its leaves, then its upper level
@@ -165,6 +172,12 @@ offset-passgate: netlists layout build/records/offset_copy.spice build/records/o
 	signoff sim signoff/kousa.toml offset --corner tt --at temp=-40 -j 3 --out build/records/offset_all
 	signoff sim bench/records.toml offset_copy --corner tt -j 3 --out build/records/offset_copy
 	signoff sim bench/records.toml offset_passgate --corner tt -j 3 --out build/records/offset_passgate
+
+# recorded runs outside CI (R2-1): the replica bench and its copy with the routed rom_ctrl ahead of it,
+# ss in fast mode at -40 and 125 C
+wlen-margin: netlists layout
+	signoff sim bench/records.toml replica replica_ctrl --corner ss_cold --at speed=1 --at temp=-40,125 -j 3 \
+	  --out build/wlen_margin
 
 # each block's shortest bench once at the crossings of the corners, outside CI; a run that fails is
 # listed at the end and fails the target

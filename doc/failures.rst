@@ -195,3 +195,34 @@ The decisions bench read the latch 0.4 ns after SAE_N. On the extracted row at 0
 had only 37 to 46 mV by then, so the bench mostly read back its 25 mV input. It now reads at 1 ns, the
 resolve budget at 0.9 V, where the least latch differential over 100 samples is 706 mV (tt, -40 and
 125 C, extracted row).
+
+Power grid on a small core
+--------------------------
+
+The first floorplan of rom_ctrl had a 46 um square core, and the flow's stock power grid stopped with
+PDN-0185, because its TopMetal1 straps start 13.6 um into the core and need about 54 um. The core is now
+60.48 um square, most of it filler.
+
+Routed rom_ctrl behind the WLEN margin
+--------------------------------------
+
+The WLEN delay was sized for the address path of a bare kit flop plus three buffer delays (0.27 ns at
+ss_cold, 1.08 V) for the clock tree and port buffers of the routed rom_ctrl. The stock flow builds a
+root and a leaf clock buffer even on seven flops and puts a buffer on every output, and these add 0.38 to
+0.39 ns (replica_ctrl bench, ss_cold and ss at 125 C in fast mode, routed rom_ctrl with its extracted
+wire loads, other blocks schematic). WLEN then leads the address path by 17.3 to 17.7% instead of 30%,
+and the flow's setup slack against the same budget is -0.239 ns at the slow Liberty corner. A larger
+CTS cluster diameter, no sink clustering and buf_4 in the tree all left two buffer levels and the same
+delay. Not fixed yet: two more stages in the WLEN chain (0.09 ns each at ss_cold) would restore 30% and
+add about 0.18 ns to the access, and the item stands in ``signoff/pending``.
+
+Read energy with the routed rom_ctrl
+------------------------------------
+
+With the routed rom_ctrl the read at tt in fast mode took 3.126 pJ per access against the 3 pJ limit,
+up from 2.81 pJ. Before, the flops' clock pins hung on the CLK pin and were charged by the bench's
+driver, so the read never counted them. Now the clock tree charges them from VDD, and the hold and port
+buffers switch with the address. A probe deck of rom_ctrl alone at tt (not kept) showed 0.55 pJ a cycle
+against 0.23 pJ synthesised, 0.07 pJ of it in the dummy load that the tree builder hangs on the lighter
+leaf and 0.04 pJ in the hold buffers. The dummy load is now left out, and the read takes 3.056 pJ,
+still above the limit.
