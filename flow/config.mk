@@ -25,17 +25,14 @@ export CORE_AREA = 17.76 17.64 78.24 78.12
 export PLACE_DENSITY = 0.40
 export IO_CONSTRAINTS = $(KOUSA_ROOT)/flow/io.tcl
 
-# clock tree
-# Liberty's fanout limit of 8 binds the tree, so a leaf buffer drives eight flops at most. These are
-# the stock arguments without the dummy load that balances the two leaves. On seven flops that load
-# (a buf_8 input) only added energy to every cycle of the read.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size $(CTS_CLUSTER_SIZE) \
-  -distance_between_buffers $(CTS_BUF_DISTANCE) -dont_use_dummy_load
+# no clock tree
+# The seven flops sit within a few microns, and the stock tree put two levels of buf_2 (0.3 ns at the
+# slow corner) into CLK to ADDR, which races WLEN in the replica timing, and added 0.13 pJ to every
+# read. pre_cts.tcl takes the clock off before the tree builder runs, so it finds no clock net and the
+# flops stay on the CLK pin. Liberty's fanout limit of 8 still holds on the pin's seven sinks.
+export PRE_CTS_TCL = $(KOUSA_ROOT)/flow/pre_cts.tcl
 
-# Timing repair after the tree runs in post_cts.tcl, once the SDC is read again with the tree
-# propagated. SDC_FILE is unset by then, so the path goes under a name of our own.
+# Timing repair runs in post_cts.tcl, once the SDC is read again with the clock propagated. SDC_FILE is unset by then, so the path goes under a name of our own.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(KOUSA_ROOT)/flow/post_cts.tcl
 export KOUSA_SDC = $(SDC_FILE)
@@ -49,3 +46,7 @@ export FASTROUTE_TCL = $(KOUSA_ROOT)/flow/fastroute.tcl
 
 # fillers only, no decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# The decoder and the replica timing sit next to the outputs, and the read bench drives the inputs
+# through kit buffers, so port buffers would only add a stage to CLK to ADDR and energy to each read.
+export DONT_BUFFER_PORTS = 1

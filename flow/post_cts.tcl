@@ -1,4 +1,4 @@
-# timing repair on the built tree
+# timing repair with the clock propagated
 set ::clock_tree_built 1
 source $::env(KOUSA_SDC)
 repair_timing_helper
