@@ -225,4 +225,5 @@ driver, so the read never counted them. Now the clock tree charges them from VDD
 buffers switch with the address. A probe deck of rom_ctrl alone at tt (not kept) showed 0.55 pJ a cycle
 against 0.23 pJ synthesised, 0.07 pJ of it in the dummy load that the tree builder hangs on the lighter
 leaf and 0.04 pJ in the hold buffers. The dummy load is now left out, and the read takes 3.056 pJ,
-still above the limit.
+still above the limit. Not fixed yet: this row is the one that fails the whole sign-off with the routed
+rom_ctrl.

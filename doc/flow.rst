@@ -143,8 +143,9 @@ The block has 34 cells in 624 um2 (fillers left out):
 
 The setup miss is the address budget. At the slow corner CLK reaches the flops through the root and a
 leaf buffer in 0.339 ns, the flop takes 0.371 ns and the output buffer 0.139 ns, so FAST arrives
-0.849 ns after CLK against 0.610 ns, and the ADDR lines about as late. Timing repair can only size the output buffers. The tree itself
-has two levels even on seven flops, with or without sink clustering. The row ``flow_setup`` stays open
+0.849 ns after CLK against 0.610 ns, and the ADDR lines about as late. Timing repair can only size
+the output buffers. The tree itself has two levels even on seven flops, with or without sink
+clustering. The row ``flow_setup`` stays open
 in ``signoff/pending`` until the WLEN delay or the address path changes.
 
 The routed netlist in the read
@@ -154,7 +155,7 @@ The routed netlist in the read
 ``6_final.v`` and ``6_final.spef`` (``scripts/netlist_spice.py --spef``). The port order of the
 subcircuit is the one the top level uses. Each net gets its total extracted capacitance as one kit
 ``cparasitic`` to VSS, so the wire loads follow the cap corner as the schematic estimates do. Coupling
-capacitance is lumped to ground and wire resistance is left out, as in the extraction of sa_row. The 772
+capacitance is lumped to ground and wire resistance is left out, as in the extraction of sa_row. The 778
 filler cells carry no devices and are dropped by the flow's Verilog writer. The kit has no tap cells.
 An output that the flow leaves open gets a node of its own.
 
@@ -193,6 +194,13 @@ sa_row, schematic blocks). Every read had 0 wrong bits. The energy row (at most 
 kept) put the routed block at 0.55 pJ a cycle against 0.23 pJ synthesised, of which the clock tree and
 the flops' clock pins, now fed from VDD instead of the bench's driver, take about 0.13 pJ, the dummy
 load (since removed) 0.07 pJ and the hold buffers 0.04 pJ.
+
+The whole sign-off with the routed rom_ctrl (``signoff run signoff/kousa.toml -j 3``, 2026-12-25, 137
+minutes of CPU) held every other row it ran. Every read at every corner had 0 wrong bits, the worst
+access was 3.075 ns in fast mode and 6.06 ns in low-voltage mode (both ss_cold), the least split 139 mV
+(sf_cold, fast mode), and the power-up read had 0 wrong bits. The stretch row standby_leakage went from
+6.29 to 7.03 uA at ff_hot. The run ends in ``SIGNOFF FAIL`` on the energy row alone, besides the rows
+that ``signoff/pending`` lists.
 
 R2-1 on the routed netlist
 --------------------------
