@@ -162,18 +162,15 @@ bench or recorded run named beside it.
        buffers. Three buffers of about 0.1 ns would use up a 30% margin at ss_cold in fast mode.
      - The WLEN delay is built from a copy of the predecode gate and five stages of the kit buffer's sizes,
        and keeps at least three buffer delays beyond the 30% margin at every corner the replica bench ran.
-     - Now: the routed rom_ctrl (ORFS flow, with its clock tree, port buffers and extracted wire loads) is
-       the rom_ctrl of every bench, and the flow holds CLK to ADDR, ADDR_N and FAST to the 0.610 ns that
-       the margin leaves at ss and 125 C (``doc/flow.rst``). Recorded runs of the replica_ctrl bench
-       (``signoff sim bench/records.toml replica_ctrl --corner ss_cold --at speed=1``, and with
-       ``--at temp=125``, schematic blocks) put rom_ctrl ahead of replica_timing. The routed block adds
-       0.38 to 0.39 ns to the address path, about 4.3 buffer delays, and WLEN leads the path by 17.7% at
-       ss_cold and 17.3% at 125 C, 0.12 ns short of 30%, against 96.1% and 93.8% for the kit flop of the
-       replica bench. The read at ss_cold in fast mode (extracted sa_row) reads every word with 0 wrong
-       bits and an access of 3.075 ns (3.151 ns before), because WLEN rises earlier on the lighter CLK
-       pin, and the last predecode settles at 0.957 ns against 1.192 ns for WLEN. So the three buffer
-       delays stay, the 30% is not held, and ``flow_setup`` reads -0.239 ns. Both are open in
-       ``signoff/pending``.
+     - Now: the routed rom_ctrl (ORFS flow, hold buffers and extracted wire loads, no clock tree and no
+       port buffers) is the rom_ctrl of every bench, and the flow holds CLK to ADDR, ADDR_N and FAST to
+       the 0.651 ns that the margin leaves at ss and 125 C, with 0.177 ns of setup slack in
+       ``signoff run`` (``doc/flow.rst``). The stock tree and port buffers first added 0.38 ns and left 17%
+       of margin, so the flow builds no tree (``doc/failures.rst``). Recorded runs of the replica_ctrl
+       bench (``signoff sim bench/records.toml replica_ctrl --corner ss_cold --at speed=1 --at
+       temp=-40,125``, schematic blocks) put rom_ctrl ahead of replica_timing: WLEN leads the address
+       path by 80.1% at ss_cold and 81.0% at 125 C, 0.33 ns over 30%. The three buffer delays stay,
+       because the flow's derated timing needs them.
    * - R2-2
      - medium
      - With MP5 four times wider the pass-gates close before VS falls, the latch still holds the 25 mV, and

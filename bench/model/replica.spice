@@ -21,14 +21,8 @@ Xbfast FAST FAST_SRC VDD VSS sg13g2_buf_1
 
 Xdut CLK RESET_N FAST PCH_N WLEN SAE_N VDD VSS replica_timing
 
-* clock load of rom_ctrl: five flops and the two inverters of the reset synchroniser
-Xck0 CQ0 CQN0 CLK VSS RESET_N VDD VSS sg13g2_dfrbp_1
-Xck1 CQ1 CQN1 CLK VSS RESET_N VDD VSS sg13g2_dfrbp_1
-Xck2 CQ2 CQN2 CLK VSS RESET_N VDD VSS sg13g2_dfrbp_1
-Xck3 CQ3 CQN3 CLK VSS RESET_N VDD VSS sg13g2_dfrbp_1
-Xck4 CQ4 CQN4 CLK VSS RESET_N VDD VSS sg13g2_dfrbp_1
-Xcki0 CKN0 CLK VDD VSS sg13g2_inv_1
-Xcki1 CKN1 CLK VDD VSS sg13g2_inv_1
+* clock load: rom_ctrl itself, with its outputs on nodes of their own
+Xctrl CLK RESET_N VSS VSS VSS VSS FAST CA0 CA1 CA2 CA3 CAN0 CAN1 CAN2 CAN3 CFAST CRESET_N VDD VSS rom_ctrl
 
 * routing as in the top level
 Xw_sae SAE_N VSS cparasitic C=5f
