@@ -9,10 +9,11 @@ SPEED pin selects a fast mode for 1.08 V and above, or a low-voltage mode with a
 for 0.9 V and above. The content is set by the contact mask (``rom/image.hex``). It is programmed with
 0x55 in even words and 0xAA in odd words for sign-off.
 
-Figures below come from three levels, named in every table: the schematic of the blocks with estimated
-wire loads, the sense-amplifier row extracted from its layout (the other blocks are schematics), and the
-real-number model. Unless a row says otherwise, they come from the ``signoff run`` of CI named in
-`Sign-off run`_.
+Figures below come from three levels, named in every table. "Extracted row" means a transistor run with
+the sense-amplifier row extracted from its layout, rom_ctrl routed with its extracted wire loads, and
+every other block a schematic with estimated wire loads. "Schematic" means the sense_amp schematic with
+the drawn row's wire loads. "Model" means the real-number model. Unless a row says otherwise, figures
+come from the ``signoff run`` of CI named in `Sign-off run`_.
 
 Pins
 ----
@@ -77,7 +78,9 @@ can come.
 PCH_N is the active-low precharge. It rises at the start of a read, and falls again once the amplifiers
 have fired, which also ends the wordline. SAE_N stays low until the replica bitline has recharged.
 
-A and SPEED need the kit flop's setup and hold around the rising edge. RST_N may be released at any time:
+A and SPEED can change right at the rising edge, so the pins need no hold time. The flow times them
+arriving half a period before the rising edge, as the benches drive them, and meets that with slack to
+spare. RST_N may be released at any time:
 the synchroniser takes it on a falling edge, and the first read after release is the first rising edge
 after that. If the release falls within about 0.2 ns of the falling edge (the flop's recovery window at
 ss_cold, 0.9 V), it is taken one falling edge later and the first rising edge after release makes no
@@ -130,8 +133,12 @@ split stays at least 80 mV, found by bisection on the transistor read with the e
      - 5.52 ns
      - 9.50 ns
 
-The tt, fs_hot and ff_hot corners were not run, and are faster than ss. We clock the benches at 10 ns
-in fast mode and 20 ns in low-voltage mode.
+The tt, fs_hot and ff_hot corners were not run, and are faster than ss. These runs were made on the
+synthesised rom_ctrl, before the routed one went in (``doc/min_period.rst``). The routed block moves CLK
+to WLEN by less than 0.05 ns at ss_cold in fast mode (1.26 ns before, 1.31 ns now) and adds 0.02 ns to
+the address path (``doc/flow.rst``), while the least period is set by the recovery of the bitlines and
+the replica, so we expect the figures to hold within the bisection's step. They were not run again. We
+clock the benches at 10 ns in fast mode and 20 ns in low-voltage mode.
 
 Electrical characteristics
 --------------------------
@@ -141,16 +148,155 @@ locked limits. The corners are tt (1.2 V, 27 C), ss_cold and sf_cold (0.9 V, -40
 125 C) and ff_hot (1.32 V, 125 C), with 1.08 V for fast mode at the slow and skewed corners. Margin is
 the distance to the limit as a share of the limit.
 
-.. include:: datasheet_rows.rst
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 30 10 12 20
+
+   * - Row
+     - Limit
+     - Figure at the worst corner
+     - Margin
+     - Level
+     - Run
+   * - function_typical
+     - 0 wrong bits
+     - 0 over 21 reads in each mode at tt
+     -
+     - extracted row
+     - read
+   * - function_corners
+     - 0 wrong bits
+     - 0 over 21 reads at all five corners in both modes
+     -
+     - extracted row
+     - read
+   * - access_fast
+     - at most 4 ns
+     - 3.19 ns at ss_cold, 1.08 V (2.07 ns at tt)
+     - 20%
+     - extracted row
+     - read
+   * - access_lv
+     - at most 15 ns
+     - 6.30 ns at ss_cold, 0.9 V (2.30 ns at tt)
+     - 58%
+     - extracted row
+     - read
+   * - split
+     - at least 80 mV
+     - 139 mV at sf_cold, fast mode (180 mV in low-voltage mode)
+     - 74%
+     - extracted row
+     - read
+   * - offset_sigma
+     - at most 10 mV
+     - 4.65 mV at -40 C, 4.49 mV at 125 C (tt, 0.9 V, 50 samples)
+     - 54%
+     - extracted row
+     - offset
+   * - coupling_fraction
+     - at least 90%
+     - 599% at sf_cold (0.9 V, -40 C; 742% at tt)
+     - large
+     - schematic
+     - coupling
+   * - energy
+     - at most 3 pJ
+     - 2.86 pJ per access at tt, 1.2 V, fast mode
+     - 4.6%
+     - extracted row
+     - read
+   * - model_agreement
+     - at most 10%
+     - 1.69% at ss_cold, low-voltage mode
+     - 83%
+     - model against extracted row
+     - model
+   * - standby_leakage (stretch)
+     - at most 2 uA
+     - 6.50 uA at ff_hot, 1.32 V, 125 C, unmet
+     - -225%
+     - extracted row
+     - standby
+   * - wrong_decisions (stretch)
+     - reported
+     - 0 in 100 samples of eight decisions at -40 C and at 125 C (tt, 0.9 V, 25 mV)
+     -
+     - extracted row
+     - decisions
+   * - logic_bench, logic_reset, flow_setup, flow_hold, flow_violations
+     - see `Logic`_
+     - all met
+     -
+     - RTL, routed netlist
+     - logic, flow
+
+The project holds three rows of its own besides. In fast mode the slow process is slower at 125 C than
+at -40 C, so access and split are also held there: 3.45 ns (limit 4 ns, 14% margin) and 131 mV (limit
+80 mV) at ss, 1.08 V, 125 C. After a supply ramp from 0 V with RST_N low, words 0, 5 and 10 read with 0
+wrong bits at ss_cold, 0.9 V, low-voltage mode (power_up bench, first access 6.19 ns).
+
+By corner, the read gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Access, fast
+     - Access, low-voltage
+     - Split, fast
+     - Split, low-voltage
+     - CLK to wordline, fast
+   * - tt (1.2 V, 27 C)
+     - 2.07 ns
+     - 2.30 ns
+     - 151 mV
+     - 224 mV
+     - 1.09 ns
+   * - ss_cold (1.08 / 0.9 V, -40 C)
+     - 3.19 ns
+     - 6.30 ns
+     - 144 mV
+     - 190 mV
+     - 1.78 ns
+   * - sf_cold (1.08 / 0.9 V, -40 C)
+     - 2.53 ns
+     - 4.63 ns
+     - 139 mV
+     - 180 mV
+     - 1.39 ns
+   * - fs_hot (1.08 / 0.9 V, 125 C)
+     - 2.74 ns
+     - 4.40 ns
+     - 141 mV
+     - 183 mV
+     - 1.39 ns
+   * - ff_hot (1.32 V, 125 C)
+     - 1.65 ns
+     - 1.94 ns
+     - 162 mV
+     - 252 mV
+     - 0.77 ns
+   * - ss at 125 C (1.08 V)
+     - 3.45 ns
+     - not run
+     - 131 mV
+     - not run
+     - 1.74 ns
+
+.. image:: access_split_corners.png
+
+The energy per access is 2.23 pJ at ss_cold and 3.91 pJ at ff_hot in fast mode. The specification's row
+is at tt only.
 
 Standby current
 ---------------
 
-With the clock stopped after a read, the whole read path draws 6.29 uA at ff_hot (1.32 V, 125 C), from
+With the clock stopped after a read, the whole read path draws 6.50 uA at ff_hot (1.32 V, 125 C), from
 the transient of the standby bench. The specification's stretch row asks for 2 uA, so that row is unmet.
 It gates nothing and is listed as unmet in ``signoff/pending``. The table splits the current by block,
 from the operating point with RST_N low and one ammeter on each block's supply (``make standby-blocks``,
-ff_hot, extracted amplifier row). The operating point sums to 6.02 uA, within 5% of the transient.
+ff_hot, extracted amplifier row). The operating point sums to 6.25 uA, 4% below the transient.
 
 .. list-table::
    :header-rows: 1
@@ -166,29 +312,188 @@ ff_hot, extracted amplifier row). The operating point sums to 6.02 uA, within 5%
    * - sa_row (extracted)
      - 0.65 uA
    * - rom_ctrl
-     - 0.51 uA
+     - 0.74 uA
    * - out_row
      - 0.33 uA
    * - total
-     - 6.02 uA
+     - 6.25 uA
+
+The array and the row decoder draw more than half of it.
 
 Logic
 -----
 
-rom_ctrl is synthesised from SystemVerilog and taken through the kit's stock OpenROAD flow
-(``scripts/flow.sh``). The routed netlist, with its clock tree, port buffers and extracted wire loads,
-is the one every transistor read simulates.
+rom_ctrl holds a two-flop reset synchroniser on the falling CLK edge and five kit flops for A[3:0] and
+SPEED. It is taken through the kit's stock OpenROAD flow (``scripts/flow.sh``, ``doc/flow.rst``) with no
+clock tree and no port buffers, and the routed netlist, with its extracted wire loads, is the rom_ctrl
+of every transistor bench. The SDC holds CLK to ADDR, ADDR_N and FAST to 0.651 ns at the slow corner,
+which keeps WLEN at least 30% behind the address path.
 
-.. include:: datasheet_logic.rst
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Run
+   * - flow_setup
+     - at least 0 ns
+     - 0.177 ns (slow, 1.08 V, 125 C, CLK to ADDR[0]); 0.427 ns at the fast corner
+     - flow bench, 5% derate
+   * - flow_hold
+     - at least 0 ns
+     - 0.132 ns (fast, 1.32 V, -40 C); 0.307 ns at the slow corner
+     - flow bench, 5% derate
+   * - flow_violations
+     - 0
+     - 0 (routing, antenna, slew, capacitance, fanout and the kit's KLayout rules)
+     - flow bench
+   * - logic_bench
+     - 0 failed checks
+     - 0 of 984 checks over 110 reads
+     - logic bench, Icarus, rom_ctrl RTL and the model
+   * - logic_reset
+     - 0 unknown outputs
+     - 0 over 1087 samples
+     - reset test, Icarus
+
+The block has 14 cells in 457 um2. Five of them are hold buffers on A and SPEED, because the SDC lets
+them change right at the rising edge, so those pins need no hold time. The logic bench reads every
+address in both modes back to back, changes SPEED between reads, asserts RST_N in the middle of reads
+and releases it near falling and rising edges, and checks the outputs of rom_ctrl and DOUT of the model
+(``doc/logic.rst``). Its planted fault, a synchroniser released on the rising edge, fails it with 12
+failed checks.
 
 Model
 -----
 
-``model/kousa_model.sv`` is the real-number model of the read path. Its access is the sum of the
-decoder delay, the replica delay of the mode, the regeneration time tau ln(VDD / 2 / split) and the
-output delay, with the split equal to the bitline slew times the replica delay. The model bench
-(``signoff sim signoff/kousa.toml model``) measures those parameters on block runs at each corner,
-runs the model, and compares its access with a four-word transistor read at the same corner.
+``model/kousa_model.sv`` is the real-number model of the read path (``doc/model.rst``). Its access is the
+sum of the decoder delay, the replica delay of the mode, the regeneration time tau ln(VDD / 2 / split)
+and the output delay, with the split equal to the bitline slew times the replica delay. The model bench
+(``doc/model_bench.rst``) measures those parameters on block runs at each corner, with eight offset
+seeds, runs the model, and compares its access with a four-word transistor read at the same corner.
+The model can then stand in for the transistors in runs too long for them, such as the wrong-decision
+rate below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mode, supply
+     - Transistor access
+     - Model access
+     - Error
+     - Transistor split
+     - Model split
+     - Offset mean, sigma
+     - p_wrong at 25 mV
+     - ngspice CPU
+   * - tt
+     - fast, 1.2 V
+     - 2.069 ns
+     - 2.090 ns
+     - 1.03%
+     - 151.4 mV
+     - 153.9 mV
+     - 4.71, 5.36 mV
+     - 3.9e-05
+     - 222 s
+   * - tt
+     - low-voltage, 1.2 V
+     - 2.304 ns
+     - 2.318 ns
+     - 0.59%
+     - 224.2 mV
+     - 226.6 mV
+     - 4.71, 5.36 mV
+     - 3.9e-05
+     - 234 s
+   * - ss_cold
+     - fast, 1.08 V
+     - 3.188 ns
+     - 3.238 ns
+     - 1.55%
+     - 144.7 mV
+     - 146.4 mV
+     - 2.92, 5.19 mV
+     - 5.3e-06
+     - 234 s
+   * - ss_cold
+     - low-voltage, 0.9 V
+     - 6.296 ns
+     - 6.402 ns
+     - 1.69%
+     - 190.0 mV
+     - 191.2 mV
+     - 1.76, 5.11 mV
+     - 1.4e-06
+     - 217 s
+   * - sf_cold
+     - fast, 1.08 V
+     - 2.526 ns
+     - 2.565 ns
+     - 1.53%
+     - 139.5 mV
+     - 141.3 mV
+     - 3.09, 5.30 mV
+     - 9.1e-06
+     - 225 s
+   * - sf_cold
+     - low-voltage, 0.9 V
+     - 4.634 ns
+     - 4.712 ns
+     - 1.68%
+     - 180.4 mV
+     - 181.1 mV
+     - 1.86, 5.20 mV
+     - 2.2e-06
+     - 211 s
+   * - fs_hot
+     - fast, 1.08 V
+     - 2.741 ns
+     - 2.756 ns
+     - 0.55%
+     - 140.7 mV
+     - 142.4 mV
+     - 4.73, 5.32 mV
+     - 3.5e-05
+     - 195 s
+   * - fs_hot
+     - low-voltage, 0.9 V
+     - 4.403 ns
+     - 4.413 ns
+     - 0.24%
+     - 183.4 mV
+     - 184.9 mV
+     - 3.47, 5.21 mV
+     - 9.1e-06
+     - 187 s
+   * - ff_hot
+     - fast, 1.32 V
+     - 1.651 ns
+     - 1.654 ns
+     - 0.14%
+     - 162.1 mV
+     - 163.5 mV
+     - 7.00, 5.54 mV
+     - 2.9e-04
+     - 216 s
+   * - ff_hot
+     - low-voltage, 1.32 V
+     - 1.932 ns
+     - 1.931 ns
+     - 0.03%
+     - 252.6 mV
+     - 254.6 mV
+     - 7.00, 5.54 mV
+     - 2.9e-04
+     - 226 s
+
+The error stays below 1.7% against the specification's 10%. The offset of the model bench comes from 64
+amplifiers (eight of the extracted row at each of eight seeds), and reads 5.1 to 5.5 mV where the offset
+row's 50 samples of one amplifier read 4.5 to 4.7 mV. Its mean is positive at every corner (1.8 to
+7.0 mV), so the amplifiers lean towards reading 0. No row holds the mean, and it is part of the model's
+wrong-decision rate.
 
 .. image:: model_agreement.png
 
@@ -225,22 +530,31 @@ sigma of the model bench at the same point (64 amplifiers, eight seeds).
 
 So the run saw no wrong decision where the model expects 0.09. A run this long can only bound the rate:
 with none in 20,000, the rate is below 1.5e-4 at 95% confidence. The model's figure depends on the far
-tail of the offset distribution, which 64 amplifiers do not show. The run took 10,140 s of CPU (two
-runs of ``signoff sim`` with two jobs each, 45 and 42 minutes of wall time).
+tail of the offset distribution, which 64 amplifiers do not show. The run was made on 2026-12-25 with
+the commands of the target, each temperature with two jobs (``-j 2``), and took 10,140 s of CPU for the
+decisions (45 and 42 minutes of wall time). Its model bench runs came from the synthesised rom_ctrl, which
+does not enter the offsets.
 
 Plots
 -----
-
-.. image:: access_split_corners.png
 
 .. image:: offset_histogram.png
 
 .. image:: sa_row_layout.png
 
-The plots are made by ``make plots`` (``scripts/plots.py``) from the run folders of a ``signoff run``,
-and the layout from the built GDS.
+The plots are made by ``make plots`` (``scripts/plots.py``) from the run folders of the sign-off run
+below, and the layout from the GDS that its build drew.
 
 Sign-off run
 ------------
 
-.. include:: datasheet_run.rst
+The figures of this datasheet that name no other run come from ``.ci/run`` on a clean clone of main
+(tree of commit b325d85) with an empty HOME, on 2026-12-25. It built every netlist, the layout of sa_row
+and the routed rom_ctrl from source, ran 201 pytest cases and the project's LU.b and wide-metal checks,
+and then ``signoff run`` on each configuration, in 2291 s of wall time on 8 cores. ``signoff/kousa.toml``
+ended in ``SIGNOFF PASS``: every row of the specification was measured and every binding row met. The
+standby stretch row is printed as missed and gates nothing. Its three planted faults were caught. ``signoff/sense_row.toml`` ended in ``SIGNOFF PASS`` (0 DRC errors,
+LVS match, resolve time of the extracted row within 1 ns at tt, ss_cold and ff_hot) and caught its
+layout fault (substrate ties left out). ``signoff/pending``
+lists what stays open: the standby stretch row and the replica slew ratio of DR-3, a design criterion
+of the project's own.

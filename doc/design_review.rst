@@ -123,8 +123,9 @@ bench or recorded run named beside it.
      - CLK to wordline could not be 1.0 ns in fast mode at 1.08 V.
      - ADDR_N comes from the flops' Q_N. The read bench prints CLK to WLEN, CLK to wordline and the last
        predecode settle.
-     - Now: read bench at ss_cold in CI. CLK to wordline there is 1.74 ns (schematic, 3e-4 tolerance), above the plan's 1.4 ns line
-       because of the margin of R2-1; the access still meets its limit.
+     - Now: read bench at ss_cold in CI. CLK to wordline there is 1.78 ns (extracted row, routed
+       rom_ctrl, 3e-4 tolerance), above the plan's 1.4 ns line because of the margin of R2-1; the access
+       still meets its limit.
    * - DR-10
      - medium
      - Minimum pass-gates add about 7 mV of offset, for about 8.5 mV in all.
@@ -150,12 +151,13 @@ bench or recorded run named beside it.
      - medium
      - A planted fault caught only by a read row would add 80 CPU minutes.
      - Each planted fault aims at a short row (coupling, offset, the LU.b check, the logic bench).
-     - Now: three faults in CI, each on a short row: ``pass_gates_on_ensai`` (coupling_fraction, five
-       coupling runs), ``latch_minimum_size`` (offset_sigma, the 100 offset runs at tt) and
-       ``no_substrate_ties`` (the project's LU.b check, seconds). Their time is in the CI timing of the
-       README. A fourth, ``reset_rising`` (the reset synchroniser clocked on the rising edge), must fail
-       logic_bench, whose two Icarus runs take under a second. On a patched copy the bench counted 12
-       failures (logic bench notes). Its time is not yet in the README.
+     - Now: four faults in CI, each on a short row: ``pass_gates_on_ensai`` (coupling_fraction, five
+       coupling runs), ``latch_minimum_size`` (offset_sigma, the 100 offset runs at tt),
+       ``no_substrate_ties`` (the project's LU.b check, seconds) and ``reset_rising`` (the reset
+       synchroniser clocked on the rising edge, logic_bench, two Icarus runs of under a second; 12 failed
+       checks on a patched copy, logic bench notes). Their time is in the CI timing of the README.
+       ``make fault-latch-model`` shows the latch fault moving the model bench's offset sigma from 5.18 to
+       23.96 mV (tt, 0.9 V, recorded, outside CI).
    * - R2-1
      - medium
      - The address-to-WLEN race is checked on the synthesised rom_ctrl, which has no clock tree or port

@@ -117,8 +117,10 @@ parameter as it was written, or the bench fails.
 Results
 -------
 
-All ten runs came from the command below, run twice with the same figures. Every block but sa_row is
-its schematic, and sa_row is the extracted row. The offsets come from the offset deck on the extracted row,
+The ten runs below are those of the ``signoff run`` of CI on a clean clone of main (2026-12-25), with
+the routed rom_ctrl. The same runs on the synthesised rom_ctrl, with the command below, read within
+0.1 ns of them, and their errors within 0.2 points. Every block but sa_row and rom_ctrl is its schematic, sa_row is the
+extracted row, and rom_ctrl is routed with its extracted wire loads. The offsets come from the offset deck on the extracted row,
 and the model's access, split and ``p_wrong`` from the model with the parameters of that run.
 
 ::
@@ -141,112 +143,113 @@ and the model's access, split and ``p_wrong`` from the model with the parameters
      - CPU
    * - tt
      - fast, 1.2 V
-     - 2.057 ns
-     - 2.075 ns
-     - 0.90%
+     - 2.069 ns
+     - 2.090 ns
+     - 1.03%
      - 151.4 mV
      - 153.9 mV
      - 4.71, 5.36 mV
-     - 3.9e-5
-     - 260 s
+     - 3.9e-05
+     - 222 s
    * - tt
      - low-voltage, 1.2 V
-     - 2.288 ns
-     - 2.305 ns
-     - 0.74%
+     - 2.304 ns
+     - 2.318 ns
+     - 0.59%
      - 224.2 mV
      - 226.6 mV
      - 4.71, 5.36 mV
-     - 3.9e-5
-     - 222 s
+     - 3.9e-05
+     - 234 s
    * - ss_cold
      - fast, 1.08 V
-     - 3.150 ns
-     - 3.200 ns
-     - 1.56%
-     - 144.6 mV
+     - 3.188 ns
+     - 3.238 ns
+     - 1.55%
+     - 144.7 mV
      - 146.4 mV
      - 2.92, 5.19 mV
-     - 5.3e-6
-     - 243 s
+     - 5.3e-06
+     - 234 s
    * - ss_cold
      - low-voltage, 0.9 V
-     - 6.200 ns
-     - 6.310 ns
-     - 1.77%
-     - 189.8 mV
-     - 190.8 mV
+     - 6.296 ns
+     - 6.402 ns
+     - 1.69%
+     - 190.0 mV
+     - 191.2 mV
      - 1.76, 5.11 mV
-     - 1.4e-6
-     - 245 s
+     - 1.4e-06
+     - 217 s
    * - sf_cold
      - fast, 1.08 V
-     - 2.496 ns
-     - 2.536 ns
-     - 1.58%
-     - 139.3 mV
+     - 2.526 ns
+     - 2.565 ns
+     - 1.53%
+     - 139.5 mV
      - 141.3 mV
      - 3.09, 5.30 mV
-     - 9.1e-6
-     - 179 s
+     - 9.1e-06
+     - 225 s
    * - sf_cold
      - low-voltage, 0.9 V
-     - 4.577 ns
-     - 4.646 ns
-     - 1.52%
+     - 4.634 ns
+     - 4.712 ns
+     - 1.68%
      - 180.4 mV
      - 181.1 mV
      - 1.86, 5.20 mV
-     - 2.2e-6
-     - 189 s
+     - 2.2e-06
+     - 211 s
    * - fs_hot
      - fast, 1.08 V
-     - 2.724 ns
-     - 2.738 ns
-     - 0.54%
-     - 140.9 mV
+     - 2.741 ns
+     - 2.756 ns
+     - 0.55%
+     - 140.7 mV
      - 142.4 mV
      - 4.73, 5.32 mV
-     - 3.5e-5
-     - 206 s
+     - 3.5e-05
+     - 195 s
    * - fs_hot
      - low-voltage, 0.9 V
-     - 4.370 ns
-     - 4.385 ns
-     - 0.35%
-     - 183.3 mV
-     - 185.2 mV
+     - 4.403 ns
+     - 4.413 ns
+     - 0.24%
+     - 183.4 mV
+     - 184.9 mV
      - 3.47, 5.21 mV
-     - 9.1e-6
-     - 183 s
+     - 9.1e-06
+     - 187 s
    * - ff_hot
      - fast, 1.32 V
-     - 1.642 ns
-     - 1.646 ns
-     - 0.26%
-     - 161.8 mV
-     - 163.4 mV
+     - 1.651 ns
+     - 1.654 ns
+     - 0.14%
+     - 162.1 mV
+     - 163.5 mV
      - 7.00, 5.54 mV
-     - 2.9e-4
+     - 2.9e-04
      - 216 s
    * - ff_hot
      - low-voltage, 1.32 V
-     - 1.927 ns
-     - 1.924 ns
-     - 0.13%
-     - 253.0 mV
-     - 254.4 mV
+     - 1.932 ns
+     - 1.931 ns
+     - 0.03%
+     - 252.6 mV
+     - 254.6 mV
      - 7.00, 5.54 mV
-     - 2.9e-4
-     - 218 s
+     - 2.9e-04
+     - 226 s
 
-The worst error is 1.77% at ss_cold in low-voltage mode. The model runs long by 4 to 110 ps in every run
-but ff_hot in low-voltage mode, where it is 3 ps short, and its split is 0.7 to 2.4 mV larger than the
-read's. We split the read's access into its stages at ss_cold in low-voltage mode. CLK to wordline and
+The worst error is 1.69% at ss_cold in low-voltage mode. The model runs long by 2 to 107 ps in every run
+but ff_hot in low-voltage mode, where it is 1 ps short, and its split is 0.7 to 2.4 mV larger than the
+read's. On the synthesised rom_ctrl we split the read's access into its stages at ss_cold in low-voltage
+mode. CLK to wordline and
 wordline to SAE_N agree with the decoder and replica decks within 20 ps, and 105 of the 110 ps lie
 between SAE_N and DOUT (1.33 ns in the read, 1.43 ns from the sense deck's fit). The sense deck takes
-SAE_N from a kit buffer and has estimated wire for bitlines rather than a column. The ten runs took 36
-minutes of CPU in all. At tt and ff_hot both modes run at one supply, so their offsets are the same
+SAE_N from a kit buffer and has estimated wire for bitlines rather than a column. The ten runs of CI took
+36 minutes of ngspice CPU in all. At tt and ff_hot both modes run at one supply, so their offsets are the same
 draws.
 
 The offset mean is positive at every corner, from 1.8 mV at ss_cold to 7.0 mV at ff_hot, so the

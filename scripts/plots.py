@@ -156,11 +156,11 @@ def plot_model(spec, out):
     fig, axis = plt.subplots(figsize=(6.0, 3.4))
     positions = np.arange(len(CORNERS))
     for speed, mode in MODES.items():
-        runs = [figures(run_folder(spec, "model", corner, speed) / "run.log") for corner in CORNERS]
-        for name in ("transistor_access_ns", "model_access_ns"):
+        runs = [figures(run_folder(spec, "model", corner, speed) / "command.log") for corner in CORNERS]
+        for name in ("read_access_ns", "model_access_ns"):
             if any(name not in run for run in runs):
                 raise PlotError(f"a model run has no {name}")
-        axis.plot(positions, [run["transistor_access_ns"] for run in runs], "o-", label=f"{mode}, transistors")
+        axis.plot(positions, [run["read_access_ns"] for run in runs], "o-", label=f"{mode}, transistors")
         axis.plot(positions, [run["model_access_ns"] for run in runs], "x--", label=f"{mode}, model")
     axis.set_xticks(positions, CORNERS, fontsize=8)
     axis.set_ylabel("access (ns)")
