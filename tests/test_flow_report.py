@@ -12,6 +12,8 @@ CASES = os.path.join(os.path.dirname(__file__), "cases", "flow")
 ROUTE_LOG = ("logs", "5_2_route.log")
 DRC = ("reports", "5_route_drc.rpt")
 KLAYOUT = ("reports", "6_drc.lyrdb")
+# The KLayout report is kept under a plain name, so that no file here looks like real flow output.
+CASE_NAMES = {"6_drc.lyrdb": "6_drc_lyrdb.xml"}
 
 
 def report(work, where):
@@ -25,7 +27,7 @@ def work(tmp_path):
         shutil.copy(os.path.join(CASES, name), tmp_path / name)
     for where in (ROUTE_LOG, DRC, KLAYOUT):
         report(tmp_path, where).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(os.path.join(CASES, where[1]), report(tmp_path, where))
+        shutil.copy(os.path.join(CASES, CASE_NAMES.get(where[1], where[1])), report(tmp_path, where))
     return tmp_path
 
 

@@ -16,7 +16,7 @@ KIT = """* three cells in the kit's order
 .subckt sg13g2_buf_8 X A VDD VSS
 .ends
 """
-SPEF = os.path.join(os.path.dirname(__file__), "cases", "routed.spef")
+SPEF = os.path.join(os.path.dirname(__file__), "cases", "routed_spef.txt")
 
 
 def netlist(flop_pins=None):
