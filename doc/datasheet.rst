@@ -549,9 +549,11 @@ Sign-off run
 ------------
 
 The figures of this datasheet that name no other run come from ``.ci/run`` on a clean clone of main
-(tree of commit b325d85) with an empty HOME, on 2026-12-25. It built every netlist, the layout of sa_row
+(commit fd8627b) with an empty HOME, on 2026-12-25. An earlier run on the tree of b325d85, which differs
+only in documents, the plot script and the names of two test inputs, gave the same figures, and the
+plots were drawn from its run folders. It built every netlist, the layout of sa_row
 and the routed rom_ctrl from source, ran 201 pytest cases and the project's LU.b and wide-metal checks,
-and then ``signoff run`` on each configuration, in 2291 s of wall time on 8 cores. ``signoff/kousa.toml``
+and then ``signoff run`` on each configuration, in 2309 s of wall time on 8 cores. ``signoff/kousa.toml``
 ended in ``SIGNOFF PASS``: every row of the specification was measured and every binding row met. The
 standby stretch row is printed as missed and gates nothing. Its three planted faults were caught. ``signoff/sense_row.toml`` ended in ``SIGNOFF PASS`` (0 DRC errors,
 LVS match, resolve time of the extracted row within 1 ns at tt, ss_cold and ff_hot) and caught its

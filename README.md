@@ -150,10 +150,10 @@ minimum clock period notes record; the fast and skewed corners were not run ther
 
 ## Runtime
 
-The whole of `.ci/run` on a clean clone of main with an empty HOME took 2291 s (38 minutes) of wall time
-on 8 cores and 10,216 s (170 minutes) of CPU, and ended in `SIGNOFF PASS` for both `kousa.toml` and
-`sense_row.toml`. Of that, the benches of `kousa.toml` took 1064 s of wall time and its three planted
-faults 1143 s, most of it the 100 offset runs of `latch_minimum_size`. A read run took about 206 s of
+The whole of `.ci/run` on a clean clone of main (fd8627b) with an empty HOME took 2309 s (38 minutes) of
+wall time on 8 cores and 10,814 s (180 minutes) of CPU, and ended in `SIGNOFF PASS` for both `kousa.toml`
+and `sense_row.toml`. Of that, the benches of `kousa.toml` took 1197 s of wall time and its three planted
+faults 1021 s, most of it the 100 offset runs of `latch_minimum_size`. A read run took about 206 s of
 CPU when it was last timed alone (on the synthesised rom_ctrl), a model bench run 190 to 235 s of ngspice
-CPU (36 minutes for its ten runs), the flow bench about one minute, and the logic bench under a second. On a 2-core machine the same CPU is about 85 minutes,
+CPU (36 minutes for its ten runs), the flow bench about one minute, and the logic bench under a second. On a 2-core machine the same CPU is about 90 minutes,
 within the 120 allowed, but CI is past the 30 minutes it aims at on 8 cores.
