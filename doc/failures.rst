@@ -255,3 +255,12 @@ leaf and 0.04 pJ in the hold buffers. Without the dummy load the read took 3.056
 buffers 2.99 pJ, with 0.40 pJ in rom_ctrl (a copy of the read bench with its own supply for rom_ctrl and
 replica_timing, tt, fast mode, not kept). Without the clock tree the read takes 2.86 pJ, 0.27 pJ of it in
 rom_ctrl.
+
+Model bench without its clock load after routing
+------------------------------------------------
+
+The model bench's replica deck stood in for rom_ctrl's clock load with five kit flops and two
+``sg13g2_inv_1``. The synthesised rom_ctrl used that inverter, so the cell netlist that signoff hands a
+command bench carried it. The routed rom_ctrl uses ``sg13g2_inv_2`` instead, and in the first CI run on
+it every replica deck stopped with "unknown subckt", so model_agreement had no value at any corner. The
+deck now loads CLK with the routed rom_ctrl itself, which is also the true load.
