@@ -93,7 +93,7 @@ C {lab_pin.sym} 420 270 0 0 {name=l91 lab=ENSAIB}
 C {lab_pin.sym} 380 300 0 0 {name=l92 lab=ENSAI}
 C {lab_pin.sym} 420 330 0 0 {name=l93 lab=VSS}
 C {lab_pin.sym} 420 300 2 0 {name=l94 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MP5 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MP5 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l96 lab=ENSAI}
 C {lab_pin.sym} -20 500 0 0 {name=l97 lab=VSS}
 C {lab_pin.sym} 20 530 0 0 {name=l98 lab=ENSAII}

@@ -1,0 +1,114 @@
+* order: tail fall against pass-gate turn-off on amplifier 0 of sa_row, 25 mV input
+
+.param input=0.025
+.param vsup = {speed == 1 ? vdd_fast : vdd}
+
+Vdd vdd 0 {speed == 1 ? vdd_fast : vdd}
+
+* bitline levels; the pair differs by exactly the input
+Vhigh high 0 {vsup}
+Vlow low 0 {vsup-input}
+
+* stimulus through kit buffers
+Vpch pch_in 0 pwl(0 0 2.1n 0 2.15n {vsup})
+Vsae sae_in 0 pwl(0 {vsup} 2.6n {vsup} 2.65n 0)
+Xbpch pch_n pch_in vdd 0 sg13g2_buf_2
+* out_row reset at the start, so its input load does not hang on an arbitrary stored state
+Vrst rst_in 0 pwl(0 0 1n 0 1.05n {vsup})
+Xbrst rst_n rst_in vdd 0 sg13g2_buf_1
+Xbsae sae_n sae_in vdd 0 sg13g2_buf_2
+
+* The bitlines are charged to the two levels and float from 2.1 ns. Small switches keep their
+* mismatch out of the input. Even bits hold BLB low and read 1, odd bits hold BL low and read 0.
+XPbl0 bl0 pch_n high vdd sg13_lv_pmos w=0.5u l=0.13u
+XPblb0 blb0 pch_n low vdd sg13_lv_pmos w=0.5u l=0.13u
+XPbl1 bl1 pch_n low vdd sg13_lv_pmos w=0.5u l=0.13u
+XPblb1 blb1 pch_n high vdd sg13_lv_pmos w=0.5u l=0.13u
+XPbl2 bl2 pch_n high vdd sg13_lv_pmos w=0.5u l=0.13u
+XPblb2 blb2 pch_n low vdd sg13_lv_pmos w=0.5u l=0.13u
+XPbl3 bl3 pch_n low vdd sg13_lv_pmos w=0.5u l=0.13u
+XPblb3 blb3 pch_n high vdd sg13_lv_pmos w=0.5u l=0.13u
+XPbl4 bl4 pch_n high vdd sg13_lv_pmos w=0.5u l=0.13u
+XPblb4 blb4 pch_n low vdd sg13_lv_pmos w=0.5u l=0.13u
+XPbl5 bl5 pch_n low vdd sg13_lv_pmos w=0.5u l=0.13u
+XPblb5 blb5 pch_n high vdd sg13_lv_pmos w=0.5u l=0.13u
+XPbl6 bl6 pch_n high vdd sg13_lv_pmos w=0.5u l=0.13u
+XPblb6 blb6 pch_n low vdd sg13_lv_pmos w=0.5u l=0.13u
+XPbl7 bl7 pch_n low vdd sg13_lv_pmos w=0.5u l=0.13u
+XPblb7 blb7 pch_n high vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* bitline wire
+XCbl0 bl0 0 cparasitic C=8f
+XCblb0 blb0 0 cparasitic C=8f
+XCbl1 bl1 0 cparasitic C=8f
+XCblb1 blb1 0 cparasitic C=8f
+XCbl2 bl2 0 cparasitic C=8f
+XCblb2 blb2 0 cparasitic C=8f
+XCbl3 bl3 0 cparasitic C=8f
+XCblb3 blb3 0 cparasitic C=8f
+XCbl4 bl4 0 cparasitic C=8f
+XCblb4 blb4 0 cparasitic C=8f
+XCbl5 bl5 0 cparasitic C=8f
+XCblb5 blb5 0 cparasitic C=8f
+XCbl6 bl6 0 cparasitic C=8f
+XCblb6 blb6 0 cparasitic C=8f
+XCbl7 bl7 0 cparasitic C=8f
+XCblb7 blb7 0 cparasitic C=8f
+
+Xrow bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 sae_n
++ dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7
++ dlb0 dlb1 dlb2 dlb3 dlb4 dlb5 dlb6 dlb7 vdd 0 sa_row
+Xout dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7
++ dlb0 dlb1 dlb2 dlb3 dlb4 dlb5 dlb6 dlb7 rst_n
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd 0 out_row
+
+* spare pass-gate for the turn-off threshold
+XPspare spare_d spare_g spare_s vdd sg13_lv_pmos w=2u l=0.25u
+Vspare_s spare_s 0 {vsup}
+Vspare_d spare_d 0 {vsup-0.05}
+Vspare_g spare_g 0 0
+
+.save v(vdd) v(sae_n) v(bl0) v(blb0) v(dl0) v(dlb0) v(xrow.xsa0.vs) v(xrow.xsa0.ensai) v(xrow.xsa0.ensaii) i(Vspare_s)
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+op
+let supply = v(vdd)
+set vdd_value = "$&supply"
+
+* pass-gate threshold at 100 nA times W/L, |Vds| 50 mV
+dc Vspare_g 0 $vdd_value 0.002
+let spare_current = abs(i(Vspare_s))
+meas dc gate_at_criterion when spare_current=8e-7 fall=1
+let threshold = $vdd_value - gate_at_criterion
+set threshold_value = "$&threshold"
+
+tran 5p 4.2n 0 5p
+meas tran t_sae when v(sae_n)=$vdd_value/2 fall=1
+
+* The extracted row has no device probe, so the pass-gate of the higher bitline turns off where
+* V(BL) - V(ENSAII) falls to the spare's threshold.
+let overdrive = v(bl0) - v(xrow.xsa0.ensaii)
+meas tran t_off when overdrive=$threshold_value fall=1
+let vs_limit = 0.1 * $vdd_value
+meas tran t_vs when v(xrow.xsa0.vs)=vs_limit fall=1
+meas tran vs_at_off find v(xrow.xsa0.vs) at=t_off
+let latch = v(dl0) - v(dlb0)
+meas tran latch_at_off find latch at=t_off
+
+let vs_lead_ps = (t_off - t_vs) * 1e12
+let sae_to_vs_ps = (t_vs - t_sae) * 1e12
+let sae_to_off_ps = (t_off - t_sae) * 1e12
+let vs_at_off_pct = 100 * vs_at_off / $vdd_value
+let threshold_mv = $threshold_value * 1000
+let latch_at_off_mv = latch_at_off * 1000
+echo "vs_lead_ps = $&vs_lead_ps"
+echo "sae_to_vs_ps = $&sae_to_vs_ps"
+echo "sae_to_off_ps = $&sae_to_off_ps"
+echo "vs_at_off_pct = $&vs_at_off_pct"
+echo "threshold_mv = $&threshold_mv"
+echo "latch_at_off_mv = $&latch_at_off_mv"
+.endc
+.end
