@@ -168,12 +168,14 @@ proc strips {dev even odd} {
     }
 }
 
-# Metal2 of one latch node carried on past its via, to the depth of the other node's
-# track, so that both nodes run equally long beside the supply strips and cross each
-# other's bar once.
+# Metal2 of a latch strip or gate stub carried on past its via to the far track of its
+# channel, ending as a via pad would, so that DL and DLB run equally deep and each
+# crosses the other's bar.
 proc carry {dev key index y} {
     set x [lindex [dict get $dev $key] $index]
-    vline m2 $x [dict get $dev [expr {$key eq "gates" ? "gate_y" : "contact_y"}]] $y
+    set start [dict get $dev [expr {$key eq "gates" ? "gate_y" : "contact_y"}]]
+    set end [expr {$y > $start ? $y + 0.15 : $y - 0.15}]
+    vline m2 $x $start $end
 }
 
 proc gate_leg {dev x} {
@@ -234,9 +236,39 @@ proc tracks {start n} {
     return $list
 }
 
+# A channel whose tracks are named in order from the bottom up. Each name becomes the
+# global PREFIX_NAME, and PREFIX_first and PREFIX_last hold the outer tracks.
+proc channel {prefix start names} {
+    set y $start
+    foreach name $names {
+        if {$name ne "gap"} {
+            upvar #0 ${prefix}_$name slot
+            set slot [grid $y]
+        }
+        set y [expr {$y + $::track}]
+    }
+    upvar #0 ${prefix}_first first ${prefix}_last last
+    set first [grid $start]
+    set last [grid [expr {$y - $::track}]]
+    return $last
+}
+
 set top_cell sa_row
 load $top_cell
 box values 0 0 0 0
+
+# Latch channels, bottom up: d under the NMOS row, c between it and the middle VDD rail,
+# b between that rail and the PMOS row, a between the PMOS row and the pass-gates. A bar
+# takes on the coupling of whatever it lies next to (a rail, a row of gates, the pass-gate
+# pads), so the orders were picked from the extraction to share that out between DL and
+# DLB. Two trims then even out what is left: the inner VS bar runs past its strips
+# towards the DLB bar above it, and the DLB bar of channel b runs past DL's.
+set order_d {dl gap dlb gap vs}
+set order_c {dlb gap dl}
+set order_b {dlb gap dl}
+set order_a {dlb gap dl pass}
+set vs_trim 0.25
+set dlb_trim 0.15
 
 # Heights: a row of devices leaves 0.75 um to the first track on its strip side and 1.1 um
 # beyond its widest finger on its gate side; a track keeps 0.85 um from a rail's centre.
@@ -252,14 +284,11 @@ lassign [tracks [expr {$y_inv_p + $finger_max + 1.1}] 2] f_sae f_ensai
 set y_inv_n [expr {$f_ensai + 1.1 + $finger_max}]
 lassign [tracks [expr {$y_inv_n + 0.75}] 2] e_ensai e_vs
 set y_vss [grid [expr {$e_vs + 0.85}]]
-lassign [tracks [expr {$y_vss + 0.85}] 5] d_dl d_gap d_dlb d_gap2 d_vs
-set y_latch_n [expr {$d_vs + 0.75}]
-lassign [tracks [expr {$y_latch_n + [dict get $latch_n w] + 1.1}] 3] c_dlb c_gap c_dl
-set y_vdd_mid [grid [expr {$c_dl + 0.85}]]
-lassign [tracks [expr {$y_vdd_mid + 0.85}] 3] b_dlb b_gap b_dl
-set y_latch_p [expr {$b_dl + 0.75}]
-lassign [tracks [expr {$y_latch_p + [dict get $latch_p w] + 1.1}] 5] a_dl a_gap a_dlb a_pass a_bl
-set y_pass [expr {$a_bl + 0.75}]
+set y_latch_n [expr {[channel d [expr {$y_vss + 0.85}] $order_d] + 0.75}]
+set y_vdd_mid [grid [expr {[channel c [expr {$y_latch_n + [dict get $latch_n w] + 1.1}] $order_c] + 0.85}]]
+set y_latch_p [expr {[channel b [expr {$y_vdd_mid + 0.85}] $order_b] + 0.75}]
+set y_pass [expr {[channel a [expr {$y_latch_p + [dict get $latch_p w] + 1.1}] $order_a] + 0.75}]
+set a_latch_last [expr {max($a_dl, $a_dlb)}]
 set head_w [expr {max([dict get $delay_p w], [dict get $inv2_p w])}]
 lassign [tracks [expr {$y_pass + [dict get $pass w] + 1.1}] 3] p_ensaii p_vss p_ensai
 set y_head_p [expr {$p_ensai + 1.1 + $head_w}]
@@ -276,7 +305,7 @@ set y_top [grid [expr {$y_vss_high + 0.6}]]
 # decides has its columns mirrored about the centre or runs on the centre line, so DL and
 # DLB, and BL and BLB, see the same coupling.
 array set column {
-    dl -1.2  dlb 1.2  bl -2.0  blb 2.0  vs 2.6  ensai 3.4
+    dl -1.2  dlb 1.2  bl -2.0  blb 2.0  pass 1.515  vs 2.6  ensai 3.4
     ensaii 0.0  head_ensai -0.6  head_ensaib 0.6  head_vss 1.2
 }
 
@@ -292,11 +321,12 @@ proc abba_row {prefix type size xc y names} {
 }
 
 proc amplifier {index} {
-    global pitch line column y_top y_vss y_vss_high y_vdd_low y_vdd_mid y_vdd_high
+    global pitch line column vs_trim dlb_trim y_top y_vss y_vss_high y_vdd_low y_vdd_mid y_vdd_high
     global y_inv_p y_inv_n y_latch_n y_latch_p y_pass y_head_p y_head_n
     global pass latch_p latch_n tail inv1_p inv1_n inv2_p inv2_n delay_p hold_n
     global g_ensai f_sae f_ensai e_ensai e_vs d_dl d_vs d_dlb c_dlb c_dl b_dlb b_dl
-    global a_dl a_dlb a_pass a_bl p_ensaii p_vss p_ensai q_ensai q_ensaii q_ensaib
+    global d_first c_last b_first a_latch_last
+    global a_dl a_dlb a_pass p_ensaii p_vss p_ensai q_ensai q_ensaii q_ensaib
     global s_ensaib s_ensai r_ensaii r_ensaib
     set xc [expr {$index * $pitch + $pitch / 2.0}]
     set name a$index
@@ -304,6 +334,7 @@ proc amplifier {index} {
     set x(ensai_left) [expr {$xc - $column(ensai)}]
     set x(ensai_right) [expr {$xc + $column(ensai)}]
     set x(vs_left) [expr {$xc - $column(vs)}]
+    set x(vs) $xc
     set x(vs_right) [expr {$xc + $column(vs)}]
     set x(head_vss_left) [expr {$xc - $column(head_vss)}]
     set x(head_vss_right) [expr {$xc + $column(head_vss)}]
@@ -363,27 +394,45 @@ proc amplifier {index} {
     set latch_right [lindex [dict get $mn2b contacts] 0]
     set gate_left [lindex [dict get $mn2a gates] 0]
     set gate_right [lindex [dict get $mn2b gates] 0]
-    carry $mn3a contacts 0 $d_dl
-    carry $mn3b contacts end $d_dl
-    carry $mp3a contacts end $b_dlb
-    carry $mp3b contacts 0 $b_dlb
-    foreach dev [list $mn2a $mn2b] {carry $dev gates 0 $c_dl}
-    foreach dev [list $mp4a $mp4b] {carry $dev gates 0 $a_dlb}
-    foreach y [list $d_dl $d_dlb $b_dl $b_dlb] {hline m3 $y $latch_left $latch_right}
+    foreach {dev k} [list $mn2a 1 $mn3a 0 $mn3b 1 $mn2b 0] {carry $dev contacts $k $d_first}
+    foreach {dev k} [list $mp3a 1 $mp4a 0 $mp4b 1 $mp3b 0] {carry $dev contacts $k $b_first}
+    foreach dev [list $mn2a $mn3a $mn3b $mn2b] {carry $dev gates 0 $c_last}
+    foreach dev [list $mp3a $mp4a $mp4b $mp3b] {carry $dev gates 0 $a_latch_last}
+    foreach y [list $d_dl $d_dlb $b_dl] {hline m3 $y $latch_left $latch_right}
+    hline m3 $b_dlb [expr {$latch_left - $dlb_trim}] [expr {$latch_right + $dlb_trim}]
     foreach y [list $c_dl $c_dlb $a_dl $a_dlb] {hline m3 $y $gate_left $gate_right}
-    hline m3 $d_vs $x(vs_left) $x(vs_right)
 
-    # pass-gates, mirrored about the centre: BL outside, DL inside
-    set mp1 [device ${name}_MP1 sg13_lv_pmos $pass 1 [expr {$xc - 1.2}] $y_pass up]
-    set mp2 [device ${name}_MP2 sg13_lv_pmos $pass 1 [expr {$xc + 1.2}] $y_pass up]
-    strips $mp1 $a_bl $a_pass
-    strips $mp2 $a_pass $a_bl
+    # VS leaves the NMOS row on short Metal3: the inner strips meet over the centre line
+    # and drop on a centre column, and each outer strip steps out to its own column.
+    # No VS bar then runs beside a latch bar, and VS crosses each one once, on the centre.
+    set vs_inner_left [lindex [dict get $mn3a contacts] 1]
+    set vs_inner_right [lindex [dict get $mn3b contacts] 0]
+    hline m3 $d_vs [expr {$vs_inner_left - $vs_trim}] [expr {$vs_inner_right + $vs_trim}]
+    rect m3 [expr {$x(vs_left) - 0.15}] [expr {$d_vs - 0.15}] \
+        [expr {[lindex [dict get $mn2a contacts] 0] + 0.15}] [expr {$d_vs + 0.15}]
+    rect m3 [expr {[lindex [dict get $mn2b contacts] 1] - 0.15}] [expr {$d_vs - 0.15}] \
+        [expr {$x(vs_right) + 0.15}] [expr {$d_vs + 0.15}]
+
+    # Pass-gates, mirrored about the centre with BL outside. Each inner contact sits right
+    # over its latch column, so DL and DLB drop straight down and BL steps out on a short pad.
+    set mp1 [device ${name}_MP1 sg13_lv_pmos $pass 1 [expr {$xc - $column(pass)}] $y_pass up]
+    set mp2 [device ${name}_MP2 sg13_lv_pmos $pass 1 [expr {$xc + $column(pass)}] $y_pass up]
+    foreach dev [list $mp1 $mp2] net {dl dlb} inner {end 0} {
+        if {abs([lindex [dict get $dev contacts] $inner] - $x($net)) > 0.001} {
+            error "pass-gate contact is off the $net column"
+        }
+    }
+    strips $mp1 $a_pass $a_pass
+    strips $mp2 $a_pass $a_pass
     gate_stub $mp1 $p_ensaii
     gate_stub $mp2 $p_ensaii
-    hline m3 $a_bl [lindex [dict get $mp1 contacts] 0] $x(bl)
-    hline m3 $a_bl [lindex [dict get $mp2 contacts] end] $x(blb)
-    hline m3 $a_pass [lindex [dict get $mp1 contacts] end] $x(dl)
-    hline m3 $a_pass [lindex [dict get $mp2 contacts] 0] $x(dlb)
+    # the DL and DLB via pads reach in towards the centre, for Metal3 area
+    rect m3 [expr {$x(dl) - 0.15}] [expr {$a_pass - 0.15}] [expr {$x(dl) + 0.35}] [expr {$a_pass + 0.15}]
+    rect m3 [expr {$x(dlb) - 0.35}] [expr {$a_pass - 0.15}] [expr {$x(dlb) + 0.15}] [expr {$a_pass + 0.15}]
+    set bl_contact [lindex [dict get $mp1 contacts] 0]
+    set blb_contact [lindex [dict get $mp2 contacts] end]
+    rect m3 [expr {$x(bl) - 0.2}] [expr {$a_pass - 0.15}] [expr {$bl_contact + 0.15}] [expr {$a_pass + 0.15}]
+    rect m3 [expr {$blb_contact - 0.15}] [expr {$a_pass - 0.15}] [expr {$x(blb) + 0.2}] [expr {$a_pass + 0.15}]
     hline m3 $p_ensaii [lindex [dict get $mp1 gates] 0] [lindex [dict get $mp2 gates] 0]
 
     # enable head: MP5 and MPI2 under the top VDD rail, MN6 and MNI2 under the top VSS rail
@@ -416,10 +465,10 @@ proc amplifier {index} {
     foreach y [list $a_pass $a_dl $b_dl $c_dl $d_dl] {via 3 $x(dl) $y}
     foreach y [list $a_pass $a_dlb $b_dlb $c_dlb $d_dlb] {via 3 $x(dlb) $y}
     foreach net {bl blb} {
-        vline m4 $x($net) $a_bl $y_top $line
-        via 3 $x($net) $a_bl
+        vline m4 $x($net) $a_pass $y_top $line
+        via 3 $x($net) $a_pass
     }
-    foreach net {vs_left vs_right} {
+    foreach net {vs_left vs vs_right} {
         vline m4 $x($net) $e_vs $d_vs $line
         via 3 $x($net) $e_vs
         via 3 $x($net) $d_vs
