@@ -20,7 +20,7 @@ leaves = $(patsubst xschem/%.sch,build/sch/%.spice,$(wildcard $(patsubst %,xsche
 
 .PHONY: all netlists layout read read-images check test clean fault-predecode rules min-period records \
   slew-ratio latch-restore reset-release offset-passgate crossings long-decisions standby-blocks plots \
-  model-run logic-build logic fault-latch-model wlen-margin
+  model-run logic-build logic fault-latch-model wlen-margin balance
 all: netlists layout
 
 netlists: $(CELL_NETLISTS)
@@ -296,8 +296,13 @@ plots: build/requirements.stamp layout
 rules: build/layout/sa_row.gds scripts/layout_rules.py
 	$(PYTHON) scripts/layout_rules.py $< --top sa_row
 
+# DL against DLB and VS against both in every amplifier of the extracted row, by our own script
+balance: build/layout/sa_row.gds build/cells/sa_row.spice scripts/row_balance.py
+	signoff extract signoff/sense_row.toml sa_row
+	$(PYTHON) scripts/row_balance.py build/extracted/sa_row.spice
+
 # tests, then every configuration, then the list of what is still open
-check: build/requirements.stamp netlists layout model-run test rules
+check: build/requirements.stamp netlists layout model-run test rules balance
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config; done
 	@echo "== signoff/pending"; cat signoff/pending
