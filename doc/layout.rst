@@ -2,7 +2,7 @@ Layout of sa_row
 ================
 
 sa_row holds the eight sense amplifiers side by side, one per bit pair, at a pitch of 8 um. The row is
-68 um wide (the eight amplifiers and a 2 um end on each side for the supply straps) and 44.1 um tall.
+68 um wide (the eight amplifiers and a 2 um end on each side for the supply straps) and 43.15 um tall.
 ``layout/sa_row.tcl`` draws it in Magic with the kit's device generators and writes
 ``build/layout/sa_row.gds``::
 
@@ -43,31 +43,30 @@ or through to a rail. Metal4 columns join the channels and carry BL, BLB, DL and
    * - Height (um)
      - Band
      - Contents
-   * - 43.1 to 44.1
-     - VSS rail at 43.5
+   * - 42.15 to 43.15
+     - VSS rail at 42.55
      - substrate ties
-   * - 39.0 to 43.1
+   * - 38.0 to 42.15
      - enable head, NMOS
      - MN6 and MNI2
-   * - 38.1 to 39.0
-     - VDD rail at 38.55
+   * - 37.2 to 38.0
+     - VDD rail at 37.6
      - well ties of the upper well
-   * - 33.8 to 38.1
+   * - 33.25 to 37.2
      - enable head, PMOS
      - MP5 and MPI2
-   * - 28.8 to 33.8
+   * - 28.25 to 33.25
      - pass-gates
      - MP1 and MP2, with the ENSAII bar above them
-   * - 22.1 to 28.8
+   * - 22.05 to 28.25
      - latch PMOS
-     - ABBA row of MP3 and MP4 halves, and the channel that takes BL, BLB, DL and DLB from the
-       pass-gates
-   * - 21.2 to 22.1
+     - ABBA row of MP3 and MP4 halves between channels b and a
+   * - 21.25 to 22.05
      - VDD rail at 21.65
      - well ties of the upper well
-   * - 13.5 to 21.2
+   * - 13.5 to 21.25
      - latch NMOS
-     - ABBA row of MN2 and MN3 halves, with the DL, DLB and VS bars below it
+     - ABBA row of MN2 and MN3 halves between channels d and c
    * - 12.7 to 13.5
      - VSS rail at 13.1
      - substrate ties
@@ -78,7 +77,30 @@ or through to a rail. Metal4 columns join the channels and carry BL, BLB, DL and
      - first inverter
      - MPI1 on the centre line, VDD rail at 0.6 with the well ties of the lower well
 
-MP5, MN6 and the second inverter sit next to the pass-gates, so ENSAII stays short (5.2 fF of wiring). ENSAI, which the 6 um MPI1 drives, is the net that runs the
+The latch nodes are joined in four channels of Metal3 tracks at a pitch of 0.55 um, one on each side
+of each latch row. A channel holds one DL bar and one DLB bar with an empty track between them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Channel
+     - Tracks, bottom up (um)
+     - Neighbours
+   * - d, under the NMOS row
+     - DL 13.95, DLB 15.05, VS pads 16.15
+     - VSS rail below, NMOS strips above
+   * - c, over the NMOS row
+     - DLB 19.7, DL 20.8
+     - NMOS gates below, VDD rail above
+   * - b, under the PMOS row
+     - DLB 22.5, DL 23.6
+     - VDD rail below, PMOS strips above
+   * - a, over the PMOS row
+     - DLB 26.3, DL 27.4, pass-gate pads 27.95
+     - PMOS gates below, pass-gates above
+
+MP5, MN6 and the second inverter sit next to the pass-gates, so ENSAII stays short (5.1 fF of wiring). ENSAI, which the 6 um MPI1 drives, is the net that runs the
 height of the amplifier instead.
 
 Common centroid and symmetry
@@ -93,25 +115,124 @@ row is a mirror image about the amplifier's centre.
 
 The wiring keeps DL and DLB alike, because any difference in what they couple to becomes an offset:
 
-- the pass-gates are mirrored about the centre, with BL and BLB outside and DL and DLB inside;
-- every net that moves while the latch decides (ENSAI, VS, SAE_N) runs on the centre line or on two
+- the pass-gates are mirrored about the centre with BL and BLB outside, and the inner contact of each
+  sits right over its DL or DLB column, so the latch node drops straight down and only BL steps out,
+  on a short pad, to its column;
+- every net that moves while the latch decides (ENSAI, VS, SAE_N) runs on the centre line or on
   mirrored columns, and its bars cross DL and DLB, or BL and BLB, equally often;
-- a DLB bar is as long as the DL bar of its channel, and each node's strips run as deep as the other's;
+- VS has no bar in channel d. The inner VS strips meet on a short bar over the centre and drop on a
+  centre column, and each outer strip steps out to its own column, so VS crosses each latch bar once,
+  on the centre column;
+- every latch strip and gate stub runs on to the far track of its channel, so DL and DLB reach equally
+  deep and each crosses the other's bar;
 - DL and DLB bars never lie on neighbouring tracks, which keeps their mutual capacitance (counted twice
   in the latch's differential load) small.
 
-Sign-off's extraction of the row (``signoff extract signoff/sense_row.toml sa_row``, 5 um tail) gives DL
-10.0 fF and DLB 10.3 fF of wiring, VS 7.6 fF, ENSAI 19.9 fF and ENSAII 5.2 fF for bit 0, each summed over
-its ground and coupling capacitors. The sense_amp schematic, which the coupling bench and the replica
-simulate, carries these as its estimated wire loads (10, 10, 7.5, 20 and 5 fF). The first estimates were
-2 fF on DL and DLB and 1 fF on the other nodes.
+Balance
+-------
+
+A bar takes on the coupling of whatever lies beside it, so the two bars of one channel differ even when
+they are equally long. The first drawing put the VS bar on the top track of channel d, 1.1 um from the
+DLB bar and 2.2 um from the DL bar, and the upper bar of channel a under the pass-gate bars. In every
+amplifier DLB then carried 0.29 to 0.31 fF more than DL and VS coupled 0.12 fF more to DLB. We took VS
+out of the channel as described above, swapped the bars of channel a and moved the pass-gates 0.315 um
+outwards so that DL and DLB need no bar on the pass track. Channel a lost a track, and the row is 0.55 um
+lower. The orders of the four channels were picked from the extraction so that what each bar lies next
+to is shared out between DL and DLB. Two trims even out the rest: the inner VS bar runs 0.25 um beyond
+its strips towards the DLB bar above it, and the DLB bar of channel b runs 0.15 um beyond the strips at
+each end. Both are set at the top of ``layout/sa_row.tcl``.
+
+``make balance`` extracts the row (``signoff extract signoff/sense_row.toml sa_row``) and runs
+``scripts/row_balance.py`` on it. The script sums every capacitor on each net and fails when DL and DLB
+of any amplifier differ by more than 0.05 fF, when VS couples to them more than 0.02 fF apart, or when a
+net, an amplifier or a line of the netlist cannot be read. The figures below come from that run at
+f81bef2, in fF, with the first drawing (ab4b2a1) beside them. Amplifiers 1 to 6 read alike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Amplifier
+     - C(DL)
+     - C(DLB)
+     - DLB - DL
+     - VS to DL
+     - VS to DLB
+     - ENSAI to VS
+     - ENSAI to ENSAII
+     - DL to DLB
+   * - 0
+     - 10.432
+     - 10.431
+     - -0.000
+     - 1.186
+     - 1.185
+     - 2.048
+     - 1.642
+     - 4.653
+   * - 1 to 6
+     - 10.418
+     - 10.416
+     - -0.003
+     - 1.186
+     - 1.185
+     - 2.048
+     - 1.642
+     - 4.653
+   * - 7
+     - 10.430
+     - 10.434
+     - +0.004
+     - 1.186
+     - 1.185
+     - 2.048
+     - 1.642
+     - 4.653
+   * - 0, first drawing
+     - 10.012
+     - 10.307
+     - +0.296
+     - 1.004
+     - 1.126
+     - 2.042
+     - 1.617
+     - 4.635
+   * - 7, first drawing
+     - 10.005
+     - 10.313
+     - +0.308
+     - 1.004
+     - 1.126
+     - 2.042
+     - 1.617
+     - 4.634
+
+The balanced row carries more wiring on DL (10.43 against 10.01 fF) and on VS (7.83 against 7.56 fF),
+where 0.24 fF of the 0.27 fF is coupling to DL and DLB. The order row on the extracted row moved by 0.1 to 0.5 ps (61.8 ps
+at ff_hot against 61.9 ps), and the resolve row by at most 5 ps.
+
+The lean was not what made the offset mean positive. With mismatch off and an 11-step bisection
+(scratch copies of ``bench/offset.spice``, not kept), amplifier 0 read +2.28 mV on the first drawing and
++2.49 mV on the balanced row at tt, 0.9 V, -40 C, and +7.12 and +6.80 mV at ff_hot. Without the out_row
+load the same runs read -0.15 and +0.05 mV at tt and +0.24 and -0.08 mV at ff_hot, and with DL and DLB
+swapped at the out_row inputs the 7-step bench read -2.54 mV. The mean therefore comes from the
+out_latch input, which loads DL and DLB according to its stored bit (0 after reset in the bench), and
+the old wiring lean was worth about 0.2 to 0.3 mV of it.
+
+Sign-off's extraction of the balanced row gives DL and DLB 10.43 fF of wiring, VS 7.83 fF, ENSAI
+19.5 fF and ENSAII 5.05 fF for amplifier 0, each summed over its ground and coupling capacitors. The
+sense_amp schematic, which the coupling bench and the replica simulate, carries these as its estimated
+wire loads: ENSAI to VS (2.05 fF), ENSAI to ENSAII (1.64 fF) and DL to DLB (4.65 fF) as coupling
+capacitors, and the rest of each net to VSS (5.78 fF on DL, DLB and VS, 15.85 fF on ENSAI and 3.41 fF on
+ENSAII). Its finger counts are those of the drawing. ENSAIB (3.8 fF) and the row's share of BL and BLB
+(2.6 fF each) have no load in the schematic. The first estimates were 2 fF on DL and DLB and 1 fF on the
+other nodes, and the first drawing's were 10, 10, 7.5, 20 and 5 fF, all to VSS.
 
 Ties and rails
 --------------
 
 Five rails of 0.8 um run the full width of the row in Metal1 and Metal2 with a Via1 row between them.
-Each has a tap row under it: substrate ties under the two VSS rails (13.1 um and 43.5 um) and well ties
-under the three VDD rails (0.6 um, 21.65 um and 38.55 um). Every NMOS lies within 6 um of a substrate
+Each has a tap row under it: substrate ties under the two VSS rails (13.1 um and 42.55 um) and well ties
+under the three VDD rails (0.6 um, 21.65 um and 37.6 um). Every NMOS lies within 6 um of a substrate
 tie, well inside the 20 um of LU.b. The rails of each supply meet in 0.6 um Metal4 straps at both ends
 of the row. There is one ground, VSS, which is also the substrate.
 
@@ -147,9 +268,10 @@ The sizes are those of the sense_amp schematic and stand at the top of the scrip
 A change of size is an edit of that line, and the rows move to fit. MPI1 is drawn with an even number of
 fingers of at most 3 um, so its ENSAI contacts stay on the centre line, and MN1 is two mirrored halves of
 two fingers each. The tail band is drawn for 3 um fingers whatever MN1's size, so MN1 can grow to 6 um
-in place. With MN1 at 6 um, MPI1 at 9 um and MP5 at 2.6 um the row passed the kit's DRC, and the latch
-NMOS halves at the kit's minimum size (0.15 um by 0.13 um) passed it too (run on copies of the script,
-with LVS reporting only the changed sizes).
+in place. With MN1 at 6 um, MPI1 at 9 um and MP5 at 2.6 um the balanced row passed the kit's DRC, and
+every latch half at the kit's minimum size (0.15 um by 0.13 um) passed it too (run on copies of the
+script at f81bef2, with LVS reporting only the changed sizes in the first and matching in the second,
+where the schematic is patched as well).
 
 Sign-off
 --------
@@ -161,9 +283,9 @@ loads each latch node with the gates of one out_latch input. It prints the worst
 amplifiers from SAE_N falling through VDD/2 to the latch differential reaching VDD/2. A wrong or
 unresolved bit prints 1 us, which fails the row.
 
-The figures below come from ``signoff run signoff/sense_row.toml`` on the extracted layout with the 5 um
-tail. The whole run took 11 s of wall time and 30 s of CPU time, with KLayout's DRC on one thread and the
-planted fault included.
+The figures below come from ``signoff run signoff/sense_row.toml`` on the balanced row at f81bef2. The
+whole run took 11 s of wall time and 30 s of CPU time, with KLayout's DRC on one thread and the planted
+fault included. The first drawing (ab4b2a1) read 0.307, 0.856 and 0.260 ns in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -177,16 +299,16 @@ planted fault included.
      - 0
    * - LVS
      - match
-     - 136 devices and 35 ports match
+     - 139 devices and 35 ports match
    * - resolve, tt (1.2 V, 27 C)
      - at most 1 ns
-     - 0.311 ns
+     - 0.309 ns
    * - resolve, ss_cold (0.9 V, -40 C)
      - at most 1 ns
-     - 0.871 ns
+     - 0.861 ns
    * - resolve, ff_hot (1.32 V, 125 C)
      - at most 1 ns
-     - 0.262 ns
+     - 0.261 ns
 
 With the 2.5 um tail of the first drawing the row read 0.333, 0.947 and 0.281 ns. The same bench on the
 schematic of sa_row without wire loads (``signoff sim signoff/sense_row.toml sense_row --schematic``, 2.5 um
@@ -196,18 +318,21 @@ latch nodes costs about 0.3 ns at ss_cold.
 In ``signoff/kousa.toml`` sa_row has its layout with ``parasitics = "c"``, so the read, offset and
 decisions benches simulate the extracted row and its wiring replaces the estimated loads. The coupling
 bench and the replica still use the sense_amp schematic with its estimates. The schematic of sa_row that
-LVS compares is sense_amp netlisted a second time with ``set lvs_ignore 1``, which leaves out the five
-estimated wire loads marked ``lvs_ignore=open``.
+LVS compares is sense_amp netlisted a second time with ``set lvs_ignore 1``, which leaves out the eight
+wire loads marked ``lvs_ignore=open``.
 
 Planted fault
 -------------
 
 ``tests/faults/no_substrate_ties.patch`` leaves out the substrate ties under both VSS rails. On a copy
-with the patch applied, the kit's DRC reported 88 LU.b markers and LVS found the bodies of all 48 NMOS
-(parallel halves merged) on an untied substrate, while the resolve row still passed. It is a ``[[fault]]`` of ``signoff/sense_row.toml`` aimed at the
+of the balanced row with the patch applied, the kit's DRC reported 88 LU.b markers and LVS found the
+bodies of all 48 NMOS (parallel halves merged) on an untied substrate. On the first drawing the resolve
+row still passed with the patch. It is a ``[[fault]]`` of ``signoff/sense_row.toml`` aimed at the
 project's own LU.b check (``make rules``), which reports all 88 N+ areas of the row beyond 20 um of a tie.
 On the clean row the worst N+ point lies 5.35 um from a tie.
 
 ``tests/faults/latch_minimum_size.patch`` draws every latch half at the kit's minimum size, in the
-schematic and in the script. It is a ``[[fault]]`` of ``signoff/kousa.toml`` aimed at offset_sigma: a
-10-sample offset run on its extracted row read 25.9 mV (tt, 0.9 V, -40 C).
+schematic and in the script. It is a ``[[fault]]`` of ``signoff/kousa.toml`` aimed at offset_sigma. On
+the balanced row (f81bef2) a 10-sample offset run of its extracted row read 35.8 mV (tt, 0.9 V, -40 C,
+no sample beyond the bisection's 64 mV), against 25.9 mV on the first drawing. The patched row passes
+the kit's DRC and LVS, and its resolve row misses at ss_cold (1.25 ns against 1 ns).
