@@ -389,7 +389,7 @@ proc amplifier {index} {
 
     # Latch bars. The contacts read VS DL | DLB VS | VS DLB | DL VS (VDD for VS in the
     # PMOS row), so DL and DLB each have one supply and one latch neighbour. DLB's contacts
-    # lie inside DL's, and its bars are drawn as long as DL's to load both nodes alike.
+    # lie inside DL's, and its bars are drawn as long as DL's, but for the trim in channel b.
     set latch_left [lindex [dict get $mn2a contacts] end]
     set latch_right [lindex [dict get $mn2b contacts] 0]
     set gate_left [lindex [dict get $mn2a gates] 0]
@@ -426,7 +426,8 @@ proc amplifier {index} {
     strips $mp2 $a_pass $a_pass
     gate_stub $mp1 $p_ensaii
     gate_stub $mp2 $p_ensaii
-    # the DL and DLB via pads reach in towards the centre, for Metal3 area
+    # The DL and DLB via pads reach in towards the centre, and the BL pads 0.05 um past
+    # their columns, for Metal3 area.
     rect m3 [expr {$x(dl) - 0.15}] [expr {$a_pass - 0.15}] [expr {$x(dl) + 0.35}] [expr {$a_pass + 0.15}]
     rect m3 [expr {$x(dlb) - 0.35}] [expr {$a_pass - 0.15}] [expr {$x(dlb) + 0.15}] [expr {$a_pass + 0.15}]
     set bl_contact [lindex [dict get $mp1 contacts] 0]
