@@ -20,7 +20,7 @@ leaves = $(patsubst xschem/%.sch,build/sch/%.spice,$(wildcard $(patsubst %,xsche
 
 .PHONY: all netlists layout read read-images check test clean fault-predecode rules min-period records \
   slew-ratio latch-restore reset-release offset-passgate crossings long-decisions standby-blocks plots \
-  model-run logic-build logic fault-latch-model wlen-margin
+  model-run logic-build logic fault-latch-model wlen-margin offset-states suppression
 all: netlists layout
 
 netlists: $(CELL_NETLISTS)
@@ -183,7 +183,7 @@ min-period: netlists layout
 
 # copies of the read and offset benches for the recorded runs, from bench/records/*.sed
 RECORDS := build/records/read_reset.spice build/records/read_latch.spice build/records/offset_copy.spice \
-  build/records/offset_passgate.spice
+  build/records/offset_passgate.spice build/records/offset_hold.spice
 records: $(RECORDS)
 
 # a line each copy must hold, so a read bench that no longer matches its script fails here
@@ -214,6 +214,45 @@ build/records/offset_passgate.spice: bench/offset.spice bench/records/offset_cop
   build/records/passgate_cells.spice
 	sed -f bench/records/offset_copy.sed -f bench/records/passgate_only.sed -e '1a .include passgate_cells.spice' $< > $@
 	@! grep -qE ' (sa_row|out_row|sg13g2_buf_[12])$$' $@ || { echo "$@: not every block moved to its copy"; rm -f $@; exit 1; }
+
+build/records/offset_hold.spice: bench/offset.spice bench/records/offset_hold.sed
+	@mkdir -p $(@D)
+	sed -f bench/records/offset_hold.sed $< > $@
+	@grep -q '^\.ic v(xout\.xol0\.q)' $@ && grep -q '^echo "held_v' $@ || \
+	  { echo "$@: bench/records/offset_hold.sed no longer matches bench/offset.spice"; rm -f $@; exit 1; }
+
+# recorded run, outside CI: offset of amplifier 0 with out_row holding 0 and holding 1 instead of reset,
+# tt, 0.9 V, -40 and 125 C, 50 samples each; held_v is bit 0's stored level just before SAE_N
+offset-states: build/requirements.stamp netlists layout build/records/offset_hold.spice
+	signoff sim bench/records.toml offset_hold --corner tt --at vdd=0.9 --at temp=-40,125 --at hold=0,1 \
+	  --samples 50 -j 3 --out build/records/offset_hold > build/records/offset_hold.log 2>&1 || \
+	  { tail -5 build/records/offset_hold.log; exit 1; }
+	$(PYTHON) scripts/sample_stats.py build/records/offset_hold --bench offset_hold \
+	  --figure offset_mv --figure held_v | tee build/records/offset_hold.txt
+
+# recorded run, outside CI: what the delayed pass-gate turn-off buys, on the extracted row and on a copy
+# with the pass-gates on ENSAI (the planted fault's patch), tt and ss_cold at 0.9 V: the order bench
+# and 50 offset samples each. The copy fails the order row by design, so each run is judged by the
+# figures it printed, and a run that printed none fails the target.
+SUPPRESSION := build/records/suppression
+SUPPRESSION_POINTS := --corner tt,ss_cold --at vdd=0.9
+ORDER_FIGURES := --figure vs_lead_ps --figure latch_at_vs_mv --figure bitline_kick_mv --figure latch_kick_mv \
+  --figure latch_at_off_mv
+suppression: build/requirements.stamp netlists layout
+	rm -rf $(SUPPRESSION) && mkdir -p $(SUPPRESSION)/copy
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(SUPPRESSION)/copy
+	cd $(SUPPRESSION)/copy && patch -p1 < tests/faults/pass_gates_on_ensai.patch && $(MAKE) -s netlists layout
+	for run in clean copy; do \
+	  root=$$([ $$run = clean ] && echo . || echo $(SUPPRESSION)/copy); out=$$PWD/$(SUPPRESSION)/$$run; \
+	  ( cd $$root && signoff sim signoff/kousa.toml order $(SUPPRESSION_POINTS) --at speed=0 -j 2 \
+	      --out $$out/order > $$out.order.log 2>&1; \
+	    signoff sim signoff/kousa.toml offset $(SUPPRESSION_POINTS) --samples 50 -j 3 \
+	      --out $$out/offset > $$out.offset.log 2>&1 ); \
+	done; true
+	@for run in clean copy; do \
+	  $(PYTHON) scripts/sample_stats.py $(SUPPRESSION)/$$run/order --bench order $(ORDER_FIGURES) --label "$$run " && \
+	  $(PYTHON) scripts/sample_stats.py $(SUPPRESSION)/$$run/offset --bench offset --figure offset_mv --label "$$run " \
+	  || exit 1; done | tee $(SUPPRESSION).txt; exit $${PIPESTATUS[0]}
 
 # recorded runs outside CI (DR-3, DR-4, DR-7, DR-10 of the design review)
 slew-ratio: netlists layout

@@ -97,6 +97,16 @@ meas tran t_vs when v(xrow.xsa0.vs)=vs_limit fall=1
 meas tran vs_at_off find v(xrow.xsa0.vs) at=t_off
 let latch = v(dl0) - v(dlb0)
 meas tran latch_at_off find latch at=t_off
+meas tran latch_at_vs find latch at=t_vs
+
+* Enable kick: the dip of the common mode of the bitlines and of the latch nodes from SAE_N to VS
+* at 10% of VDD. With the pass-gates open the bitlines take it; closed early, the latch nodes do.
+let bitline_mid = (v(bl0) + v(blb0)) / 2
+let latch_mid = (v(dl0) + v(dlb0)) / 2
+meas tran bitline_start find bitline_mid at=t_sae
+meas tran bitline_least min bitline_mid from=t_sae to=t_vs
+meas tran latch_start find latch_mid at=t_sae
+meas tran latch_least min latch_mid from=t_sae to=t_vs
 
 let vs_lead_ps = (t_off - t_vs) * 1e12
 let sae_to_vs_ps = (t_vs - t_sae) * 1e12
@@ -104,11 +114,17 @@ let sae_to_off_ps = (t_off - t_sae) * 1e12
 let vs_at_off_pct = 100 * vs_at_off / $vdd_value
 let threshold_mv = $threshold_value * 1000
 let latch_at_off_mv = latch_at_off * 1000
+let latch_at_vs_mv = latch_at_vs * 1000
+let bitline_kick_mv = (bitline_start - bitline_least) * 1000
+let latch_kick_mv = (latch_start - latch_least) * 1000
 echo "vs_lead_ps = $&vs_lead_ps"
 echo "sae_to_vs_ps = $&sae_to_vs_ps"
 echo "sae_to_off_ps = $&sae_to_off_ps"
 echo "vs_at_off_pct = $&vs_at_off_pct"
 echo "threshold_mv = $&threshold_mv"
 echo "latch_at_off_mv = $&latch_at_off_mv"
+echo "latch_at_vs_mv = $&latch_at_vs_mv"
+echo "bitline_kick_mv = $&bitline_kick_mv"
+echo "latch_kick_mv = $&latch_kick_mv"
 .endc
 .end
