@@ -19,7 +19,6 @@ BUFFERS = ["sg13g2_buf_1", "sg13g2_buf_2"]
 MODEL = "build/model/model_run.vvp"
 
 READ_WORDS = [0, 15, 10, 5]
-DECODER_WORDS = [15, 0]
 REPLICA_ROW = 0
 SEEDS = list(range(1, 9))
 PERIOD_NS = {1: 10.0, 0: 20.0}
@@ -158,7 +157,7 @@ def parameters_from_runs(folder, fast, image, row_of):
     replica_signs = signs_of(image[word_on_row[REPLICA_ROW]])
 
     decoder = model_params.load(os.path.join(folder, "decoder", "waves.txt"), model_params.DECODER_WAVES)
-    t_dec, _ = model_params.decoder_delay(decoder, [row_of[word] for word in DECODER_WORDS])
+    t_dec, _ = model_params.decoder_delay(decoder, [row_of[word] for word in READ_WORDS])
 
     supply = model_params.supply_of(decoder)
     replica = {}
@@ -192,6 +191,13 @@ def parameters_from_runs(folder, fast, image, row_of):
         "t_cycle_lv_ns": replica[0]["t_cycle"] * 1e9,
     }
     return parameters, len(samples), clipped
+
+
+def full_path_decoder_delay(folder, row_of):
+    """CLK to the selected wordline in the transistor read, beside the decoder deck's figure."""
+    waves = model_params.load(os.path.join(folder, "read_waves.txt"), model_params.DECODER_WAVES)
+    delay, _ = model_params.decoder_delay(waves, [row_of[word] for word in READ_WORDS])
+    return delay
 
 
 def transistor_read(folder, image_path, map_path):
@@ -295,21 +301,27 @@ def main(argv=None):
 
         # the transistor read and the model on the same words
         read = transistor_read(place("read"), image_path, map_path)
+        t_dec_full = full_path_decoder_delay(place("read"), row_of) * 1e9
         model = run_model(args.model, parameter_file, fast, folder)
         check_echo(model, parameters)
+
+        # The decoder delay comes from its own block run, so the error after the wordline is shown apart.
+        error_pct = model_params.access_error_pct(model["access_ns"], read["access_ns"])
+        after_wordline_pct = model_params.access_error_pct(model["access_ns"] - parameters["t_dec_ns"],
+                                                           read["access_ns"] - t_dec_full)
+        margin = model_params.offset_margin(parameters["offset_mean_mv"], parameters["offset_sigma_mv"])
     except (BenchError, ParameterError, read_post.ReadError, OSError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
     formula, formula_split = model_params.model_access(parameters, fast)
-    error_pct = abs(model["access_ns"] - read["access_ns"]) / read["access_ns"] * 100
-    figures = [("access_error_pct", error_pct),
+    figures = [("access_error_pct", error_pct), ("access_less_dec_error_pct", after_wordline_pct),
                ("read_access_ns", read["access_ns"]), ("model_access_ns", model["access_ns"]),
-               ("formula_access_ns", formula),
+               ("formula_access_ns", formula), ("t_dec_full_ns", t_dec_full),
                ("read_split_mv", read["split_mv"]), ("model_split_mv", model["split_mv"]),
                ("formula_split_mv", formula_split),
                ("model_bit_errors", model["bit_errors"]),
-               ("offset_samples", samples), ("offset_clipped", clipped),
+               ("offset_samples", samples), ("offset_clipped", clipped), ("offset_margin_mv", margin),
                ("p_wrong", model["p_wrong"]), ("wrong_expected", model["wrong_expected"])]
     figures += [(name, parameters[name]) for name in model_params.PARAMETERS]
     figures.append(("spice_cpu_s", spice_cpu))

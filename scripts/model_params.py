@@ -67,6 +67,12 @@ def decoder_delay(waves, rows):
     delays = []
     for index, row in enumerate(rows):
         start = edges[RESET_EDGES + index]
+
+        # A wordline still high at the edge means the cycle before never ended.
+        high = [line for line in range(16) if level(waves, f"wl{line}", start) > half]
+        if high:
+            raise ParameterError(f"WL{high[0]} is still high at the CLK edge of read {index}")
+
         stop = edges[RESET_EDGES + index + 1] if RESET_EDGES + index + 1 < len(edges) else time[-1]
         rise = first(crossings(time, waves[f"wl{row}"], half, rising=True), start, stop, f"WL{row}")
         delays.append(rise - start)
@@ -160,6 +166,20 @@ def offset_statistics(samples):
 
 
 # figures and the parameter file
+
+def access_error_pct(model_ns, transistor_ns):
+    """The model's error in percent of the transistor figure, as the model_agreement row takes it."""
+    if not transistor_ns > 0 or not model_ns > 0:
+        raise ParameterError(f"access of {model_ns} ns against {transistor_ns} ns")
+    return abs(model_ns - transistor_ns) / transistor_ns * 100
+
+
+def offset_margin(mean_mv, sigma_mv):
+    """Offset that three sigma of the amplifiers stay within, on the side the mean leans to."""
+    if not sigma_mv > 0:
+        raise ParameterError(f"offset sigma of {sigma_mv} mV")
+    return abs(mean_mv) + 3 * sigma_mv
+
 
 def parse_figures(text, required=()):
     """name = number lines of a tool's output; a required name missing or garbled raises."""

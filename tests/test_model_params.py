@@ -66,6 +66,14 @@ def test_decoder_delay_needs_the_selected_row():
         model_params.decoder_delay(waves, [15, 0])
 
 
+def test_decoder_delay_rejects_a_wordline_left_high():
+    waves = decoder_waves((1.0e-9, 1.0e-9), [15, 0])
+    time = waves["time"]
+    waves["wl15"] = np.where(time > 3e-8, VDD, waves["wl15"])
+    with pytest.raises(ParameterError, match="WL15 is still high"):
+        model_params.decoder_delay(waves, [15, 0])
+
+
 def test_decoder_delay_needs_every_edge():
     waves = decoder_waves((1.0e-9,), [15])
     with pytest.raises(ParameterError, match="CLK edges"):
@@ -260,7 +268,8 @@ def test_missing_or_garbled_waves(tmp_path):
 def bench_folder(tmp_path):
     image = [0x55 if word % 2 == 0 else 0xAA for word in range(16)]
     row_of = {word: word for word in range(16)}
-    write_waves(str(tmp_path / "decoder" / "waves.txt"), decoder_waves((1.1e-9, 1.2e-9), [15, 0]))
+    write_waves(str(tmp_path / "decoder" / "waves.txt"),
+                decoder_waves((1.1e-9, 1.0e-9, 1.2e-9, 0.9e-9), model_bench.READ_WORDS))
     write_waves(str(tmp_path / "replica_fast" / "waves.txt"),
                 replica_waves(development=0.5e-9, slews=[300e6] * 8, cycle=4e-9))
     write_waves(str(tmp_path / "replica_lv" / "waves.txt"),
@@ -344,3 +353,83 @@ def test_compose(tmp_path):
     deck.write_text("* title\nV1 a 0 1\n")
     with pytest.raises(model_bench.BenchError, match=".end"):
         model_bench.compose(str(deck), [])
+
+
+# the bench's own figures
+
+def test_access_error_is_taken_over_the_transistor_access():
+    assert model_params.access_error_pct(2.100, 2.000) == pytest.approx(5.00, abs=1e-12)
+    assert model_params.access_error_pct(2.000, 2.100) == pytest.approx(100 / 21, abs=1e-12)
+    assert model_params.access_error_pct(2.000, 2.100) == pytest.approx(4.7619047619, abs=1e-9)
+
+
+@pytest.mark.parametrize("model, transistor", [(2.0, 0.0), (2.0, -2.0), (0.0, 2.0), (float("nan"), 2.0)])
+def test_access_error_rejects_an_access_that_is_not_positive(model, transistor):
+    with pytest.raises(ParameterError):
+        model_params.access_error_pct(model, transistor)
+
+
+@pytest.mark.parametrize("mean", [4.0, -4.0])
+def test_offset_margin_counts_the_lean_either_way(mean):
+    assert model_params.offset_margin(mean, 5.0) == pytest.approx(19.0)
+    assert model_params.offset_margin(0.0, 5.0) == pytest.approx(15.0)
+
+
+def test_offset_margin_needs_a_sigma():
+    with pytest.raises(ParameterError):
+        model_params.offset_margin(4.0, 0.0)
+
+
+def test_full_path_decoder_delay_from_the_read(tmp_path):
+    row_of = {word: word for word in range(16)}
+    delays = (1.1e-9, 1.4e-9, 1.2e-9, 0.9e-9)
+    write_waves(str(tmp_path / "read_waves.txt"), decoder_waves(delays, model_bench.READ_WORDS))
+    assert model_bench.full_path_decoder_delay(str(tmp_path), row_of) == pytest.approx(1.4e-9, abs=2e-12)
+    os.remove(tmp_path / "read_waves.txt")
+    with pytest.raises(ParameterError, match="no waveform file"):
+        model_bench.full_path_decoder_delay(str(tmp_path), row_of)
+
+
+# a simulator that stops must fail the bench
+
+STOPPED = "doAnalyses: TRAN:  Timestep too small; time = 1.2345e-08, timestep = 1.25e-20: trouble with node \"xk.wl3\"\n"
+BUFFERS = "".join(f".subckt {name} X A VDD VSS\n.ends\n" for name in model_bench.BUFFERS)
+
+
+@pytest.fixture
+def signoff_run(tmp_path, monkeypatch):
+    """A run folder, corner header and kit as signoff would give them, and an ngspice of our own on PATH."""
+    kit = tmp_path / "pdk" / os.path.dirname(model_bench.KIT_CELLS)
+    kit.mkdir(parents=True)
+    (kit / os.path.basename(model_bench.KIT_CELLS)).write_text(BUFFERS)
+    (tmp_path / "header.spice").write_text(HEADER)
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    (tmp_path / "run").mkdir()
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    for name, value in {"SIGNOFF_DIR": tmp_path / "run", "SIGNOFF_HEADER": tmp_path / "header.spice",
+                        "SIGNOFF_NETLIST": tmp_path / "cells.spice", "SIGNOFF_SPEED": "1", "SIGNOFF_VDD": "1.2",
+                        "SIGNOFF_VDD_FAST": "1.2", "PDK_ROOT": tmp_path / "pdk"}.items():
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+
+    def ngspice(log):
+        script = tools / "ngspice"
+        script.write_text(f"#!/bin/sh\ncat <<'LOG'\n{log}LOG\nexit 0\n")
+        script.chmod(0o755)
+
+    return ngspice
+
+
+def test_timestep_too_small_fails_the_bench(signoff_run, capsys):
+    signoff_run("Circuit: model decoder\n" + STOPPED)
+    assert model_bench.main(["--jobs", "1"]) == 1
+    assert "Timestep too small" in capsys.readouterr().err
+
+
+def test_a_clean_log_gets_past_the_simulation(signoff_run, capsys):
+    signoff_run("Circuit: model decoder\nNo. of Data Rows : 1000\n")
+    assert model_bench.main(["--jobs", "1"]) == 1
+    error = capsys.readouterr().err
+    assert "simulation failed" not in error
+    assert "no waveform file" in error
