@@ -58,6 +58,19 @@ def test_density_findings_counted_apart(work):
     assert flow_report.figures(str(work))["density_findings"] == 2
 
 
+def test_worst_of_both_corners_with_the_slack_lines_swapped(work):
+    edit(work / "sta_slow.log", "worst slack max -0.1716\nworst slack min 0.2753",
+         "worst slack max 0.3240\nworst slack min 0.1173")
+    edit(work / "sta_fast.log", "worst slack max 0.3240\nworst slack min 0.1173",
+         "worst slack max -0.1716\nworst slack min 0.2753")
+    result = flow_report.figures(str(work))
+    assert result["setup_slack_ns"] == pytest.approx(-0.1716)
+    assert result["hold_slack_ns"] == pytest.approx(0.1173)
+    assert result["setup_slack_slow_ns"] == pytest.approx(0.3240)
+    assert result["setup_slack_fast_ns"] == pytest.approx(-0.1716)
+    assert result["hold_slack_slow_ns"] == pytest.approx(0.1173)
+
+
 def test_positive_slack(work):
     edit(work / "sta_slow.log", "worst slack max -0.1716", "worst slack max 1.25e-01")
     assert flow_report.figures(str(work))["setup_slack_ns"] == pytest.approx(0.125)

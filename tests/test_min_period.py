@@ -56,3 +56,21 @@ def test_a_run_with_no_figures_fails(monkeypatch):
     monkeypatch.setattr(min_period, "run", fake_run)
     result = min_period.bisect("sf_cold", 1, -40, 3, "unused")
     assert result["period"] == min_period.BOUNDS[1][1]
+
+
+def test_main_fails_when_a_run_leaves_no_figures(monkeypatch, tmp_path, capsys):
+    def fake_run(corner, mode, temp, period, root):
+        return {"period": period, "figures": {}, "passed": False, "log": "run.log", "note": "no figures"}
+
+    monkeypatch.setattr(min_period, "run", fake_run)
+    assert min_period.main(["--steps", "2", "-j", "1", "--out", str(tmp_path)]) != 0
+    assert "no figures" in capsys.readouterr().out
+
+
+def test_main_passes_when_every_run_has_figures(monkeypatch, tmp_path):
+    def fake_run(corner, mode, temp, period, root):
+        figures = {"bit_errors": 0, "split_mv": 150.0, "access_ns": 3.0}
+        return {"period": period, "figures": figures, "passed": True, "log": "run.log", "note": ""}
+
+    monkeypatch.setattr(min_period, "run", fake_run)
+    assert min_period.main(["--steps", "2", "-j", "1", "--out", str(tmp_path)]) == 0
