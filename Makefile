@@ -134,8 +134,8 @@ fault-predecode:
 	  { echo "swapped predecode lines NOT caught"; exit 1; }
 
 # recorded run, outside CI: the model bench at tt, 0.9 V, low-voltage mode, on this clone and on a copy
-# with the latch pair at minimum size; the copy's offset sigma must come out at least twice as large.
-# A run that fails leaves no figures, and the target fails on that.
+# with the latch pair at minimum size; the model's expected wrong decisions at 25 mV must rise at least
+# a hundredfold on the copy. A run that fails leaves no figures, and the target fails on that.
 LATCH_MODEL := build/faults/latch_model
 LATCH_POINT := --corner tt --at vdd=0.9 --at speed=0 -j 1
 fault-latch-model: netlists layout model-run
@@ -147,11 +147,12 @@ fault-latch-model: netlists layout model-run
 	@for run in clean patched; do echo "== $$run"; \
 	  grep -E '^(offset_sigma_mv|offset_mean_mv|offset_clipped|p_wrong|wrong_expected|access_error_pct|tau_ns) = ' \
 	    $(LATCH_MODEL)/$$run/spec/model/*/command.log || { echo "$$run: no model figures"; exit 1; }; done
-	@clean=$$(sed -n 's/^offset_sigma_mv = //p' $(LATCH_MODEL)/clean/spec/model/*/command.log); \
-	  patched=$$(sed -n 's/^offset_sigma_mv = //p' $(LATCH_MODEL)/patched/spec/model/*/command.log); \
-	  awk -v clean="$$clean" -v patched="$$patched" 'BEGIN { exit !(patched >= 2 * clean) }' && \
-	  echo "minimum-size latch caught: offset sigma $$clean mV, $$patched mV with the patch" || \
-	  { echo "minimum-size latch NOT caught by the model bench's offset sigma"; exit 1; }
+	@clean=$$(sed -n 's/^wrong_expected = //p' $(LATCH_MODEL)/clean/spec/model/*/command.log); \
+	  patched=$$(sed -n 's/^wrong_expected = //p' $(LATCH_MODEL)/patched/spec/model/*/command.log); \
+	  awk -v clean="$$clean" -v patched="$$patched" \
+	    'BEGIN { exit !(clean ~ /^[0-9.eE+-]+$$/ && patched ~ /^[0-9.eE+-]+$$/ && patched > 0 && patched >= 100 * clean) }' && \
+	  echo "minimum-size latch caught: $$clean wrong decisions expected, $$patched with the patch" || \
+	  { echo "minimum-size latch NOT caught by the model's expected wrong decisions ($$clean, $$patched with the patch)"; exit 1; }
 
 # reads of the project's other ROM images at the cold corners in both modes, outside CI
 # The --at speed override also moves the rows' speed, so signoff's row verdicts mean nothing here:
