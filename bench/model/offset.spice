@@ -74,7 +74,10 @@ Xout dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dlb0 dlb1 dlb2 dlb3 dlb4 dlb5 dlb6 dlb7 rst
 + v(blb0) v(blb1) v(blb2) v(blb3) v(blb4) v(blb5) v(blb6) v(blb7)
 + v(dl0) v(dl1) v(dl2) v(dl3) v(dl4) v(dl5) v(dl6) v(dl7)
 + v(dlb0) v(dlb1) v(dlb2) v(dlb3) v(dlb4) v(dlb5) v(dlb6) v(dlb7)
-.option method=gear reltol=1e-4
+* The 1 pS shunt from every node, as in the other decks, keeps the operating point of each step. Without
+* it seed 8 at ss_cold in low-voltage mode lost the second step's operating point (gmin and source
+* stepping failed); with it no offset of that seed moved by more than 1 uV.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1
