@@ -2,16 +2,80 @@ rom_ctrl through the OpenROAD flow
 ==================================
 
 rom_ctrl is the only logic in the read path: a two-flop reset synchroniser on the falling CLK edge and
-five kit flops (sg13g2_dfrbp_1) that register A[3:0] and SPEED. It goes through the kit's stock ORFS flow
-(platform ihp-sg13g2) unchanged, driven by ``scripts/flow.sh WORK_DIR`` with the settings in
-``flow/config.mk`` and the constraints in ``flow/constraint.sdc``. The script runs make on the flow's own
-Makefile from the work folder, with ``WORK_HOME`` set to it, so nothing is written under ``$FLOW_HOME``.
-After the final report it runs the platform's KLayout rules on the merged GDS, and then times the routed
-result once per corner in a fresh OpenROAD session (``flow/sta.tcl``) with the flow's SPEF and our SDC.
+five kit flops (sg13g2_dfrbp_1) that register A[3:0] and SPEED. It goes through the kit's ORFS flow
+(platform ihp-sg13g2), driven by ``scripts/flow.sh WORK_DIR`` with the settings in ``flow/config.mk``,
+the constraints in ``flow/constraint.sdc`` and five hook scripts in ``flow/``. The script runs make on the
+flow's own Makefile from the work folder, with ``WORK_HOME`` set to it, so nothing is written under
+``$FLOW_HOME``. After the final report it runs the platform's KLayout rules on the merged GDS, and then
+times the routed result once per corner in a fresh OpenROAD session (``flow/sta.tcl``) with the flow's
+SPEF and our SDC.
 
 The routed netlist, with its hold buffers and the extracted capacitance of every net, is what the
 transistor benches simulate as rom_ctrl (``make netlists``, see below). The block has no clock tree and
 no port buffers, for the reasons in `Clock and ports`_.
+
+What is stock and what we change
+--------------------------------
+
+Every step is the flow's own script, run by its own Makefile, in its own order: synthesis in Yosys
+(with the slang front end), floorplan with the platform's power grid, I/O and global placement,
+resizing, the clock tree step, global and detailed routing, fill, the final report with its SPEF, and
+the platform's KLayout deck. We change it in two ways, and nowhere else.
+
+Settings in ``flow/config.mk`` (table below) pick the kit's own Liberty for the slow and fast corners,
+the die and core, the density, the slack margins and the fillers, and turn off two stock actions: timing
+repair inside the clock tree step (``SKIP_CTS_REPAIR_TIMING``) and the port buffers
+(``DONT_BUFFER_PORTS``).
+
+Hook scripts are Tcl files that the stock scripts source at fixed points when a variable names them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 28 50
+
+   * - Hook
+     - Where the flow sources it
+     - What it changes
+   * - ``flow/io.tcl`` (``IO_CONSTRAINTS``)
+     - floorplan, before pin placement
+     - Puts the inputs on the west edge and the outputs on the east edge, near the middle. Stock pin
+       placement is free.
+   * - ``flow/make_tracks.tcl`` (``MAKE_TRACKS``)
+     - floorplan, in place of the platform's track script
+     - Metal1 to Metal5 get tracks at 0.48 um across and 0.42 um along, the cells' pin grid. The
+       platform sets 0.48 um on Metal1 and Metal3, 0.42 um on Metal2 and Metal4 and 3.48 um across on
+       Metal5. TopMetal1 and TopMetal2 keep the platform's tracks.
+   * - ``flow/fastroute.tcl`` (``FASTROUTE_TCL``)
+     - floorplan, in place of the platform's global routing script
+     - Same signal layers, with a capacity adjustment of 0.3 where the platform has 0.05.
+   * - ``flow/pre_cts.tcl`` (``PRE_CTS_TCL``)
+     - start of the clock tree step
+     - Deletes the clock, so the tree builder finds no clock net and builds no tree.
+   * - ``flow/post_cts.tcl`` (``POST_CTS_TCL``)
+     - end of the clock tree step
+     - Reads the SDC again with the clock propagated, then runs the stock repair (``repair_timing_helper``),
+       detailed placement and the placement check, which the clock tree step would have run itself.
+
+``flow/sta.tcl`` is no hook. It is our own timing session after the flow has finished.
+
+One routed run
+--------------
+
+``make netlists`` runs the flow once, into ``build/flow``. The benches simulate the netlist and SPEF of
+that run, and the flow bench reads the timing, routing and KLayout reports of the same run
+(``scripts/flow_report.py build/flow``). So the block that is timed is exactly the block that is
+simulated, as a designer would expect from one place-and-route database. Before it reads anything the
+flow bench asks make whether ``build/cells/rom_ctrl.spice`` is up to date, and fails if the RTL, a flow
+setting, the flow script or the netlist writer is newer than the run.
+
+The flow bench used to run the flow a second time in its own folder. That gave two routed blocks, which
+agree only as far as the flow repeats itself exactly, and nothing compared them. Two runs of the flow on
+the design machine did give the same ``6_final.v`` and the same SPEF except for its date line, but a
+change of OpenROAD's thread count or release could break that without notice. Reading the run that make
+made removes the question and takes a minute of CPU out of CI.
+
+For example, after an edit of ``flow/io.tcl`` without ``make netlists`` the flow bench prints
+``flow_report: build/cells/rom_ctrl.spice is older than its sources`` and every flow row is unmeasured.
 
 Settings
 --------
@@ -104,8 +168,8 @@ buf_1 drives with 0.24 ns at the slow corner. ``doc/failures.rst`` keeps the ste
 Results
 -------
 
-Figures from ``signoff sim signoff/kousa.toml flow --corner tt`` (2026-12-25), which runs the script in
-its own folder. Slack is with the 5% derate and the flow's SPEF, which the platform's OpenRCX rules
+Figures from ``signoff sim signoff/kousa.toml flow``, which read the run of ``make netlists`` in
+``build/flow``. Slack is with the 5% derate and the flow's SPEF, which the platform's OpenRCX rules
 extract at nominal capacitance for both corners.
 
 .. list-table::
@@ -215,7 +279,7 @@ stay.
 Runtime
 -------
 
-The flow bench took 47 s of user and 14 s of system CPU (53 s of wall time with three OpenROAD threads)
-for the flow, the KLayout rules and the two timing sessions. ``make build/cells/rom_ctrl.spice`` took
-50 s and 15 s (56 s of wall time), nearly all of it the same flow, since the Yosys read and the SPICE
-writer take under a second. A replica_ctrl run takes 90 to 110 s of CPU.
+``make build/cells/rom_ctrl.spice`` took 40 s of user and 12 s of system CPU (44 s of wall time with three
+OpenROAD threads), nearly all of it the flow, the KLayout rules and the two timing sessions, since the
+Yosys read and the SPICE writer take under a second. The flow bench only reads the reports and asks make,
+in under a second of CPU. A replica_ctrl run takes 90 to 110 s of CPU.

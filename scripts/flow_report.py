@@ -3,9 +3,11 @@
 import argparse
 import os
 import re
+import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ("slow", "fast")
 RUN = os.path.join("ihp-sg13g2", "rom_ctrl", "base")
 NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
@@ -100,6 +102,23 @@ def klayout_figures(work):
     return counts
 
 
+# the routed run against its sources
+
+def check_current(root, targets):
+    """Fail unless make holds every target up to date, so the reports belong to the sources as they are."""
+    for target in targets:
+        try:
+            result = subprocess.run(["make", "-s", "-q", "-C", root, target], capture_output=True, text=True,
+                                    stdin=subprocess.DEVNULL)
+        except OSError as error:
+            raise ReportError(f"make could not run: {error}")
+        if result.returncode == 1:
+            raise ReportError(f"{target} is older than its sources; run make netlists first")
+        if result.returncode != 0:
+            raise ReportError(f"make cannot tell whether {target} is current: "
+                              f"{(result.stderr or result.stdout).strip()[:200]}")
+
+
 def figures(work):
     corners = {corner: corner_figures(os.path.join(work, f"sta_{corner}.log"), corner) for corner in CORNERS}
     route = route_figures(work)
@@ -128,8 +147,11 @@ def figures(work):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("work", help="work folder of scripts/flow.sh")
+    parser.add_argument("--current", action="append", default=[], metavar="TARGET",
+                        help="a make target built from this run, which must be up to date")
     args = parser.parse_args()
     try:
+        check_current(ROOT, args.current)
         result = figures(args.work)
     except ReportError as error:
         print(f"flow_report: {error}", file=sys.stderr)

@@ -123,3 +123,37 @@ def test_main_fails_without_printing_figures(work, capsys, monkeypatch):
     monkeypatch.setattr(sys, "argv", ["flow_report.py", str(work)])
     assert flow_report.main() == 1
     assert "slack" not in capsys.readouterr().out
+
+
+# the bench reads the run that the benches' netlist comes from, and only while it is current
+
+@pytest.fixture
+def project(tmp_path):
+    (tmp_path / "Makefile").write_text("routed.spice: routed.v\n\tcp routed.v routed.spice\n")
+    (tmp_path / "routed.v").write_text("module rom_ctrl; endmodule\n")
+    (tmp_path / "routed.spice").write_text("* routed\n")
+    os.utime(tmp_path / "routed.v", (1000, 1000))
+    return tmp_path
+
+
+def test_current_run_passes(project):
+    flow_report.check_current(str(project), ["routed.spice"])
+
+
+def test_run_older_than_its_sources_fails(project):
+    os.utime(project / "routed.v", (3e9, 3e9))
+    with pytest.raises(flow_report.ReportError, match="older than its sources"):
+        flow_report.check_current(str(project), ["routed.spice"])
+
+
+def test_target_make_does_not_know_fails(project):
+    with pytest.raises(flow_report.ReportError, match="cannot tell"):
+        flow_report.check_current(str(project), ["rom_ctrl.gds"])
+
+
+def test_stale_run_fails_main_without_figures(work, project, capsys, monkeypatch):
+    os.utime(project / "routed.v", (3e9, 3e9))
+    monkeypatch.setattr(flow_report, "ROOT", str(project))
+    monkeypatch.setattr(sys, "argv", ["flow_report.py", str(work), "--current", "routed.spice"])
+    assert flow_report.main() == 1
+    assert "slack" not in capsys.readouterr().out
