@@ -136,8 +136,10 @@ fault-predecode:
 # recorded run, outside CI: the model bench at tt, 0.9 V, low-voltage mode, on this clone and on a copy
 # with the latch pair at minimum size; the model's expected wrong decisions at 25 mV must rise at least
 # a hundredfold on the copy. A run that fails leaves no figures, and the target fails on that.
+# The temperature is given although it is the corner's own, because a row of the project's own at
+# 125 C would otherwise add a second point to each run.
 LATCH_MODEL := build/faults/latch_model
-LATCH_POINT := --corner tt --at vdd=0.9 --at speed=0 -j 1
+LATCH_POINT := --corner tt --at vdd=0.9 --at temp=27 --at speed=0 -j 1
 fault-latch-model: netlists layout model-run
 	rm -rf $(LATCH_MODEL) && mkdir -p $(LATCH_MODEL)/copy
 	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(LATCH_MODEL)/copy
@@ -145,6 +147,7 @@ fault-latch-model: netlists layout model-run
 	signoff sim signoff/kousa.toml model $(LATCH_POINT) --out $(LATCH_MODEL)/clean > $(LATCH_MODEL)/clean.log 2>&1 || true
 	cd $(LATCH_MODEL)/copy && { signoff sim signoff/kousa.toml model $(LATCH_POINT) --out ../patched > ../patched.log 2>&1 || true; }
 	@for run in clean patched; do echo "== $$run"; \
+	  [ $$(ls $(LATCH_MODEL)/$$run/spec/model/*/command.log | wc -l) = 1 ] || { echo "$$run: not exactly one run"; exit 1; }; \
 	  grep -E '^(offset_sigma_mv|offset_mean_mv|offset_clipped|p_wrong|wrong_expected|access_error_pct|tau_ns) = ' \
 	    $(LATCH_MODEL)/$$run/spec/model/*/command.log || { echo "$$run: no model figures"; exit 1; }; done
 	@clean=$$(sed -n 's/^wrong_expected = //p' $(LATCH_MODEL)/clean/spec/model/*/command.log); \

@@ -19,9 +19,17 @@ Every deck in ``bench/model/`` includes the corner's header, the cells and the k
 script cuts from the kit's cell netlist. Inputs come through kit buffers, each block is loaded by the next
 one, and every DOUT that a deck times drives a 20 fF kit MIM capacitor. The decks use the read bench's
 options (KLU, relative tolerance 3e-4, a 1 pS shunt) except the offset deck, which keeps the offset
-bench's relative tolerance of 1e-4. Each deck writes only the waveforms that the script measures. The
-script runs two decks at a time, so a corner run uses two cores. The decoder deck simulates the whole read
-path, because the address comes from rom_ctrl and WLEN from the start flop in replica_timing.
+bench's relative tolerance of 1e-4 and its sparse solver with the same shunt. Each deck writes only the waveforms that the script measures. The
+script runs two decks at a time, so a corner run uses two cores.
+
+The decoder deck needs rom_ctrl and replica_timing as well as the decoder, because the address comes
+from rom_ctrl and WLEN from the start flop and delay chain in replica_timing. It wires them as the top
+level does and stops at the array. sa_row is there as the bitlines' load, with its enable held off by a
+kit buffer, so no amplifier decides. The replica's SAE_N drives a copy of the eight amplifier input
+inverters at their schematic sizes with the 25 fF of the extracted row's SAE_N wire, and RESET_N drives
+out_row with its latch inputs held at the supply. SAE_N only ends the cycle, so its estimated load cannot
+move a wordline edge. The deck takes the read deck's stimulus and words, so its figure and the read's
+CLK to wordline (``t_dec_full_ns``) come from the same four edges.
 
 .. list-table::
    :header-rows: 1
@@ -32,41 +40,41 @@ path, because the address comes from rom_ctrl and WLEN from the start flop in re
      - Gives
      - CPU
    * - ``decoder.spice``
-     - the whole read path (``spice/kousa.spice``), words 15 and 0 after a reset, so every address bit
-       rises and then falls
+     - rom_ctrl, replica_timing, row_decoder and rom_array with an idle sa_row, words 0, 15, 10 and 5
+       after a reset
      - the run's
      - ``t_dec``
-     - 23 to 36 s
+     - 37 to 50 s
    * - ``replica.spice``, twice
      - replica_timing with the WLEN predecode gates, the row driver of row 0, rom_array, sa_row, out_row
        and the clock load of rom_ctrl, one read
      - each mode, both at the run's supply
      - ``t_rep_fast``, ``t_rep_lv``, ``slew``, ``t_cycle_fast``, ``t_cycle_lv``
-     - 12 to 21 s each
+     - 13 to 16 s each
    * - ``sense.spice``
      - sa_row and out_row on bitlines set by small switches to levels of 80 mV and 320 mV of either sign
      - the run's
      - ``tau``, ``t_out``
-     - 3 to 6 s
+     - 3 s
    * - ``offset.spice``, seeds 1 to 8
      - sa_row and out_row with the kit's mismatch sections, every amplifier bisected on its own input
      - the run's
      - ``offset_mean``, ``offset_sigma``
-     - 9 to 22 s each
+     - 7 to 12 s each
    * - ``read.spice``
      - the read bench cut to words 0, 15, 10 and 5 after a reset
      - the run's
-     - transistor access and split
-     - 42 to 63 s
+     - transistor access and split, and ``t_dec_full``
+     - 41 to 52 s
 
-A whole corner run took 179 to 260 s of ngspice CPU and about 2 minutes on two cores, against 5 minutes
-of CPU in the CI budget. The CPU of the same run moved by up to 27% between two runs of all ten, with the
-load of the machine.
+The CPU column gives the range over the eleven runs of `Results`_. A whole corner run took 179 to 219 s of
+ngspice CPU and 96 to 107 s of wall time on two cores, against 5 minutes of CPU in the CI budget. In
+earlier runs the CPU of the same run moved by up to 27% with the load of the machine.
 
 The two reads after the reset release the synchroniser with two 4 ns clock cycles and then run at the
 benches' period (10 ns in fast mode, 20 ns in low-voltage mode). That cuts the idle reset time of the read
-bench, and the four-word read gives the same access as the full read bench (2.06 ns at tt in fast mode,
-6.20 ns at ss_cold in low-voltage mode).
+bench, and the four-word read gives the same access as the full read bench (2.069 ns at tt in fast mode,
+6.296 ns at ss_cold in low-voltage mode, in the CI run of the Results table).
 
 Parameters
 ----------
@@ -82,7 +90,7 @@ simulator's points.
    * - ``vdd_v``
      - supply of the run's mode, from the decoder deck
    * - ``t_dec_ns``
-     - CLK rising to the selected wordline rising, the slower of words 15 and 0
+     - CLK rising to the selected wordline rising in the decoder deck, the slowest of the four reads
    * - ``t_rep_fast_ns``, ``t_rep_lv_ns``
      - wordline rising to SAE_N falling in the replica deck of each mode
    * - ``slew_mv_per_ns``
@@ -114,19 +122,56 @@ counted in ``offset_clipped``.
 Each run writes its parameter file as ``model_params.txt`` in its run folder. The model must echo every
 parameter as it was written, or the bench fails.
 
+Figures and rows
+----------------
+
+Besides the parameters the bench prints the figures below. Both errors are taken over the transistor
+figure, so a model 0.1 ns long on a 2.0 ns read is 5.00% off and a model 0.1 ns short on a 2.1 ns read
+is 4.76% off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - How it is taken
+     - Row
+   * - ``access_error_pct``
+     - \|model access - transistor access\| / transistor access x 100
+     - model_agreement (at most 10%, every corner, both modes), and model_agreement_fast_ss_hot (at most
+       10%, ss at 1.08 V and 125 C in fast mode, the slowest fast-mode point of the read)
+   * - ``t_dec_full_ns``
+     - CLK rising to the selected wordline rising in the four-word transistor read, the slowest read
+     - none, a cross-check of ``t_dec_ns``
+   * - ``access_less_dec_error_pct``
+     - the same error on the access less the decoder delay, the model's ``t_dec_ns`` against the read's
+       ``t_dec_full_ns``, which shows how well the blocks after the wordline are predicted
+     - none
+   * - ``offset_margin_mv``
+     - \|offset_mean_mv\| + 3 offset_sigma_mv
+     - offset_margin (at most 20 mV, every corner, both modes), which keeps the 25 mV input of the
+       decisions bench 5 mV clear of the amplifiers' spread and lean
+
+The offset margin needs no run of its own. A simulator message that reads as an error (``timestep too
+small``, an operating point whose gmin and source stepping failed, an abort) fails the bench, even where
+ngspice carries on and writes its waveforms.
+
 Results
 -------
 
-The ten runs below are those of the ``signoff run`` of CI on a clean clone of main (2026-12-25), with
-the routed rom_ctrl. The same runs on the synthesised rom_ctrl, with the command below, read within
-0.1 ns of them, and their errors within 0.2 points. Every block but sa_row and rom_ctrl is its schematic, sa_row is the
-extracted row, and rom_ctrl is routed with its extracted wire loads. The offsets come from the offset deck on the extracted row,
-and the model's access, split and ``p_wrong`` from the model with the parameters of that run.
+The eleven runs below were made on the model branch, one corner at a time with its own temperature, so
+that no row of the project's own adds a point. They are not the runs of a CI ``signoff run``. sa_row is
+the extracted row, rom_ctrl is routed with its extracted wire loads, and every other block is its
+schematic. The offsets come from the offset deck on the extracted row, and the model's access, split and
+``p_wrong`` from the model with the parameters of that run.
 
 ::
 
-    signoff sim signoff/kousa.toml model --corner tt,ss_cold,sf_cold,fs_hot,ff_hot --at speed=0,1 -j 1
-
+    signoff sim signoff/kousa.toml model --corner tt --at temp=27 --at speed=0,1 -j 1
+    signoff sim signoff/kousa.toml model --corner ss_cold --at temp=-40 --at speed=0,1 -j 1
+    signoff sim signoff/kousa.toml model --corner sf_cold --at temp=-40 --at speed=0,1 -j 1
+    signoff sim signoff/kousa.toml model --corner fs_hot --at temp=125 --at speed=0,1 -j 1
+    signoff sim signoff/kousa.toml model --corner ff_hot --at temp=125 --at speed=0,1 -j 1
+    signoff sim signoff/kousa.toml model --corner ss_cold --at temp=125 --at speed=1 -j 1
 
 .. list-table::
    :header-rows: 1
@@ -136,134 +181,194 @@ and the model's access, split and ``p_wrong`` from the model with the parameters
      - Transistor access
      - Model access
      - Error
+     - ``t_dec``, decoder deck and read
+     - Error less ``t_dec``
      - Transistor split
      - Model split
      - Offset mean, sigma
+     - Offset margin
      - p_wrong at 25 mV
-     - CPU
+     - CPU (decoder deck)
    * - tt
      - fast, 1.2 V
-     - 2.069 ns
-     - 2.090 ns
-     - 1.03%
-     - 151.4 mV
-     - 153.9 mV
-     - 4.71, 5.36 mV
-     - 3.9e-05
-     - 222 s
+     - 2.067 ns
+     - 2.092 ns
+     - 1.23%
+     - 1.085 ns, 1.085 ns
+     - 2.58%
+     - 151.6 mV
+     - 154.1 mV
+     - 5.77, 5.11 mV
+     - 21.1 mV
+     - 4.2e-05
+     - 202 s (42 s)
    * - tt
      - low-voltage, 1.2 V
-     - 2.304 ns
-     - 2.318 ns
-     - 0.59%
-     - 224.2 mV
-     - 226.6 mV
-     - 4.71, 5.36 mV
-     - 3.9e-05
-     - 234 s
+     - 2.303 ns
+     - 2.320 ns
+     - 0.75%
+     - 1.086 ns, 1.086 ns
+     - 1.42%
+     - 224.6 mV
+     - 226.9 mV
+     - 5.77, 5.11 mV
+     - 21.1 mV
+     - 4.2e-05
+     - 219 s (50 s)
    * - ss_cold
      - fast, 1.08 V
-     - 3.188 ns
-     - 3.238 ns
-     - 1.55%
-     - 144.7 mV
-     - 146.4 mV
-     - 2.92, 5.19 mV
-     - 5.3e-06
-     - 234 s
-   * - ss_cold
-     - low-voltage, 0.9 V
-     - 6.296 ns
-     - 6.402 ns
-     - 1.69%
-     - 190.0 mV
-     - 191.2 mV
-     - 1.76, 5.11 mV
-     - 1.4e-06
-     - 217 s
-   * - sf_cold
-     - fast, 1.08 V
-     - 2.526 ns
-     - 2.565 ns
-     - 1.53%
-     - 139.5 mV
-     - 141.3 mV
-     - 3.09, 5.30 mV
-     - 9.1e-06
-     - 225 s
-   * - sf_cold
-     - low-voltage, 0.9 V
-     - 4.634 ns
-     - 4.712 ns
+     - 3.185 ns
+     - 3.239 ns
      - 1.68%
-     - 180.4 mV
-     - 181.1 mV
-     - 1.86, 5.20 mV
-     - 2.2e-06
-     - 211 s
+     - 1.782 ns, 1.782 ns
+     - 3.83%
+     - 144.7 mV
+     - 146.6 mV
+     - 3.87, 4.90 mV
+     - 18.6 mV
+     - 4.0e-06
+     - 204 s (45 s)
+   * - ss_cold
+     - low-voltage, 0.9 V
+     - 6.300 ns
+     - 6.399 ns
+     - 1.58%
+     - 3.493 ns, 3.493 ns
+     - 3.55%
+     - 190.1 mV
+     - 191.4 mV
+     - 2.64, 4.73 mV
+     - 16.8 mV
+     - 5.8e-07
+     - 181 s (43 s)
+   * - sf_cold
+     - fast, 1.08 V
+     - 2.524 ns
+     - 2.559 ns
+     - 1.40%
+     - 1.386 ns, 1.386 ns
+     - 3.09%
+     - 139.7 mV
+     - 141.5 mV
+     - 4.08, 5.04 mV
+     - 19.2 mV
+     - 8.3e-06
+     - 203 s (40 s)
+   * - sf_cold
+     - low-voltage, 0.9 V
+     - 4.629 ns
+     - 4.705 ns
+     - 1.64%
+     - 2.486 ns, 2.486 ns
+     - 3.55%
+     - 180.7 mV
+     - 181.3 mV
+     - 2.81, 4.90 mV
+     - 17.5 mV
+     - 1.5e-06
+     - 197 s (46 s)
    * - fs_hot
      - fast, 1.08 V
-     - 2.741 ns
+     - 2.740 ns
      - 2.756 ns
-     - 0.55%
-     - 140.7 mV
-     - 142.4 mV
-     - 4.73, 5.32 mV
-     - 3.5e-05
-     - 195 s
+     - 0.59%
+     - 1.387 ns, 1.387 ns
+     - 1.20%
+     - 140.9 mV
+     - 142.6 mV
+     - 5.85, 5.09 mV
+     - 21.1 mV
+     - 4.2e-05
+     - 194 s (38 s)
    * - fs_hot
      - low-voltage, 0.9 V
-     - 4.403 ns
+     - 4.399 ns
      - 4.413 ns
-     - 0.24%
-     - 183.4 mV
-     - 184.9 mV
-     - 3.47, 5.21 mV
-     - 9.1e-06
-     - 187 s
+     - 0.31%
+     - 2.126 ns, 2.126 ns
+     - 0.60%
+     - 183.6 mV
+     - 185.2 mV
+     - 4.39, 4.98 mV
+     - 19.3 mV
+     - 8.7e-06
+     - 179 s (37 s)
    * - ff_hot
      - fast, 1.32 V
-     - 1.651 ns
+     - 1.650 ns
      - 1.654 ns
-     - 0.14%
-     - 162.1 mV
-     - 163.5 mV
-     - 7.00, 5.54 mV
-     - 2.9e-04
-     - 216 s
+     - 0.25%
+     - 0.770 ns, 0.770 ns
+     - 0.47%
+     - 161.8 mV
+     - 163.7 mV
+     - 8.32, 5.43 mV
+     - 24.6 mV
+     - 5.3e-04
+     - 200 s (44 s)
    * - ff_hot
      - low-voltage, 1.32 V
-     - 1.932 ns
      - 1.931 ns
-     - 0.03%
-     - 252.6 mV
-     - 254.6 mV
-     - 7.00, 5.54 mV
-     - 2.9e-04
-     - 226 s
+     - 1.932 ns
+     - 0.05%
+     - 0.770 ns, 0.770 ns
+     - 0.08%
+     - 252.9 mV
+     - 255.0 mV
+     - 8.32, 5.43 mV
+     - 24.6 mV
+     - 5.3e-04
+     - 209 s (47 s)
+   * - ss at 125 C
+     - fast, 1.08 V
+     - 3.449 ns
+     - 3.489 ns
+     - 1.15%
+     - 1.740 ns, 1.740 ns
+     - 2.31%
+     - 130.8 mV
+     - 132.8 mV
+     - 4.66, 4.99 mV
+     - 19.6 mV
+     - 1.1e-05
+     - 198 s (41 s)
 
-The worst error is 1.69% at ss_cold in low-voltage mode. The model runs long by 2 to 107 ps in every run
-but ff_hot in low-voltage mode, where it is 1 ps short, and its split is 0.7 to 2.4 mV larger than the
-read's. On the synthesised rom_ctrl we split the read's access into its stages at ss_cold in low-voltage
-mode. CLK to wordline and
-wordline to SAE_N agree with the decoder and replica decks within 20 ps, and 105 of the 110 ps lie
-between SAE_N and DOUT (1.33 ns in the read, 1.43 ns from the sense deck's fit). The sense deck takes
-SAE_N from a kit buffer and has estimated wire for bitlines rather than a column. The ten runs of CI took
-36 minutes of ngspice CPU in all. At tt and ff_hot both modes run at one supply, so their offsets are the same
+The worst error is 1.68% at ss_cold in fast mode, and 1.15% at ss, 125 C in fast mode. The model runs
+long by 1 to 99 ps in every run, and its split is 0.6 to 2.4 mV larger than the read's. The decoder
+deck's ``t_dec`` and the read's CLK to wordline agree within 0.4 ps in every run, because nothing after
+the wordline reaches back to its edge. The error on the access less ``t_dec`` is about twice the access
+error, 0.08 to 3.83%, since the same difference is taken over the shorter time after the wordline.
+
+On the synthesised rom_ctrl of an earlier run we split the read's access into its stages at ss_cold in
+low-voltage mode. CLK to wordline and wordline to SAE_N agreed with the decoder and replica decks within
+20 ps, and 105 of the 110 ps then lay between SAE_N and DOUT (1.33 ns in the read, 1.43 ns from the sense
+deck's fit). The sense deck takes SAE_N from a kit buffer and has estimated wire for bitlines rather than
+a column.
+
+A run took 179 to 219 s of ngspice CPU, 37 to 50 s of it in the decoder deck, against 23 to 36 s for the
+whole-path deck it replaced. At tt and ff_hot both modes run at one supply, so their offsets are the same
 draws.
 
-The offset mean is positive at every corner, from 1.8 mV at ss_cold to 7.0 mV at ff_hot, so the
-amplifiers of the extracted row lean towards reading 0 by a third of a sigma to 1.3 sigma. The offset row
-judges the sigma alone. The model takes the mean into ``p_wrong``, which is largest at ff_hot (2.9e-4 at
-25 mV, or 0.23 wrong decisions expected in the 800 that the decisions bench makes in 100 samples).
+The offset mean is positive at every corner, from 2.6 mV at ss_cold in low-voltage mode to 8.3 mV at
+ff_hot, so the amplifiers of the extracted row lean towards reading 0. Three sigma alone is 14.2 to
+16.3 mV. With the lean the offset margin misses its 20 mV at tt (21.1 mV), at fs_hot in fast mode
+(21.1 mV) and at ff_hot (24.6 mV), and holds at ss_cold, sf_cold, fs_hot in low-voltage mode and ss at
+125 C. The offset row judges the sigma alone. The model takes the mean into ``p_wrong``, which is largest
+at ff_hot (5.3e-4 at 25 mV, or 0.42 wrong decisions expected in the 800 that the decisions bench makes in
+100 samples).
 
 Planted fault
 -------------
 
-``make fault-latch-model`` runs the bench at tt, 0.9 V, low-voltage mode on the clone and on a copy with
-``tests/faults/latch_minimum_size.patch`` applied, and fails unless the copy's offset sigma is at least
-twice the clone's. It ran once, on two cores, in 3.3 minutes (6.2 minutes of CPU). Both runs simulate the
+``make fault-latch-model`` runs the bench at tt, 0.9 V, 27 C, low-voltage mode on the clone and on a copy
+with ``tests/faults/latch_minimum_size.patch`` applied. It judges the model's output, not the offset
+sigma that the block runs feed in: the expected wrong decisions at 25 mV (``wrong_expected``, in the 800
+decisions of the decisions bench) must be at least a hundred times the clone's on the copy, and above
+zero. A run that leaves no figures, or more than one run folder, fails the target. Both runs simulate the
 extracted row of their own layout.
+
+It ran once on the model branch, on two cores, in 4.2 minutes of wall time and 7.5 minutes of CPU, of
+which 6.4 minutes were ngspice and the rest the copy's flow and layout.
 
 .. list-table::
    :header-rows: 1
@@ -271,24 +376,28 @@ extracted row of their own layout.
    * - Figure
      - Clone
      - Latch pair at minimum size
-   * - ``offset_sigma_mv``
-     - 5.18
-     - 23.96
-   * - ``offset_mean_mv``
-     - 2.51
-     - -0.94
-   * - ``p_wrong`` at 25 mV
-     - 3.5e-6
-     - 0.149
    * - ``wrong_expected`` in 800 decisions
      - 0.0028
-     - 118.8
+     - 118.2
+   * - ``p_wrong`` at 25 mV
+     - 3.5e-6
+     - 0.148
+   * - ``offset_sigma_mv``
+     - 4.92
+     - 23.35
+   * - ``offset_mean_mv``
+     - 3.63
+     - 5.06
+   * - ``offset_clipped`` of 64
+     - 0
+     - 1
    * - ``tau_ns``
      - 0.058
-     - 0.102
+     - 0.107
    * - ``access_error_pct``
-     - 1.00
-     - 1.33
+     - 1.12
+     - 1.37
 
-The smaller latch also loads the bitlines less, so the patched read develops 226 mV against 183 mV and
-reads faster. The model still follows it within 1.4%.
+The expected wrong decisions rise 42,000-fold. The smaller latch also loads the bitlines less, so the
+patched read develops 226.6 mV against 183.0 mV and reads faster (4.329 ns against 4.425 ns). The model still
+follows it within 1.4%.
