@@ -15,6 +15,9 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 LEAF_NETLISTS := $(patsubst xschem/%.sch,build/sch/%.spice,$(SCHEMATICS))
 CELLS := rom_ctrl row_decoder rom_array replica_timing sense_amp sa_row out_row
 CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
+WALKING := build/walking
+WALKING_FILES := build/cells/rom_array_walking.spice $(WALKING)/row_map.csv $(WALKING)/kousa_walking.spice \
+  $(WALKING)/read.spice
 
 leaves = $(patsubst xschem/%.sch,build/sch/%.spice,$(wildcard $(patsubst %,xschem/%.sch,$(1))))
 
@@ -23,7 +26,7 @@ leaves = $(patsubst xschem/%.sch,build/sch/%.spice,$(wildcard $(patsubst %,xsche
   model-run logic-build logic fault-latch-model wlen-margin
 all: netlists layout
 
-netlists: $(CELL_NETLISTS)
+netlists: $(CELL_NETLISTS) $(WALKING_FILES)
 
 # xschem leaves, with the top .subckt lines restored
 build/sch/%.spice: xschem/%.sch
@@ -43,6 +46,27 @@ build/lvs/%.spice: xschem/%.sch
 # ROM image to array netlist and row map
 spice/rom_array.spice rom/row_map.csv &: rom/image.hex scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py rom/image.hex --netlist spice/rom_array.spice --map rom/row_map.csv
+
+# The walking-bit image is read in CI beside the specification's, from an array and a map of its own.
+# Its top and read deck are made from the hand-written ones, so a change to either reaches this read too.
+$(WALKING)/rom_array_walking.spice $(WALKING)/row_map.csv &: tests/cases/image_walking.hex scripts/gen_array.py
+	@mkdir -p $(WALKING)
+	$(PYTHON) scripts/gen_array.py $< --subckt rom_array_walking --netlist $(WALKING)/rom_array_walking.spice \
+	  --map $(WALKING)/row_map.csv
+
+$(WALKING)/kousa_walking.spice: spice/kousa.spice
+	@mkdir -p $(@D)
+	sed -e 's/^\.subckt kousa /.subckt kousa_walking /' -e 's/^\.ends kousa$$/.ends kousa_walking/' \
+	  -e 's/ rom_array$$/ rom_array_walking/' $< > $@
+	@test "$$(grep -c ' rom_array_walking$$' $@) $$(grep -c '^\.subckt kousa_walking ' $@)" = "1 1" || \
+	  { echo "$@: spice/kousa.spice no longer has one kousa subcircuit with one rom_array"; rm -f $@; exit 1; }
+
+$(WALKING)/read.spice: bench/read.spice
+	@mkdir -p $(@D)
+	sed -e '1s/^\* kousa read/* kousa read of the walking-bit image/' -e 's|^\.include \.\./spice/kousa\.spice$$|.include kousa_walking.spice|' \
+	  -e 's/ kousa$$/ kousa_walking/' $< > $@
+	@test "$$(grep -c '^\.include kousa_walking\.spice$$' $@) $$(grep -c ' kousa_walking$$' $@)" = "1 1" || \
+	  { echo "$@: bench/read.spice no longer includes kousa.spice and instantiates kousa once"; rm -f $@; exit 1; }
 
 # rom_ctrl, routed by the ORFS flow, with the extracted wire capacitance of each net
 ROUTED := build/flow/results/ihp-sg13g2/rom_ctrl/base
@@ -68,8 +92,9 @@ build/cells/sense_amp.spice: $(call leaves,sense_amp sa_*)
 # for LVS against the layout. The sense_amp cell keeps them for the benches that use it.
 build/cells/sa_row.spice: build/lvs/sense_amp.spice spice/sa_row.spice
 build/cells/out_row.spice: $(call leaves,out_latch ol_*) spice/out_row.spice
+build/cells/rom_array_walking.spice: $(call leaves,rom_cell arr_*) $(WALKING)/rom_array_walking.spice
 build/cells/row_decoder.spice build/cells/rom_array.spice build/cells/replica_timing.spice \
-build/cells/sense_amp.spice build/cells/sa_row.spice build/cells/out_row.spice:
+build/cells/sense_amp.spice build/cells/sa_row.spice build/cells/out_row.spice build/cells/rom_array_walking.spice:
 	@mkdir -p $(@D)
 	cat $^ | grep -v '^\.end$$' > $@
 

@@ -316,3 +316,52 @@ def test_bad_image_fails(tmp_path):
     (tmp_path / "image.hex").write_text("55\nZZ\n")
     with pytest.raises((read_post.ReadError, ValueError)):
         read_post.load_image(tmp_path / "image.hex")
+
+
+# the walking-bit image that CI reads beside the specification's
+
+WALKING_FILE = os.path.join(os.path.dirname(__file__), "cases", "image_walking.hex")
+
+
+def crossed(waves, first, second):
+    """The waves with two DOUT bits exchanged, as data lines crossed between sa_row and out_row give."""
+    waves = dict(waves)
+    waves[f"dout{first}"], waves[f"dout{second}"] = waves[f"dout{second}"], waves[f"dout{first}"]
+    return waves
+
+
+def test_walking_image_reads_clean():
+    walking = read_post.load_image(WALKING_FILE)
+    assert walking[:3] == [0x01, 0x02, 0x04] and walking[8] == 0xFE and walking[15] == 0x7F
+    figures, reads = read_post.analyse(make_waves(image=walking), walking, IDENTITY)
+    assert figures["bit_errors"] == 0
+    assert [record["read"] for record in reads] == [walking[word] for word in read_post.READ_ORDER]
+
+
+def test_crossed_bits_are_caught_by_the_walking_image_alone():
+    # bits 1 and 3 differ in words 1 (0x02), 3 (0x08), 9 (0xFD) and 11 (0xF7), each read once
+    walking = read_post.load_image(WALKING_FILE)
+    figures, reads = read_post.analyse(crossed(make_waves(image=walking), 1, 3), walking, IDENTITY)
+    assert figures["bit_errors"] == 8
+    assert sorted(record["word"] for record in reads if record["wrong"]) == [1, 3, 9, 11]
+    assert all(record["wrong"] == 2 for record in reads if record["wrong"])
+
+    figures, _ = read_post.analyse(crossed(make_waves(), 1, 3), IMAGE, IDENTITY)
+    assert figures["bit_errors"] == 0
+
+
+def test_main_judges_against_the_given_image(tmp_path, capsys):
+    walking = read_post.load_image(WALKING_FILE)
+    write_waves(tmp_path / "read_waves.txt", crossed(make_waves(image=walking), 1, 3))
+    row_map = tmp_path / "row_map.csv"
+    row_map.write_text("word,row\n" + "".join(f"{word},{word}\n" for word in range(16)))
+    assert read_post.main(["--dir", str(tmp_path), "--image", WALKING_FILE, "--map", str(row_map)]) == 0
+    assert "bit_errors = 8" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("missing", ["--image", "--map"])
+def test_missing_image_or_map_fails(tmp_path, missing):
+    write_waves(tmp_path / "read_waves.txt", make_waves())
+    arguments = write_rom(tmp_path)
+    arguments[arguments.index(missing) + 1] = str(tmp_path / "none")
+    assert read_post.main(["--dir", str(tmp_path)] + arguments) == 1
