@@ -145,18 +145,29 @@ build/requirements.stamp: requirements.txt
 	touch $@
 
 # the transistor read at typical, both modes
-read: build/requirements.stamp netlists
+read: build/requirements.stamp netlists layout
 	signoff sim signoff/kousa.toml read --corner tt --at speed=0,1 -j 2
 	@for mode in 0.0 1.0; do echo "== tt, speed=$$mode"; cat build/signoff/kousa.sim.read/spec/read/tt_speed_$$mode/post.log; done
 
-# recorded run: the read at tt on a copy whose ADDR[3:2] predecode lines are swapped; it must report wrong bits
+# recorded run: the read at tt in fast mode on a copy whose ADDR[3:2] predecode lines are swapped
+# The fault counts as caught only when the read finished and its post counted wrong bits. A read that
+# could not run fails the target, because it has judged nothing.
+PREDECODE := build/faults/predecode
 fault-predecode:
-	rm -rf build/faults/predecode && mkdir -p build/faults/predecode
-	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C build/faults/predecode
-	cd build/faults/predecode && patch -p1 < tests/faults/swap_predecode_hi.patch && \
-	  $(MAKE) netlists && { signoff sim signoff/kousa.toml read --corner tt --at speed=1 || true; } | tee read.log
-	@grep -q 'bit_errors=[1-9]' build/faults/predecode/read.log && echo "swapped predecode lines caught" || \
-	  { echo "swapped predecode lines NOT caught"; exit 1; }
+	rm -rf $(PREDECODE) && mkdir -p $(PREDECODE)
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(PREDECODE)
+	cd $(PREDECODE) && patch -p1 < tests/faults/swap_predecode_hi.patch && $(MAKE) -s netlists layout > build.log 2>&1 || \
+	  { tail -20 build.log; exit 1; }
+	cd $(PREDECODE) && { /usr/bin/time -f "%U %S" -o cpu.txt signoff sim signoff/kousa.toml read --corner tt --at speed=1 \
+	  -j 1 --out read > read.log 2>&1; echo $$? > read.status; }
+	@grep -E '^(read tt|row |Not a sign-off)' $(PREDECODE)/read.log | cut -c1-240
+	@tail -n 1 $(PREDECODE)/cpu.txt | awk '{ printf "CPU of the read: %.0f s\n", $$1 + $$2 }'
+	@status=$$(cat $(PREDECODE)/read.status); \
+	  errors=$$(sed -n 's/^bit_errors = \([0-9][0-9]*\)$$/\1/p' $(PREDECODE)/read/spec/read/tt_speed_1.0/post.log 2>/dev/null); \
+	  if [ -z "$$errors" ] || [ "$$status" -gt 1 ]; then \
+	    echo "the read did not finish (signoff exit $$status), so the swapped predecode lines were not judged"; exit 1; \
+	  elif [ "$$errors" -gt 0 ] && [ "$$status" = 1 ]; then echo "swapped predecode lines caught: $$errors wrong bits"; \
+	  else echo "swapped predecode lines NOT caught: $$errors wrong bits, signoff exit $$status"; exit 1; fi
 
 # recorded run, outside CI: the model bench at tt, 0.9 V, low-voltage mode, on this clone and on a copy
 # with the latch pair at minimum size; the copy's offset sigma must come out at least twice as large.
@@ -180,7 +191,8 @@ fault-latch-model: netlists layout model-run
 
 # reads of the project's other ROM images at the cold corners in both modes, outside CI
 # The --at speed override also moves the rows' speed, so signoff's row verdicts mean nothing here:
-# each image is judged by its four read lines, which must all show zero wrong bits.
+# each image is judged by its four read lines, which must all show zero wrong bits. The images run one
+# after another, each on IMAGE_JOBS processes.
 IMAGES := $(wildcard tests/cases/image_*.hex)
 IMAGE_JOBS ?= 2
 read-images:
@@ -189,14 +201,15 @@ read-images:
 	  rm -rf $$copy && mkdir -p $$copy; \
 	  tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $$copy; \
 	  cp $$image $$copy/rom/image.hex; \
-	  ( cd $$copy && $(MAKE) -s netlists > netlists.log 2>&1 && \
+	  echo "== $$name"; \
+	  ( cd $$copy && $(MAKE) -s netlists layout > netlists.log 2>&1 && \
 	    /usr/bin/time -f "%U %S" -o cpu.txt signoff sim signoff/kousa.toml read --corner ss_cold,sf_cold \
-	      --at speed=0,1 --at temp=-40 -j $(IMAGE_JOBS) > read.log 2>&1 ) & \
-	done; wait
+	      --at speed=0,1 --at temp=-40 -j $(IMAGE_JOBS) > read.log 2>&1 ) || true; \
+	done
 	@status=0; for image in $(IMAGES); do name=$$(basename $$image .hex); echo "== $$name"; \
 	  grep -E '^read (ss_cold|sf_cold)' build/images/$$name/read.log | cut -c1-240; \
 	  tail -n 1 build/images/$$name/cpu.txt | awk '{ printf "CPU of the four runs: %.0f s\n", $$1 + $$2 }'; \
-	  [ $$(grep -cE '^read (ss_cold|sf_cold).*bit_errors=0,' build/images/$$name/read.log) = 4 ] || \
+	  [ "$$(grep -cE '^read (ss_cold|sf_cold).*bit_errors=0,' build/images/$$name/read.log)" = 4 ] || \
 	    { echo "$$name: MISS, not every run read every word"; status=1; }; \
 	done; exit $$status
 
