@@ -145,9 +145,11 @@ build/requirements.stamp: requirements.txt
 	touch $@
 
 # the transistor read at typical, both modes
+# The temperature is given, at typical's own 27 C, because the own rows at 125 C would add two runs.
 read: build/requirements.stamp netlists layout
-	signoff sim signoff/kousa.toml read --corner tt --at speed=0,1 -j 2
-	@for mode in 0.0 1.0; do echo "== tt, speed=$$mode"; cat build/signoff/kousa.sim.read/spec/read/tt_speed_$$mode/post.log; done
+	signoff sim signoff/kousa.toml read --corner tt --at speed=0,1 --at temp=27 -j 2
+	@for mode in 0.0 1.0; do echo "== tt, speed=$$mode"; \
+	  cat build/signoff/kousa.sim.read/spec/read/tt_speed_$${mode}_temp_27.0/post.log || exit 1; done
 
 # recorded run: the read at tt in fast mode on a copy whose ADDR[3:2] predecode lines are swapped
 # The fault counts as caught only when the read finished and its post counted wrong bits. A read that
@@ -159,11 +161,11 @@ fault-predecode:
 	cd $(PREDECODE) && patch -p1 < tests/faults/swap_predecode_hi.patch && $(MAKE) -s netlists layout > build.log 2>&1 || \
 	  { tail -20 build.log; exit 1; }
 	cd $(PREDECODE) && { /usr/bin/time -f "%U %S" -o cpu.txt signoff sim signoff/kousa.toml read --corner tt --at speed=1 \
-	  -j 1 --out read > read.log 2>&1; echo $$? > read.status; }
+	  --at temp=27 -j 1 --out read > read.log 2>&1; echo $$? > read.status; }
 	@grep -E '^(read tt|row |Not a sign-off)' $(PREDECODE)/read.log | cut -c1-240
 	@tail -n 1 $(PREDECODE)/cpu.txt | awk '{ printf "CPU of the read: %.0f s\n", $$1 + $$2 }'
 	@status=$$(cat $(PREDECODE)/read.status); \
-	  errors=$$(sed -n 's/^bit_errors = \([0-9][0-9]*\)$$/\1/p' $(PREDECODE)/read/spec/read/tt_speed_1.0/post.log 2>/dev/null); \
+	  errors=$$(sed -n 's/^bit_errors = \([0-9][0-9]*\)$$/\1/p' $(PREDECODE)/read/spec/read/tt_speed_1.0_temp_27.0/post.log 2>/dev/null); \
 	  if [ -z "$$errors" ] || [ "$$status" -gt 1 ]; then \
 	    echo "the read did not finish (signoff exit $$status), so the swapped predecode lines were not judged"; exit 1; \
 	  elif [ "$$errors" -gt 0 ] && [ "$$status" = 1 ]; then echo "swapped predecode lines caught: $$errors wrong bits"; \
