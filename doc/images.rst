@@ -1,9 +1,24 @@
 Other ROM images
 ================
 
-The sign-off reads the checkerboard image of the specification. ``make read-images`` reads the project's
-other images in ``tests/cases/`` at ss_cold and sf_cold in both modes, each in a copy of the tree with
-its own array netlist, and fails unless every run reads every word. It is not part of CI.
+The sign-off reads the checkerboard image of the specification, which holds the same value in every
+column of one parity. A swap of two such columns anywhere between the array and DOUT would therefore
+read no wrong bit. CI reads the walking-bit image too, at tt in both modes, on an array and a map of
+its own (row ``function_walking``, zero wrong bits). Its top and read deck are made from
+``spice/kousa.spice`` and ``bench/read.spice`` by ``make netlists``, so they follow the hand-written ones.
+
+We ran both reads with ``signoff sim`` at tt on extracted sa_row and routed rom_ctrl. On this tree the
+walking read has 0 wrong bits in both modes (access 2.30 ns in low-voltage and 2.07 ns in fast mode). On
+a copy with the planted fault ``data_lines_crossed``, which crosses the data lines of bits 1 and 3
+between sa_row and out_row, the specification's read still has 0 wrong bits in both modes, and the
+walking read has 8 in each mode (words 1, 3, 9 and 11, two bits each). One walking read took 244 s of
+CPU in low-voltage mode and 207 s in fast mode.
+
+``make read-images`` reads the project's other images in ``tests/cases/`` at ss_cold and sf_cold in
+both modes, each in a copy of the tree with its own array netlist, and fails unless every run reads every
+word. It is not part of CI. The copies build the layout, so the runs simulate sa_row as extracted from
+its layout (wiring capacitance) and rom_ctrl as routed by the flow with its extracted wire loads. Every
+other block is a schematic with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -18,8 +33,8 @@ its own array netlist, and fails unless every run reads every word. It is not pa
    * - ``image_walking``
      - a walking one in words 0 to 7 and a walking zero in words 8 to 15
 
-Results of ``make read-images`` on the schematic, 2026-12-25 (access in ns, split in mV, wrong bits over
-the 21 reads of the read bench):
+Results of ``make read-images IMAGE_JOBS=1`` on commit 898d377, extracted sa_row and routed rom_ctrl
+(access in ns, split in mV, wrong bits over the 21 reads of the read bench):
 
 .. list-table::
    :header-rows: 1
@@ -30,22 +45,26 @@ the 21 reads of the read bench):
      - sf_cold, low-voltage
      - sf_cold, fast
    * - column_15_1
-     - 0 wrong, 5.98 ns, 211 mV
-     - 0 wrong, 3.04 ns, 162 mV
-     - 0 wrong, 4.39 ns, 201 mV
-     - 0 wrong, 2.41 ns, 158 mV
+     - 0 wrong, 6.30 ns, 183 mV
+     - 0 wrong, 3.19 ns, 140 mV
+     - 0 wrong, 4.62 ns, 175 mV
+     - 0 wrong, 2.52 ns, 136 mV
    * - random
-     - 0 wrong, 5.99 ns, 214 mV
-     - 0 wrong, 3.05 ns, 164 mV
-     - 0 wrong, 4.40 ns, 203 mV
-     - 0 wrong, 2.42 ns, 160 mV
+     - 0 wrong, 6.30 ns, 186 mV
+     - 0 wrong, 3.19 ns, 141 mV
+     - 0 wrong, 4.64 ns, 177 mV
+     - 0 wrong, 2.53 ns, 137 mV
    * - walking
-     - 0 wrong, 5.99 ns, 219 mV
-     - 0 wrong, 3.05 ns, 167 mV
-     - 0 wrong, 4.39 ns, 207 mV
-     - 0 wrong, 2.41 ns, 163 mV
+     - 0 wrong, 6.30 ns, 190 mV
+     - 0 wrong, 3.19 ns, 144 mV
+     - 0 wrong, 4.63 ns, 180 mV
+     - 0 wrong, 2.52 ns, 139 mV
 
-The four runs of one image took 810 to 840 s of CPU, about 210 s a run. Before the read deck had its
-shunt option (see the failure notes, "Read stopped by a ROM image"), the walking image stopped at sf_cold
-in fast mode with a time step too small at 67 ns, and the other eleven runs read every word with the same
-figures to within 1%.
+The images ran one after another on one process. The four runs of one image took 801 to 804 s of CPU,
+about 200 s a run, and the twelve runs 43 minutes with the builds of the copies.
+
+An earlier version of this target made only the netlists in its copies, so sa_row fell back to its LVS
+netlist, which has no wiring at all. Those runs read every word too, with splits of 211 to 219 mV at
+ss_cold in low-voltage mode and access up to 0.32 ns shorter than above. Before the read deck had its shunt
+option (see the failure notes, "Read stopped by a ROM image"), the walking image stopped at sf_cold in
+fast mode with a time step too small at 67 ns.
