@@ -15,6 +15,9 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 LEAF_NETLISTS := $(patsubst xschem/%.sch,build/sch/%.spice,$(SCHEMATICS))
 CELLS := rom_ctrl row_decoder rom_array replica_timing sense_amp sa_row out_row
 CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
+WALKING := build/walking
+WALKING_FILES := build/cells/rom_array_walking.spice $(WALKING)/row_map.csv $(WALKING)/kousa_walking.spice \
+  $(WALKING)/read.spice
 
 leaves = $(patsubst xschem/%.sch,build/sch/%.spice,$(wildcard $(patsubst %,xschem/%.sch,$(1))))
 
@@ -23,7 +26,7 @@ leaves = $(patsubst xschem/%.sch,build/sch/%.spice,$(wildcard $(patsubst %,xsche
   model-run logic-build logic fault-latch-model wlen-margin balance offset-states suppression
 all: netlists layout
 
-netlists: $(CELL_NETLISTS)
+netlists: $(CELL_NETLISTS) $(WALKING_FILES)
 
 # xschem leaves, with the top .subckt lines restored
 build/sch/%.spice: xschem/%.sch
@@ -43,6 +46,27 @@ build/lvs/%.spice: xschem/%.sch
 # ROM image to array netlist and row map
 spice/rom_array.spice rom/row_map.csv &: rom/image.hex scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py rom/image.hex --netlist spice/rom_array.spice --map rom/row_map.csv
+
+# The walking-bit image is read in CI beside the specification's, from an array and a map of its own.
+# Its top and read deck are made from the hand-written ones, so a change to either reaches this read too.
+$(WALKING)/rom_array_walking.spice $(WALKING)/row_map.csv &: tests/cases/image_walking.hex scripts/gen_array.py
+	@mkdir -p $(WALKING)
+	$(PYTHON) scripts/gen_array.py $< --subckt rom_array_walking --netlist $(WALKING)/rom_array_walking.spice \
+	  --map $(WALKING)/row_map.csv
+
+$(WALKING)/kousa_walking.spice: spice/kousa.spice
+	@mkdir -p $(@D)
+	sed -e 's/^\.subckt kousa /.subckt kousa_walking /' -e 's/^\.ends kousa$$/.ends kousa_walking/' \
+	  -e 's/ rom_array$$/ rom_array_walking/' $< > $@
+	@test "$$(grep -c ' rom_array_walking$$' $@) $$(grep -c '^\.subckt kousa_walking ' $@)" = "1 1" || \
+	  { echo "$@: spice/kousa.spice no longer has one kousa subcircuit with one rom_array"; rm -f $@; exit 1; }
+
+$(WALKING)/read.spice: bench/read.spice
+	@mkdir -p $(@D)
+	sed -e '1s/^\* kousa read/* kousa read of the walking-bit image/' -e 's|^\.include \.\./spice/kousa\.spice$$|.include kousa_walking.spice|' \
+	  -e 's/ kousa$$/ kousa_walking/' $< > $@
+	@test "$$(grep -c '^\.include kousa_walking\.spice$$' $@) $$(grep -c ' kousa_walking$$' $@)" = "1 1" || \
+	  { echo "$@: bench/read.spice no longer includes kousa.spice and instantiates kousa once"; rm -f $@; exit 1; }
 
 # rom_ctrl, routed by the ORFS flow, with the extracted wire capacitance of each net
 ROUTED := build/flow/results/ihp-sg13g2/rom_ctrl/base
@@ -68,8 +92,9 @@ build/cells/sense_amp.spice: $(call leaves,sense_amp sa_*)
 # for LVS against the layout. The sense_amp cell keeps them for the benches that use it.
 build/cells/sa_row.spice: build/lvs/sense_amp.spice spice/sa_row.spice
 build/cells/out_row.spice: $(call leaves,out_latch ol_*) spice/out_row.spice
+build/cells/rom_array_walking.spice: $(call leaves,rom_cell arr_*) $(WALKING)/rom_array_walking.spice
 build/cells/row_decoder.spice build/cells/rom_array.spice build/cells/replica_timing.spice \
-build/cells/sense_amp.spice build/cells/sa_row.spice build/cells/out_row.spice:
+build/cells/sense_amp.spice build/cells/sa_row.spice build/cells/out_row.spice build/cells/rom_array_walking.spice:
 	@mkdir -p $(@D)
 	cat $^ | grep -v '^\.end$$' > $@
 
@@ -120,18 +145,31 @@ build/requirements.stamp: requirements.txt
 	touch $@
 
 # the transistor read at typical, both modes
-read: build/requirements.stamp netlists
-	signoff sim signoff/kousa.toml read --corner tt --at speed=0,1 -j 2
-	@for mode in 0.0 1.0; do echo "== tt, speed=$$mode"; cat build/signoff/kousa.sim.read/spec/read/tt_speed_$$mode/post.log; done
+# The temperature is given, at typical's own 27 C, because the own rows at 125 C would add two runs.
+read: build/requirements.stamp netlists layout
+	signoff sim signoff/kousa.toml read --corner tt --at speed=0,1 --at temp=27 -j 2
+	@for mode in 0.0 1.0; do echo "== tt, speed=$$mode"; \
+	  cat build/signoff/kousa.sim.read/spec/read/tt_speed_$${mode}_temp_27.0/post.log || exit 1; done
 
-# recorded run: the read at tt on a copy whose ADDR[3:2] predecode lines are swapped; it must report wrong bits
+# recorded run: the read at tt in fast mode on a copy whose ADDR[3:2] predecode lines are swapped
+# The fault counts as caught only when the read finished and its post counted wrong bits. A read that
+# could not run fails the target, because it has judged nothing.
+PREDECODE := build/faults/predecode
 fault-predecode:
-	rm -rf build/faults/predecode && mkdir -p build/faults/predecode
-	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C build/faults/predecode
-	cd build/faults/predecode && patch -p1 < tests/faults/swap_predecode_hi.patch && \
-	  $(MAKE) netlists && { signoff sim signoff/kousa.toml read --corner tt --at speed=1 || true; } | tee read.log
-	@grep -q 'bit_errors=[1-9]' build/faults/predecode/read.log && echo "swapped predecode lines caught" || \
-	  { echo "swapped predecode lines NOT caught"; exit 1; }
+	rm -rf $(PREDECODE) && mkdir -p $(PREDECODE)
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(PREDECODE)
+	cd $(PREDECODE) && patch -p1 < tests/faults/swap_predecode_hi.patch && $(MAKE) -s netlists layout > build.log 2>&1 || \
+	  { tail -20 build.log; exit 1; }
+	cd $(PREDECODE) && { /usr/bin/time -f "%U %S" -o cpu.txt signoff sim signoff/kousa.toml read --corner tt --at speed=1 \
+	  --at temp=27 -j 1 --out read > read.log 2>&1; echo $$? > read.status; }
+	@grep -E '^(read tt|row |Not a sign-off)' $(PREDECODE)/read.log | cut -c1-240
+	@tail -n 1 $(PREDECODE)/cpu.txt | awk '{ printf "CPU of the read: %.0f s\n", $$1 + $$2 }'
+	@status=$$(cat $(PREDECODE)/read.status); \
+	  errors=$$(sed -n 's/^bit_errors = \([0-9][0-9]*\)$$/\1/p' $(PREDECODE)/read/spec/read/tt_speed_1.0_temp_27.0/post.log 2>/dev/null); \
+	  if [ -z "$$errors" ] || [ "$$status" -gt 1 ]; then \
+	    echo "the read did not finish (signoff exit $$status), so the swapped predecode lines were not judged"; exit 1; \
+	  elif [ "$$errors" -gt 0 ] && [ "$$status" = 1 ]; then echo "swapped predecode lines caught: $$errors wrong bits"; \
+	  else echo "swapped predecode lines NOT caught: $$errors wrong bits, signoff exit $$status"; exit 1; fi
 
 # recorded run, outside CI: the model bench at tt, 0.9 V, low-voltage mode, on this clone and on a copy
 # with the latch pair at minimum size; the model's expected wrong decisions at 25 mV must rise at least
@@ -159,7 +197,8 @@ fault-latch-model: netlists layout model-run
 
 # reads of the project's other ROM images at the cold corners in both modes, outside CI
 # The --at speed override also moves the rows' speed, so signoff's row verdicts mean nothing here:
-# each image is judged by its four read lines, which must all show zero wrong bits.
+# each image is judged by its four read lines, which must all show zero wrong bits. The images run one
+# after another, each on IMAGE_JOBS processes.
 IMAGES := $(wildcard tests/cases/image_*.hex)
 IMAGE_JOBS ?= 2
 read-images:
@@ -168,14 +207,15 @@ read-images:
 	  rm -rf $$copy && mkdir -p $$copy; \
 	  tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $$copy; \
 	  cp $$image $$copy/rom/image.hex; \
-	  ( cd $$copy && $(MAKE) -s netlists > netlists.log 2>&1 && \
+	  echo "== $$name"; \
+	  ( cd $$copy && $(MAKE) -s netlists layout > netlists.log 2>&1 && \
 	    /usr/bin/time -f "%U %S" -o cpu.txt signoff sim signoff/kousa.toml read --corner ss_cold,sf_cold \
-	      --at speed=0,1 --at temp=-40 -j $(IMAGE_JOBS) > read.log 2>&1 ) & \
-	done; wait
+	      --at speed=0,1 --at temp=-40 -j $(IMAGE_JOBS) > read.log 2>&1 ) || true; \
+	done
 	@status=0; for image in $(IMAGES); do name=$$(basename $$image .hex); echo "== $$name"; \
 	  grep -E '^read (ss_cold|sf_cold)' build/images/$$name/read.log | cut -c1-240; \
 	  tail -n 1 build/images/$$name/cpu.txt | awk '{ printf "CPU of the four runs: %.0f s\n", $$1 + $$2 }'; \
-	  [ $$(grep -cE '^read (ss_cold|sf_cold).*bit_errors=0,' build/images/$$name/read.log) = 4 ] || \
+	  [ "$$(grep -cE '^read (ss_cold|sf_cold).*bit_errors=0,' build/images/$$name/read.log)" = 4 ] || \
 	    { echo "$$name: MISS, not every run read every word"; status=1; }; \
 	done; exit $$status
 
