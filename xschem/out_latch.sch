@@ -21,15 +21,17 @@ C {lab_pin.sym} 220 -430 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 180 -400 0 0 {name=l20 lab=QB}
 C {lab_pin.sym} 220 -370 0 0 {name=l21 lab=Q}
 C {lab_pin.sym} 220 -400 2 0 {name=l22 lab=VDD}
+T {input at the foot of the stack: its source and drain sit at VSS whatever bit is held,
+so DLB loads the amplifier the same in both states} 60 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=MNS1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -280 0 0 {name=l24 lab=Q}
+C {lab_pin.sym} 20 -280 0 0 {name=l24 lab=S1}
 C {lab_pin.sym} -20 -250 0 0 {name=l25 lab=DLB}
-C {lab_pin.sym} 20 -220 0 0 {name=l26 lab=S1}
+C {lab_pin.sym} 20 -220 0 0 {name=l26 lab=VSS}
 C {lab_pin.sym} 20 -250 2 0 {name=l27 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=MNS2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -180 0 0 {name=l29 lab=S1}
+C {lab_pin.sym} 20 -180 0 0 {name=l29 lab=Q}
 C {lab_pin.sym} -20 -150 0 0 {name=l30 lab=QB}
-C {lab_pin.sym} 20 -120 0 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 20 -120 0 0 {name=l31 lab=S1}
 C {lab_pin.sym} 20 -150 2 0 {name=l32 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MPR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 0 {name=l34 lab=VDD}
@@ -47,20 +49,21 @@ C {lab_pin.sym} 1020 -430 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 980 -400 0 0 {name=l46 lab=RESET_N}
 C {lab_pin.sym} 1020 -370 0 0 {name=l47 lab=QB}
 C {lab_pin.sym} 1020 -400 2 0 {name=l48 lab=VDD}
+T {input at the foot, as on the set side} 660 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -250 0 0 {name=MNR1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -280 0 0 {name=l50 lab=QB}
+C {lab_pin.sym} 620 -280 0 0 {name=l50 lab=R2}
 C {lab_pin.sym} 580 -250 0 0 {name=l51 lab=DL}
-C {lab_pin.sym} 620 -220 0 0 {name=l52 lab=R1}
+C {lab_pin.sym} 620 -220 0 0 {name=l52 lab=VSS}
 C {lab_pin.sym} 620 -250 2 0 {name=l53 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -150 0 0 {name=MNR2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -180 0 0 {name=l55 lab=R1}
+C {lab_pin.sym} 620 -180 0 0 {name=l55 lab=QB}
 C {lab_pin.sym} 580 -150 0 0 {name=l56 lab=Q}
-C {lab_pin.sym} 620 -120 0 0 {name=l57 lab=R2}
+C {lab_pin.sym} 620 -120 0 0 {name=l57 lab=R1}
 C {lab_pin.sym} 620 -150 2 0 {name=l58 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -50 0 0 {name=MNR3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -80 0 0 {name=l60 lab=R2}
+C {lab_pin.sym} 620 -80 0 0 {name=l60 lab=R1}
 C {lab_pin.sym} 580 -50 0 0 {name=l61 lab=RESET_N}
-C {lab_pin.sym} 620 -20 0 0 {name=l62 lab=VSS}
+C {lab_pin.sym} 620 -20 0 0 {name=l62 lab=R2}
 C {lab_pin.sym} 620 -50 2 0 {name=l63 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MPG1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l65 lab=VDD}
