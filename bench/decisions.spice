@@ -67,7 +67,7 @@ Xout dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7
 
 .control
 set num_threads=1
-tran 10p 4.2n 0 10p
+tran 10p 4.2n 0 50p
 let supply = v(vdd)[0]
 meas tran t_sae when v(sae_n)=supply/2 fall=1
 
