@@ -4,10 +4,11 @@ Design review
 The plan was reviewed before any circuit existed, by reviewers who read only the specification, the plan, the
 locked limits, the reference paper and the kit. A second reading of the plan and the specification added two
 cases (R2-1 and R2-2). Nothing was simulated in either review. A review of the first cut, which tried the
-read as a new user would, added R3-1 to R3-4. The table keeps each finding with the fix that
-went into the design and the test or run that covers it. "Later" marks a test that does not exist yet; each
-such item is also a row of ``signoff/pending``. Every figure in the table comes from the schematic, in the
-bench or recorded run named beside it.
+read as a new user would, added R3-1 to R3-6, and a review of the drawn amplifier row, the model and the
+tests added R4-1 to R4-14. The table keeps each finding with the fix that went into the design and the
+test or run that covers it. Each figure names its bench or recorded run and its level: the sense_amp
+schematic, the extracted amplifier row (with rom_ctrl routed and the other blocks as schematics), or the
+model.
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +28,11 @@ bench or recorded run named beside it.
        VDD/2, another wordline passes 0.25 VDD, or SAE_N does not pulse exactly once. The read order ends
        with 15, 0, 10, 5 and 7. The array generator writes the word-to-row map the post checks.
      - Now: pytest cases of the read post with a wrong wordline, an extra wordline and swapped ADDR[3:2]
-       lines. A recorded read (``make fault-predecode``, tt, fast mode, schematic) on a copy with the PHI1
-       and PHI2 predecode lines swapped reported 88 wrong bits (eleven accesses of words 4 to 11, each counted as eight) with every other figure unchanged.
+       lines. A recorded read (``make fault-predecode``, tt, fast mode, extracted row) on a copy with the
+       PHI1 and PHI2 predecode lines swapped reported 88 wrong bits (eleven accesses of words 4 to 11, each
+       counted as eight) with every other figure equal to the clean read (2.07 ns, 152 mV, 2.85 pJ, tree
+       of 25ec12c). The first run of this target made only the netlists in its copy, so sa_row fell back
+       to its LVS netlist with no wiring; the copy now builds the layout (R4-12).
    * - DR-2
      - high
      - Sampling the latch at ENSAII = 0.8 VDD adds one or two regeneration time constants after the
@@ -115,9 +119,12 @@ bench or recorded run named beside it.
    * - DR-8
      - medium
      - The CPU of the long runs was priced too low, near 400 CPU minutes in all.
-     - Low-voltage period 20 ns, seven-step bisection, a coarse step on the standby tail, and a cap of 8 CPU
-       minutes for a read run. The read runs with a relative tolerance of 1e-3 and KLU.
-     - Now: the README records the CPU of each bench at ss_cold and the wall time of CI on 8 cores.
+     - Low-voltage period 20 ns, seven-step bisection, a coarse step on the standby tail, and a read run
+       of a few CPU minutes. The read runs with a relative tolerance of 3e-4, KLU and 1 pS from every node
+       to ground (``bench/read.spice``). signoff stops a read run after 20 minutes (``minutes = 20`` in
+       ``signoff/kousa.toml``), well above the 3.5 to 4 CPU minutes that one takes.
+     - Now: the README records the CPU of each bench and each planted fault and the wall time of CI on 8
+       cores.
    * - DR-9
      - medium
      - CLK to wordline could not be 1.0 ns in fast mode at 1.08 V.
@@ -151,13 +158,13 @@ bench or recorded run named beside it.
      - medium
      - A planted fault caught only by a read row would add 80 CPU minutes.
      - Each planted fault aims at a short row (coupling, offset, the LU.b check, the logic bench).
-     - Now: four faults in CI, each on a short row: ``pass_gates_on_ensai`` (coupling_fraction, five
-       coupling runs), ``latch_minimum_size`` (offset_sigma, the 100 offset runs at tt),
-       ``no_substrate_ties`` (the project's LU.b check, seconds) and ``reset_rising`` (the reset
-       synchroniser clocked on the rising edge, logic_bench, two Icarus runs of under a second; 12 failed
-       checks on a patched copy, logic bench notes). Their time is in the CI timing of the README.
-       ``make fault-latch-model`` shows the latch fault moving the model bench's offset sigma from 5.18 to
-       23.96 mV (tt, 0.9 V, recorded, outside CI).
+     - Now: five faults in CI, each on a short row: ``pass_gates_on_ensai`` (coupling_fraction, five
+       coupling runs), ``latch_minimum_size`` (offset_sigma_short, ten offset runs at tt, 0.9 V, -40 C,
+       R4-14), ``data_lines_crossed`` (function_walking, two reads at tt, R4-11), ``no_substrate_ties``
+       (the project's LU.b check, seconds) and ``reset_rising`` (the reset synchroniser clocked on the
+       rising edge, logic_bench, two Icarus runs of under a second; 12 failed checks on a patched copy,
+       logic bench notes). Their time is in the CI timing of the README. ``make fault-latch-model`` shows
+       the latch fault moving the model's expected wrong decisions at 25 mV (R4-8).
    * - R2-1
      - medium
      - The address-to-WLEN race is checked on the synthesised rom_ctrl, which has no clock tree or port
@@ -192,10 +199,11 @@ bench or recorded run named beside it.
      - The tail is 5 um, sized for that margin. The coupling bench times the turn-off on MP1's own
        source-gate voltage, so a pass-gate gate wired to another net is timed where it really turns off.
        The planted fault is now the pass-gate gates wired to ENSAI.
-     - Now: coupling bench in CI (0.9 V, -40 C, schematic): VS falls below 10% of VDD 66 to 102 ps before
-       the turn-off at the five corners, and 49 ps before it at ff_hot at its own 1.32 V and 125 C
-       (recorded). Resolve time at 25 mV, 300 to 619 ps. Offset sigma 4.14 mV against 3.74 mV for the
-       2.5 um tail (tt, 0.9 V, -40 C, 20 samples, recorded). The fault ``pass_gates_on_ensai`` in CI.
+     - When the tail was resized (coupling bench, 0.9 V, -40 C, schematic with the first 2 fF wire-load
+       estimates), VS fell below 10% of VDD 66 to 102 ps before the turn-off at the five corners, and 49 ps
+       before it at ff_hot at its own 1.32 V and 125 C (recorded). Offset sigma 4.14 mV against 3.74 mV for
+       the 2.5 um tail (tt, 0.9 V, -40 C, 20 samples, recorded). Now: the order row on the extracted row at
+       every corner in both modes (R4-3), and the fault ``pass_gates_on_ensai`` in CI.
    * - R3-2
      - medium
      - The third check of DR-2 (MP5 at half width must not read higher) contradicts the physics, because
@@ -209,7 +217,8 @@ bench or recorded run named beside it.
      - The read deck adds 1 pS from every node to ground (``rshunt=1e12``, about 3 nA). See the failure
        notes for what was tried.
      - Now: ``make read-images``, outside CI, reads three images of the project's own at ss_cold and
-       sf_cold in both modes (``doc/images.rst``): 0 wrong bits in all twelve runs, about 210 s of CPU a run.
+       sf_cold in both modes (``doc/images.rst``): 0 wrong bits in all twelve runs on the extracted row
+       (tree of 898d377), about 200 s of CPU a run. The walking-bit image is also read in CI (R4-11).
    * - R3-4
      - medium
      - The slow process at 125 C in fast mode (1.08 V) is slower than ss_cold: access 3.30 ns against

@@ -264,3 +264,90 @@ The model bench's replica deck stood in for rom_ctrl's clock load with five kit 
 command bench carried it. The routed rom_ctrl uses ``sg13g2_inv_2`` instead, and in the first CI run on
 it every replica deck stopped with "unknown subckt", so model_agreement had no value at any corner. The
 deck now loads CLK with the routed rom_ctrl itself, which is also the true load.
+
+Pass-gates let go too early on the drawn row
+--------------------------------------------
+
+Timed on amplifier 0 of the extracted row (order bench, 25 mV), VS fell below 10% of VDD only 48 ps
+before the pass-gate turn-off at ff_hot and 48 ps before it at sf_cold in fast mode (1.08 V), against
+the 50 ps the order needs. The schematic had read 53 ps at ff_hot. MP5 went from 1.3 um to 0.9 um, so
+ENSAII rises later, and MP5 also loads ENSAI less, so VS falls a few picoseconds sooner. The lead is now
+62 ps at ff_hot, the resolve time fell slightly at every corner, and the read energy at tt stayed at
+2.85 pJ (read bench, tt and ss_cold in fast mode, extracted row).
+
+VS bar between the latch bars
+-----------------------------
+
+The first try at balancing the row put the VS bar between the DL and DLB bars. That balanced VS, but
+the carried VS strips ran beside the latch strips and raised VS's coupling to 1.38 to 1.62 fF per node
+(``make balance``). VS now reaches the tail on short pads and a centre Metal4 column besides its two
+outer columns.
+
+Channel swap shorted DLB to VDD
+-------------------------------
+
+In the redraw the rail heights were tied to a named track of the latch channel, so swapping two tracks
+put the VDD rail on DLB's bar and LVS found DLB shorted to VDD. Each channel is now an ordered list of
+tracks, and its rail follows the last one.
+
+Offset mean from the stored output bit
+--------------------------------------
+
+On the first drawing the model bench's offset mean was 5.8 mV at tt and 8.3 mV at ff_hot, and its mean
+plus three sigma 24.6 mV against the 20 mV of the offset_margin row. Balancing the wiring moved it
+little, because the wiring lean was worth only 0.2 to 0.3 mV. On the balanced row, without mismatch, the
+offset bench read +2.6 mV with out_row holding 0 and -2.6 mV holding 1 at tt, 0.9 V, and +6.8 and
+-6.8 mV at ff_hot, 1.32 V. In
+out_latch each input NMOS sat at the top of its stack. With the bit that grounds the stack below it, its
+channel was on and loaded the amplifier with its whole gate capacitance, while the other input's stack
+floated and loaded it with little. Each input NMOS now sits at the foot of its stack, with its source on
+VSS, and the same runs read within the bisection's 1 mV bracket of zero (0.5 mV either side) for both
+stored bits at both corners (offset_hold copy of the offset bench, ``--samples 0``).
+
+Model offset deck without an operating point
+--------------------------------------------
+
+At ss_cold in low-voltage mode the model bench's offset deck lost its operating point with seed 8:
+gmin and source stepping failed on the second bisection step and ngspice fell back to a transient
+operating point, so the bench failed and model_agreement had no figure there. The deck now has 1 pS from
+every node to ground, as the other model decks do, which moved that seed's offsets by at most 0.5 uV.
+
+Recorded runs picked up the rows at 125 C
+-----------------------------------------
+
+The new own rows at ss and 125 C add a 125 C point to every run that names a corner but no temperature.
+``make fault-latch-model`` then fed two expected-wrong counts into its check, and ``make read`` and
+``make fault-predecode`` ran twice the reads. Each now passes its temperature, and the latch target
+requires exactly one run folder.
+
+Two routings of rom_ctrl
+------------------------
+
+The benches simulated the rom_ctrl that ``make netlists`` routed into ``build/flow``, while the flow
+bench routed it again in its own folder and timed that copy. The two runs gave the same netlist and
+SPEF apart from the SPEF's date, but nothing checked it. There is now one routed run: the flow bench reads
+its reports and fails when the routed netlist is older than its sources.
+
+Image reads without wiring on sa_row
+------------------------------------
+
+``make read-images`` and ``make fault-predecode`` copied the tree without ``build/`` and made only the
+netlists, so the drawn sa_row fell back to its LVS netlist with no wiring. The image splits read 211 to
+219 mV at ss_cold in low-voltage mode against 183 to 190 mV on the extracted row, and the access up to
+0.32 ns short. fault-predecode also dropped signoff's exit status, so a read that could not run read as a
+fault not caught. Both copies now build the layout, and fault-predecode counts the fault as caught only
+when the read finished and reported wrong bits.
+
+First command failed on a clean clone
+-------------------------------------
+
+``make read`` made the netlists but not the layout, so on a fresh clone the read stopped on the missing
+``build/layout/sa_row.gds``. CI ran only ``make check``, which builds the layout, so nothing tested the
+README's first command. ``read`` now depends on the layout, and ``.ci/run`` runs ``make read`` first.
+
+Checkerboard blind to column swaps
+----------------------------------
+
+With 0x55 and 0xAA in the array, two columns of the same parity crossed anywhere from the array to DOUT
+read 0 wrong bits. The walking-bit image is now read in CI from its own array and word-to-row map
+(function_walking, tt, both modes), and a planted fault crosses bits 1 and 3 into out_row.
