@@ -220,10 +220,11 @@ read-images:
 	done; exit $$status
 
 # recorded run, outside CI: least clock period at ss_cold and sf_cold in both modes and at ss 125 C in fast
-# mode, 30 reads of 1 to 3 CPU minutes
+# mode, 30 reads of 1 to 3 CPU minutes; MIN_PERIOD_CASES="--case ss_cold,1,125" runs one case alone
 min-period: netlists layout
 	@mkdir -p build/min_period
-	set -o pipefail; $(PYTHON) scripts/min_period.py --steps 6 -j 3 --out build/min_period | tee build/min_period/summary.txt
+	set -o pipefail; $(PYTHON) scripts/min_period.py --steps 6 -j 3 --out build/min_period $(MIN_PERIOD_CASES) | \
+	  tee build/min_period/summary.txt
 
 # copies of the read and offset benches for the recorded runs, from bench/records/*.sed
 RECORDS := build/records/read_reset.spice build/records/read_latch.spice build/records/offset_copy.spice \

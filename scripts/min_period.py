@@ -64,6 +64,17 @@ def bisect(corner, speed, temp, steps, root):
     return {"corner": corner, "speed": speed, "temp": temp, "period": high, "failing": low, "runs": runs}
 
 
+def parse_case(text):
+    parts = text.split(",")
+    if len(parts) != 3 or parts[1] not in ("0", "1"):
+        raise argparse.ArgumentTypeError(f"'{text}' is not CORNER,SPEED,TEMP with SPEED 0 or 1")
+    try:
+        temp = int(parts[2])
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}': temperature '{parts[2]}' is not a whole number")
+    return (parts[0], int(parts[1]), temp)
+
+
 def describe(result):
     figures = result["figures"]
     shown = ", ".join(f"{name} {figures[name]:g}" for name in FIGURES if name in figures)
@@ -76,10 +87,13 @@ def main(argv=None):
     parser.add_argument("--steps", type=int, default=6)
     parser.add_argument("-j", "--jobs", type=int, default=3, help="cases run at once, one ngspice each")
     parser.add_argument("--out", default="build/min_period")
+    parser.add_argument("--case", action="append", type=parse_case, metavar="CORNER,SPEED,TEMP",
+                        help="run only this case, for example ss_cold,1,125; repeatable")
     args = parser.parse_args(argv)
+    cases = args.case or CASES
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda case: bisect(*case, args.steps, args.out), CASES))
+        results = list(pool.map(lambda case: bisect(*case, args.steps, args.out), cases))
 
     lost = 0
     for result in results:

@@ -74,3 +74,23 @@ def test_main_passes_when_every_run_has_figures(monkeypatch, tmp_path):
 
     monkeypatch.setattr(min_period, "run", fake_run)
     assert min_period.main(["--steps", "2", "-j", "1", "--out", str(tmp_path)]) == 0
+
+
+def test_one_case_runs_alone(monkeypatch, tmp_path, capsys):
+    seen = []
+
+    def fake_run(corner, mode, temp, period, root):
+        seen.append((corner, mode, temp))
+        figures = {"bit_errors": 0, "split_mv": 150.0, "access_ns": 3.0}
+        return {"period": period, "figures": figures, "passed": True, "log": "run.log", "note": ""}
+
+    monkeypatch.setattr(min_period, "run", fake_run)
+    assert min_period.main(["--steps", "2", "--case", "ss_cold,1,125", "--out", str(tmp_path)]) == 0
+    assert set(seen) == {("ss_cold", 1, 125)}
+    assert "ss_cold at 125 C, fast mode" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text", ["ss_cold,2,125", "ss_cold,1", "ss_cold,1,hot", ""])
+def test_a_garbled_case_fails(text):
+    with pytest.raises(SystemExit):
+        min_period.main(["--case", text])
