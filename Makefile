@@ -276,9 +276,10 @@ offset-states: build/requirements.stamp netlists layout build/records/offset_hol
 	  --figure offset_mv --figure held_v | tee build/records/offset_hold.txt
 
 # recorded run, outside CI: what the delayed pass-gate turn-off buys, on the extracted row and on a copy
-# with the pass-gates on ENSAI (the planted fault's patch), tt and ss_cold at 0.9 V: the order bench
-# and 50 offset samples each. The copy fails the order row by design, so each run is judged by the
-# figures it printed, and a run that printed none fails the target.
+# with the pass-gates on ENSAI (the planted fault's patch), tt and ss_cold at 0.9 V: the order bench at
+# the corners' own temperatures, and 50 offset samples at -40 and 125 C, the offset row's temperatures.
+# The copy fails the order row by design, so each run is judged by the figures it printed, and a run
+# that printed none fails the target.
 SUPPRESSION := build/records/suppression
 SUPPRESSION_POINTS := --corner tt,ss_cold --at vdd=0.9
 ORDER_FIGURES := --figure vs_lead_ps --figure latch_at_vs_mv --figure bitline_kick_mv --figure latch_kick_mv \
