@@ -133,12 +133,15 @@ split stays at least 80 mV, found by bisection on the transistor read with the e
      - 5.52 ns
      - 9.50 ns
 
-The tt, fs_hot and ff_hot corners were not run, and are faster than ss. These runs were made on the
-synthesised rom_ctrl, before the routed one went in (``doc/min_period.rst``). The routed block moves CLK
-to WLEN by less than 0.05 ns at ss_cold in fast mode (1.26 ns before, 1.31 ns now) and adds 0.02 ns to
-the address path (``doc/flow.rst``), while the least period is set by the recovery of the bitlines and
-the replica, so we expect the figures to hold within the bisection's step. They were not run again. We
-clock the benches at 10 ns in fast mode and 20 ns in low-voltage mode.
+The tt, fs_hot and ff_hot corners were not run, and are faster than ss. The fast-mode figure at ss and
+125 C, which sets the fast mode's least period, was run again on the routed rom_ctrl, the balanced
+amplifier row and the present out_latch (``make min-period MIN_PERIOD_CASES="--case ss_cold,1,125"``,
+tree of c2f3aa6): 7.59 ns again, with 7.48 ns failing on its split (35 mV, 0 wrong bits). The other
+four figures were made on the synthesised rom_ctrl and the first drawing of the row
+(``doc/min_period.rst``) and were not run again. The routed block moves CLK to WLEN by less than
+0.05 ns at ss_cold in fast mode and adds 0.02 ns to the address path (``doc/flow.rst``), while the least
+period is set by the recovery of the bitlines and the replica, so we expect them to hold within the
+bisection's step. We clock the benches at 10 ns in fast mode and 20 ns in low-voltage mode.
 
 Electrical characteristics
 --------------------------
@@ -288,6 +291,77 @@ By corner, the read gives:
 
 The energy per access is 2.23 pJ at ss_cold and 3.91 pJ at ff_hot in fast mode. The specification's row
 is at tt only.
+
+Sense amplifier
+---------------
+
+Each amplifier is a latch whose PMOS pass-gates stay on while the tail node VS falls, so the bitlines
+take the enable kick and the latch keeps the split. The pass-gates let go only once VS is below 10% of
+VDD. The order row of the project's own holds that on amplifier 0 of the extracted row at every corner
+in both modes (see `Electrical characteristics`_).
+
+The offset of an amplifier does not depend on the bit that out_row holds from the read before. The
+offset_hold copy of the offset bench (``make offset-states``, extracted row, tt, 0.9 V, seeds 1 to 50)
+holds bit 0's output latch at 0 or at 1 through the whole bisection instead of resetting it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stored bit
+     - -40 C, mean and sigma
+     - 125 C, mean and sigma
+   * - 0
+     - 0.17 mV, 4.68 mV
+     - 0.20 mV, 4.60 mV
+   * - 1
+     - 0.38 mV, 4.65 mV
+     - 0.22 mV, 4.57 mV
+
+Before each out_latch input was moved to the foot of its stack, the same copy without mismatch read
++2.6 and -2.6 mV for the two stored bits at tt, 0.9 V, and +6.8 and -6.8 mV at ff_hot, 1.32 V.
+
+The table below compares the amplifier with a copy whose pass-gate gates are wired to ENSAI, in the
+schematic and in the drawn row, so that they turn off as soon as the enable rises, before VS falls
+(``make suppression``, the planted fault's patch, extracted rows, 0.9 V, tree of c2f3aa6). The
+bitline kick is the dip of the mean of BL and BLB from SAE_N falling through VDD/2 to VS reaching 10% of
+VDD, and the latch differential is taken at that same instant, on amplifier 0 at 25 mV (order bench, tt
+at 27 C and ss_cold at -40 C). The offsets are 50 samples at each of -40 and 125 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Pass-gates on ENSAII (the design)
+     - Pass-gates on ENSAI
+   * - Bitline kick at enable, tt / ss_cold
+     - 79 / 66 mV
+     - 0 / 2 mV
+   * - Latch common-mode dip to VS at 10%, tt / ss_cold
+     - 229 / 186 mV
+     - 240 / 188 mV
+   * - Latch differential when VS reaches 10% of VDD, tt / ss_cold
+     - 47.0 / 48.9 mV
+     - 48.9 / 47.9 mV
+   * - Offset mean, tt at -40 and 125 C
+     - 0.16, 0.19 mV
+     - -0.58, -0.46 mV
+   * - Offset sigma, tt at -40 and 125 C
+     - 4.68, 4.60 mV
+     - 4.68, 4.57 mV
+   * - Offset mean, ss at -40 and 125 C
+     - 0.20, 0.15 mV
+     - -0.61, -0.51 mV
+   * - Offset sigma, ss at -40 and 125 C
+     - 4.58, 4.51 mV
+     - 4.68, 4.54 mV
+
+With the pass-gates open, the bitlines carry 66 to 79 mV of the enable's common-mode kick, which the
+latch nodes of the copy keep instead. On the balanced row that kick reaches DL and DLB alike, so the
+latch differential when VS has fallen is the same in both, and so is the offset sigma. The copy's offset
+mean moves by about 0.7 mV. At this input and on this drawing, the delayed turn-off therefore buys little
+in offset. The specification asks for the technique, and it costs no row. The copy fails the coupling row (0% at every corner, schematic) by that row's definition, since
+its pass-gates are off while VS is still above 10% of VDD. The order bench times the turn-off from
+ENSAII, which no longer drives the copy's pass-gates, so its lead is not given for the copy.
 
 Standby current
 ---------------

@@ -64,6 +64,13 @@ and a datasheet period should keep some margin above these figures. In low-volta
 falls from about 190 mV (ss_cold) and 180 mV (sf_cold) at long periods to 123 and 151 mV at the least
 passing period, and the next step down loses whole reads.
 
+The case that sets the fast mode's least period, ss at 125 C, was run again on the routed rom_ctrl,
+the balanced amplifier row and the out_latch with its inputs at the foot of their stacks (``make
+min-period MIN_PERIOD_CASES="--case ss_cold,1,125"``, tree of c2f3aa6). It found 7.59 ns again: 7.59 ns
+passed with a split of 81 mV and an access of 3.52 ns, 7.48 ns read every word but kept only 35 mV, and
+7.38 ns lost whole reads (88 wrong bits). The other four cases above were run on the synthesised rom_ctrl
+and the first drawing of the row, and were not run again.
+
 An earlier run of the same target, on the sense amplifier before its wiring loads came from the drawn
 row (schematic, 2 fF on each latch node), found 6.61, 5.19 and 7.16 ns in fast mode and 12.75 and 9.25 ns
 in low-voltage mode. The drawn row adds 0.2 to 0.4 ns.
