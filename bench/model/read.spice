@@ -66,8 +66,10 @@ Xl7 DOUT7 0 cap_cmim w=3.65u l=3.65u
 + v(xk.ADDR_N0) v(xk.ADDR_N1) v(xk.ADDR_N2) v(xk.ADDR_N3)
 + v(xk.xdec.PLO0) v(xk.xdec.PLO1) v(xk.xdec.PLO2) v(xk.xdec.PLO3)
 
-* The largest step is held to 100 ps on idle stretches; edges are resolved by the error control.
-.tran 10p {tstop} 0 100p
+* The largest step is held to 50 ps on idle stretches; edges are resolved by the error control. With
+* 100 ps the run stopped on "timestep too small" at ss_cold in low-voltage mode as the second word's
+* outputs switched; 50 ps gave the accesses of 100 ps within 0.5% at the other ten points.
+.tran 10p {tstop} 0 50p
 
 .control
 set num_threads=1
