@@ -12,7 +12,7 @@ for 0.9 V and above. The content is set by the contact mask (``rom/image.hex``).
 Figures below come from three levels, named in every table. "Extracted row" means a transistor run with
 the sense-amplifier row extracted from its layout, rom_ctrl routed with its extracted wire loads, and
 every other block a schematic with estimated wire loads. "Schematic" means the sense_amp schematic with
-the drawn row's wire loads. "Model" means the real-number model. Unless a row says otherwise, figures
+the drawn row's wiring as its loads and coupling capacitors. "Model" means the real-number model. Unless a row says otherwise, figures
 come from the ``signoff run`` of CI named in `Sign-off run`_.
 
 Pins
@@ -175,50 +175,50 @@ the distance to the limit as a share of the limit.
      - read
    * - access_fast
      - at most 4 ns
-     - 3.19 ns at ss_cold, 1.08 V (2.07 ns at tt)
-     - 20%
+     - 3.23 ns at ss_cold, 1.08 V (2.09 ns at tt)
+     - 19%
      - extracted row
      - read
    * - access_lv
      - at most 15 ns
-     - 6.30 ns at ss_cold, 0.9 V (2.30 ns at tt)
+     - 6.37 ns at ss_cold, 0.9 V (2.33 ns at tt)
      - 58%
      - extracted row
      - read
    * - split
      - at least 80 mV
-     - 139 mV at sf_cold, fast mode (180 mV in low-voltage mode)
+     - 139 mV at sf_cold, fast mode (181 mV in low-voltage mode)
      - 74%
      - extracted row
      - read
    * - offset_sigma
      - at most 10 mV
-     - 4.65 mV at -40 C, 4.49 mV at 125 C (tt, 0.9 V, 50 samples)
-     - 54%
+     - 4.67 mV at -40 C, 4.57 mV at 125 C (tt, 0.9 V, 50 samples)
+     - 53%
      - extracted row
      - offset
    * - coupling_fraction
      - at least 90%
-     - 599% at sf_cold (0.9 V, -40 C; 742% at tt)
+     - 541% at sf_cold (0.9 V, -40 C; 650% at tt)
      - large
      - schematic
      - coupling
    * - energy
      - at most 3 pJ
      - 2.86 pJ per access at tt, 1.2 V, fast mode
-     - 4.6%
+     - 4.7%
      - extracted row
      - read
    * - model_agreement
      - at most 10%
-     - 1.69% at ss_cold, low-voltage mode
-     - 83%
+     - 2.53% at ss_cold, low-voltage mode
+     - 75%
      - model against extracted row
      - model
    * - standby_leakage (stretch)
      - at most 2 uA
-     - 6.50 uA at ff_hot, 1.32 V, 125 C, unmet
-     - -225%
+     - 6.49 uA at ff_hot, 1.32 V, 125 C, unmet
+     - -224%
      - extracted row
      - standby
    * - wrong_decisions (stretch)
@@ -234,10 +234,72 @@ the distance to the limit as a share of the limit.
      - RTL, routed netlist
      - logic, flow
 
-The project holds three rows of its own besides. In fast mode the slow process is slower at 125 C than
-at -40 C, so access and split are also held there: 3.45 ns (limit 4 ns, 14% margin) and 131 mV (limit
-80 mV) at ss, 1.08 V, 125 C. After a supply ramp from 0 V with RST_N low, words 0, 5 and 10 read with 0
-wrong bits at ss_cold, 0.9 V, low-voltage mode (power_up bench, first access 6.19 ns).
+The project holds rows of its own besides, in the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 34 10 12 12
+
+   * - Row
+     - Limit
+     - Figure at the worst corner
+     - Margin
+     - Level
+     - Run
+   * - access_fast_ss_hot
+     - at most 4 ns
+     - 3.49 ns at ss, 1.08 V, 125 C
+     - 13%
+     - extracted row
+     - read
+   * - split_fast_ss_hot
+     - at least 80 mV
+     - 131 mV at ss, 1.08 V, 125 C
+     - 64%
+     - extracted row
+     - read
+   * - model_agreement_fast_ss_hot
+     - at most 10%
+     - 0.95% at ss, 1.08 V, 125 C
+     - 90%
+     - model against extracted row
+     - model
+   * - offset_margin
+     - at most 20 mV
+     - 17.2 mV at ff_hot (mean 0.17 mV, sigma 5.66 mV, 64 amplifiers)
+     - 14%
+     - extracted row
+     - model
+   * - order_vs_lead
+     - at least 50 ps
+     - 62 ps at ff_hot, amplifier 0 at 25 mV (74 ps at tt)
+     - 24%
+     - extracted row
+     - order
+   * - offset_sigma_short
+     - at most 10 mV
+     - 5.77 mV (tt, 0.9 V, -40 C, 10 samples)
+     - 42%
+     - extracted row
+     - offset
+   * - function_walking
+     - 0 wrong bits
+     - 0 over 21 reads of the walking-bit image in each mode at tt
+     -
+     - extracted row
+     - read_walking
+   * - power_up
+     - 0 wrong bits
+     - 0 for words 0, 5 and 10 after a supply ramp from 0 V with RST_N low, ss_cold, 0.9 V (first access
+       6.25 ns)
+     -
+     - extracted row
+     - power_up
+
+In fast mode the slow process is slower at 125 C than at -40 C, so access, split and the model are also
+held there. The offset margin is the offset mean's magnitude plus three sigma, against the 25 mV
+decision input less 5 mV. The order row holds the technique on the drawing (see `Sense amplifier`_). The
+short offset row is the one that the planted latch fault reruns.
 
 By corner, the read gives:
 
@@ -251,37 +313,37 @@ By corner, the read gives:
      - Split, low-voltage
      - CLK to wordline, fast
    * - tt (1.2 V, 27 C)
-     - 2.07 ns
-     - 2.30 ns
-     - 151 mV
-     - 224 mV
+     - 2.09 ns
+     - 2.33 ns
+     - 152 mV
+     - 225 mV
      - 1.09 ns
    * - ss_cold (1.08 / 0.9 V, -40 C)
-     - 3.19 ns
-     - 6.30 ns
+     - 3.23 ns
+     - 6.37 ns
      - 144 mV
-     - 190 mV
+     - 191 mV
      - 1.78 ns
    * - sf_cold (1.08 / 0.9 V, -40 C)
-     - 2.53 ns
-     - 4.63 ns
+     - 2.55 ns
+     - 4.66 ns
      - 139 mV
-     - 180 mV
+     - 181 mV
      - 1.39 ns
    * - fs_hot (1.08 / 0.9 V, 125 C)
-     - 2.74 ns
-     - 4.40 ns
+     - 2.77 ns
+     - 4.45 ns
      - 141 mV
-     - 183 mV
+     - 184 mV
      - 1.39 ns
    * - ff_hot (1.32 V, 125 C)
-     - 1.65 ns
-     - 1.94 ns
+     - 1.66 ns
+     - 1.95 ns
      - 162 mV
-     - 252 mV
+     - 253 mV
      - 0.77 ns
    * - ss at 125 C (1.08 V)
-     - 3.45 ns
+     - 3.49 ns
      - not run
      - 131 mV
      - not run
@@ -289,7 +351,7 @@ By corner, the read gives:
 
 .. image:: access_split_corners.png
 
-The energy per access is 2.23 pJ at ss_cold and 3.91 pJ at ff_hot in fast mode. The specification's row
+The energy per access is 2.22 pJ at ss_cold and 3.91 pJ at ff_hot in fast mode. The specification's row
 is at tt only.
 
 Sense amplifier
@@ -366,11 +428,12 @@ ENSAII, which no longer drives the copy's pass-gates, so its lead is not given f
 Standby current
 ---------------
 
-With the clock stopped after a read, the whole read path draws 6.50 uA at ff_hot (1.32 V, 125 C), from
+With the clock stopped after a read, the whole read path draws 6.49 uA at ff_hot (1.32 V, 125 C), from
 the transient of the standby bench. The specification's stretch row asks for 2 uA, so that row is unmet.
 It gates nothing and is listed as unmet in ``signoff/pending``. The table splits the current by block,
 from the operating point with RST_N low and one ammeter on each block's supply (``make standby-blocks``,
-ff_hot, extracted amplifier row). The operating point sums to 6.25 uA, 4% below the transient.
+ff_hot, extracted amplifier row, run before the row was balanced). The operating point sums to
+6.25 uA, 4% below the transient.
 
 .. list-table::
    :header-rows: 1
@@ -457,6 +520,7 @@ rate below.
      - Transistor access
      - Model access
      - Error
+     - Error less t_dec
      - Transistor split
      - Model split
      - Offset mean, sigma
@@ -464,110 +528,131 @@ rate below.
      - ngspice CPU
    * - tt
      - fast, 1.2 V
-     - 2.069 ns
-     - 2.090 ns
-     - 1.03%
-     - 151.4 mV
-     - 153.9 mV
-     - 4.71, 5.36 mV
-     - 3.9e-05
-     - 222 s
+     - 2.094 ns
+     - 2.113 ns
+     - 0.93%
+     - 1.81%
+     - 153.1 mV
+     - 154.2 mV
+     - -0.05, 5.50 mV
+     - 2.7e-06
+     - 226 s
    * - tt
      - low-voltage, 1.2 V
-     - 2.304 ns
-     - 2.318 ns
-     - 0.59%
-     - 224.2 mV
-     - 226.6 mV
-     - 4.71, 5.36 mV
-     - 3.9e-05
-     - 234 s
+     - 2.330 ns
+     - 2.346 ns
+     - 0.68%
+     - 1.23%
+     - 226.0 mV
+     - 227.5 mV
+     - -0.05, 5.50 mV
+     - 2.7e-06
+     - 247 s
    * - ss_cold
      - fast, 1.08 V
-     - 3.188 ns
-     - 3.238 ns
+     - 3.230 ns
+     - 3.280 ns
      - 1.55%
-     - 144.7 mV
-     - 146.4 mV
-     - 2.92, 5.19 mV
-     - 5.3e-06
-     - 234 s
+     - 3.72%
+     - 145.2 mV
+     - 145.9 mV
+     - -0.20, 5.34 mV
+     - 1.4e-06
+     - 211 s
    * - ss_cold
      - low-voltage, 0.9 V
-     - 6.296 ns
-     - 6.402 ns
-     - 1.69%
-     - 190.0 mV
+     - 6.323 ns
+     - 6.484 ns
+     - 2.53%
+     - 4.42%
+     - 189.5 mV
      - 191.2 mV
-     - 1.76, 5.11 mV
-     - 1.4e-06
+     - -0.16, 5.29 mV
+     - 1.2e-06
+     - 199 s
+   * - sf_cold
+     - fast, 1.08 V
+     - 2.548 ns
+     - 2.583 ns
+     - 1.40%
+     - 3.07%
+     - 140.4 mV
+     - 141.4 mV
+     - -0.21, 5.36 mV
+     - 1.6e-06
+     - 223 s
+   * - sf_cold
+     - low-voltage, 0.9 V
+     - 4.646 ns
+     - 4.746 ns
+     - 2.16%
+     - 4.19%
+     - 180.1 mV
+     - 181.5 mV
+     - -0.25, 5.29 mV
+     - 1.2e-06
      - 217 s
-   * - sf_cold
-     - fast, 1.08 V
-     - 2.526 ns
-     - 2.565 ns
-     - 1.53%
-     - 139.5 mV
-     - 141.3 mV
-     - 3.09, 5.30 mV
-     - 9.1e-06
-     - 225 s
-   * - sf_cold
-     - low-voltage, 0.9 V
-     - 4.634 ns
-     - 4.712 ns
-     - 1.68%
-     - 180.4 mV
-     - 181.1 mV
-     - 1.86, 5.20 mV
-     - 2.2e-06
-     - 211 s
    * - fs_hot
      - fast, 1.08 V
-     - 2.741 ns
-     - 2.756 ns
-     - 0.55%
-     - 140.7 mV
-     - 142.4 mV
-     - 4.73, 5.32 mV
-     - 3.5e-05
-     - 195 s
+     - 2.772 ns
+     - 2.786 ns
+     - 0.51%
+     - 1.10%
+     - 141.5 mV
+     - 142.5 mV
+     - -0.01, 5.45 mV
+     - 2.3e-06
+     - 207 s
    * - fs_hot
      - low-voltage, 0.9 V
-     - 4.403 ns
-     - 4.413 ns
-     - 0.24%
-     - 183.4 mV
-     - 184.9 mV
-     - 3.47, 5.21 mV
-     - 9.1e-06
-     - 187 s
+     - 4.455 ns
+     - 4.469 ns
+     - 0.31%
+     - 0.80%
+     - 183.6 mV
+     - 184.8 mV
+     - -0.02, 5.27 mV
+     - 1.0e-06
+     - 205 s
    * - ff_hot
      - fast, 1.32 V
-     - 1.651 ns
-     - 1.654 ns
-     - 0.14%
-     - 162.1 mV
+     - 1.658 ns
+     - 1.662 ns
+     - 0.27%
+     - 0.51%
+     - 162.5 mV
      - 163.5 mV
-     - 7.00, 5.54 mV
-     - 2.9e-04
-     - 216 s
+     - 0.17, 5.66 mV
+     - 5.1e-06
+     - 227 s
    * - ff_hot
      - low-voltage, 1.32 V
-     - 1.932 ns
-     - 1.931 ns
-     - 0.03%
-     - 252.6 mV
-     - 254.6 mV
-     - 7.00, 5.54 mV
-     - 2.9e-04
-     - 226 s
+     - 1.947 ns
+     - 1.946 ns
+     - 0.04%
+     - 0.08%
+     - 254.5 mV
+     - 255.3 mV
+     - 0.17, 5.66 mV
+     - 5.1e-06
+     - 243 s
+   * - ss at 125 C
+     - fast, 1.08 V
+     - 3.491 ns
+     - 3.524 ns
+     - 0.95%
+     - 2.00%
+     - 131.5 mV
+     - 132.3 mV
+     - -0.12, 5.32 mV
+     - 1.3e-06
+     - 205 s
 
-The error stays below 1.7% against the specification's 10%. The offset of the model bench comes from 64
-amplifiers (eight of the extracted row at each of eight seeds), and reads 5.1 to 5.5 mV where the offset
-row's 50 samples of one amplifier read 4.5 to 4.7 mV. Its mean is positive at every corner (1.8 to
-7.0 mV), so the amplifiers lean towards reading 0. No row holds the mean, and it is part of the model's
-wrong-decision rate.
+The error stays below 2.6% against the specification's 10%, and below 4.5% on the access less the
+decoder delay, which the model now takes from a block run of the decoder path alone. The offset of the
+model bench comes from 64 amplifiers (eight of the extracted row at each of eight seeds), and reads 5.3 to
+5.7 mV where the offset row's 50 samples of one amplifier read 4.6 to 4.7 mV. Its mean is within 0.25 mV
+of zero at every corner, and the offset_margin row holds the mean's magnitude plus three sigma to 20 mV.
 
 .. image:: model_agreement.png
 
@@ -607,7 +692,10 @@ with none in 20,000, the rate is below 1.5e-4 at 95% confidence. The model's fig
 tail of the offset distribution, which 64 amplifiers do not show. The run was made on 2026-12-25 with
 the commands of the target, each temperature with two jobs (``-j 2``), and took 10,140 s of CPU for the
 decisions (45 and 42 minutes of wall time). Its model bench runs came from the synthesised rom_ctrl, which
-does not enter the offsets.
+does not enter the offsets. The run was made on the first drawing of the amplifier row, with the output
+latch that loaded DL and DLB by its stored bit, and was not run again on the balanced row. The model now
+expects 0.0008 to 0.0041 wrong decisions in 800 at 25 mV over the corners (model bench of the sign-off
+run).
 
 Plots
 -----
@@ -623,14 +711,13 @@ Sign-off run
 ------------
 
 The figures of this datasheet that name no other run come from ``.ci/run`` on a clean clone of main
-(commit fd8627b) with an empty HOME, on 2026-12-25. An earlier run on the tree of b325d85, which differs
-only in documents, the plot script and the names of two test inputs, gave the same figures, and the
-plots were drawn from its run folders. It built every netlist, the layout of sa_row
-and the routed rom_ctrl from source, ran 201 pytest cases and the project's LU.b and wide-metal checks,
-and then ``signoff run`` on each configuration, in 2309 s of wall time on 8 cores. ``signoff/kousa.toml``
-ended in ``SIGNOFF PASS``: every row of the specification was measured and every binding row met. The
-standby stretch row is printed as missed and gates nothing. Its three planted faults were caught. ``signoff/sense_row.toml`` ended in ``SIGNOFF PASS`` (0 DRC errors,
-LVS match, resolve time of the extracted row within 1 ns at tt, ss_cold and ff_hot) and caught its
-layout fault (substrate ties left out). ``signoff/pending``
-lists what stays open: the standby stretch row and the replica slew ratio of DR-3, a design criterion
-of the project's own.
+(commit 1192d97) with an empty HOME, on 2026-12-25, and the plots were drawn from its run folders. It
+built every netlist, the layout of sa_row and the routed rom_ctrl from source, ran ``make read``, 260
+pytest cases and the project's LU.b, wide-metal and wiring-balance checks, and then ``signoff run`` on
+each configuration, in 1494 s of wall time on 8 cores. ``signoff/kousa.toml`` ended in ``SIGNOFF PASS``:
+every row of the specification was measured, every binding row and every row of the project's own was
+met, and its four planted faults were caught. The standby stretch row is printed as missed and gates
+nothing. ``signoff/sense_row.toml`` ended in ``SIGNOFF PASS`` (0 DRC errors, LVS match, resolve time of
+the extracted row within 1 ns at tt, ss_cold and ff_hot) and caught its layout fault (substrate ties left
+out). ``signoff/pending`` lists what stays open: the standby stretch row and the replica slew ratio of
+DR-3, a design criterion of the project's own.

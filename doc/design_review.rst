@@ -5,7 +5,7 @@ The plan was reviewed before any circuit existed, by reviewers who read only the
 locked limits, the reference paper and the kit. A second reading of the plan and the specification added two
 cases (R2-1 and R2-2). Nothing was simulated in either review. A review of the first cut, which tried the
 read as a new user would, added R3-1 to R3-6, and a review of the drawn amplifier row, the model and the
-tests added R4-1 to R4-14. The table keeps each finding with the fix that went into the design and the
+tests added R4-1 to R4-15. The table keeps each finding with the fix that went into the design and the
 test or run that covers it. Each figure names its bench or recorded run and its level: the sense_amp
 schematic, the extracted amplifier row (with rom_ctrl routed and the other blocks as schematics), or the
 model.
@@ -240,4 +240,138 @@ model.
      - The first read after power-up could be lost while the kit's tie cells bias themselves.
      - A power-up bench ramps the supply from 0 V with RST_N low, then reads words 0, 5 and 10.
      - Now: the row ``power_up`` of the project's own at ss_cold in low-voltage mode, in CI.
+   * - R4-1
+     - medium
+     - The drawn row leaned. In every amplifier DLB carried 0.29 to 0.31 fF more wiring than DL, and VS
+       coupled 1.126 fF to DLB against 1.004 fF to DL, because the DLB bar ran 1.1 um from the VS bar and
+       the DL bar 2.2 um. An error of one sign in all eight amplifiers does not average out.
+     - The row is redrawn: VS reaches the tail on short pads and a centre column, each latch channel's
+       track order comes from the extraction, every DL and DLB strip runs to the far track of its
+       channel, and the pass-gates sit over the latch columns (``doc/layout.rst``).
+     - Now: ``make balance`` in CI extracts the row and fails unless every amplifier carries DL and DLB
+       within 0.05 fF and VS couples to each within 0.02 fF (``scripts/row_balance.py``, with tests).
+       The extraction at f81bef2 reads at most 0.004 fF and 0.001 fF. Without mismatch the lean of the
+       first drawing was worth 0.2 to 0.3 mV of offset (offset bench copies, extracted row).
+   * - R4-2
+     - high
+     - The model bench's offset mean was positive at every corner, 1.8 to 7.0 mV, so at ff_hot the mean
+       plus three sigma came to about 23.6 mV against the 25 mV decision input. The wiring lean of R4-1
+       explained only 0.2 to 0.3 mV of it. out_latch loaded DL and DLB by its stored bit: without
+       mismatch the offset was +2.6 and -2.6 mV for a stored 0 and 1 at tt, 0.9 V, and +6.8 and -6.8 mV
+       at ff_hot, 1.32 V, and the offset bench only saw the reset state.
+     - Each out_latch input NMOS sits at the foot of its stack with its source on VSS, so its gate load
+       does not depend on the stored bit. The same runs then read within the bisection's 1 mV bracket
+       of zero.
+     - Now: the own row offset_margin (mean magnitude plus three sigma of the model bench's 64 offsets,
+       at most 20 mV at every corner in both modes, no new simulation) in CI: 15.8 to 17.2 mV over the corners, the most at ff_hot (mean 0.17 mV, sigma 5.66 mV).
+       Recorded (``make offset-states``, tt, 0.9 V, 50 samples, extracted row): mean 0.17 and 0.38 mV,
+       sigma 4.68 and 4.65 mV at -40 C for a stored 0 and 1, and 0.20 and 0.22 mV, 4.60 and 4.57 mV at
+       125 C. The offset row in CI keeps the reset state.
+   * - R4-3
+     - high
+     - The order that defines the amplifier (VS below 10% of VDD, then the pass-gate turn-off) was only
+       timed on the schematic, whose drawn loads were lumped to VSS. On amplifier 0 of the extracted row
+       VS led the turn-off by 48 ps at ff_hot and 48 ps at sf_cold in fast mode, against 50 ps.
+     - MP5 is 0.9 um instead of 1.3 um, so ENSAII rises later and ENSAI carries less load. The resolve time
+       fell slightly and the energy stayed at 2.86 pJ.
+     - Now: the own row order_vs_lead (order bench, amplifier 0 of the extracted row at 25 mV, turn-off
+       where V(BL) minus V(ENSAII) falls to the spare PMOS threshold, at least 50 ps) at every corner in
+       both modes in CI: 61.9 ps at ff_hot is the least, 132 ps the most.
+   * - R4-4
+     - medium
+     - The sense_amp schematic carried the drawn row's wiring as loads to VSS, so ENSAI's coupling to VS
+       and ENSAII and the coupling between DL and DLB were not in the coupling bench, and its finger
+       counts differed from the drawing.
+     - The schematic carries ENSAI to VS (2.05 fF), ENSAI to ENSAII (1.64 fF) and DL to DLB (4.65 fF) as
+       coupling capacitors, the rest of each net to VSS, and the drawn fingers (MN1 4, MPI1 2, MNI1 2).
+     - Now: coupling bench in CI on the schematic, 541% at sf_cold the least (0.9 V, -40 C). LVS of the
+       drawn row against its schematic in ``signoff run signoff/sense_row.toml``.
+   * - R4-5
+     - medium
+     - Nothing showed what the delayed pass-gate turn-off buys on the drawn row.
+     - A recorded comparison with a copy whose pass-gates are wired to ENSAI in schematic and drawing.
+     - Recorded (``make suppression``, extracted rows, 0.9 V, tt and ss_cold): with the delay the bitlines
+       take 66 to 79 mV of the enable's common-mode kick; the latch differential when VS reaches 10% of
+       VDD is 47 to 49 mV in both; offset sigma is the same and the copy's mean moves by about 0.7 mV.
+       Table in the datasheet.
+   * - R4-6
+     - medium
+     - The model's t_dec came from a deck that read the whole kousa netlist with the words that the
+       comparison also reads, so about 3.4 of the 6.3 ns compared at ss_cold in low-voltage mode was not
+       predicted from a block.
+     - t_dec comes from a block run of the decoder path alone: rom_ctrl, the start flop and WLEN delay of
+       replica_timing, row_decoder and the array as the wordlines' load, with sa_row and out_row not
+       deciding. The full-path figure is printed beside it, and the error on access less t_dec too.
+     - Now: model bench in CI. The block's t_dec agrees with the read's CLK to wordline within 5 ps but at sf_cold and ss_cold in
+       low-voltage mode (9.5 and 34 ps, where the four-word read steps at most 50 ps and the block deck
+       100 ps). The error on the access less t_dec is at most 4.42% (ss_cold, low-voltage mode).
+   * - R4-7
+     - medium
+     - The model was not held at the worst fast-mode point, ss at 125 C.
+     - An own row, model_agreement_fast_ss_hot, at most 10%.
+     - Now: model bench in CI at ss_cold with 125 C in fast mode: 0.95%.
+   * - R4-8
+     - medium
+     - ``make fault-latch-model`` judged the offset sigma that the block run feeds into the model, not a
+       figure the model makes.
+     - It judges the model's expected wrong decisions at 25 mV, which must rise at least a hundredfold.
+     - Recorded (``make fault-latch-model``, tt, 0.9 V, 27 C, low-voltage mode): <<LATCHMODEL>>.
+   * - R4-9
+     - medium
+     - The project's own measurements lacked tests of direction, of a failed simulation and of a swapped
+       input.
+     - Tests of access_error_pct with known answers both ways (2.100 against 2.000 ns gives 5.00%, 2.000
+       against 2.100 ns gives 4.76%), a log with "timestep too small" that must fail the model bench,
+       flow_report's worst slack with the two corners' lines swapped, and min_period's main() failing
+       when a run leaves no figures.
+     - Now: pytest in CI.
+   * - R4-10
+     - medium
+     - The rom_ctrl simulated in the benches and the one that the flow bench timed came from two flow runs.
+     - One routed run: ``make netlists`` routes rom_ctrl, the benches simulate its netlist and SPEF, and
+       the flow bench reads its reports and fails when the routed netlist is older than its sources.
+     - Now: flow bench in CI, and tests of the stale-run check.
+   * - R4-11
+     - high
+     - CI read only 0x55 and 0xAA, so two columns of the same parity swapped in ``kousa.spice``,
+       ``sa_row.spice`` or ``out_row.spice`` read no wrong bit.
+     - The walking-bit image is read in CI from its own array and word-to-row map (own row
+       function_walking, tt, both modes).
+     - Now: function_walking in CI, 0 wrong bits. The planted fault ``data_lines_crossed`` crosses bits 1
+       and 3 into out_row and fails it with 8 wrong bits in each mode, while the specification's read of
+       the same copy reads 0 (recorded on a copy, extracted row).
+   * - R4-12
+     - medium
+     - ``make read-images`` and ``make fault-predecode`` made only the netlists in their copies, so the
+       drawn sa_row fell back to its LVS netlist with no wiring, and fault-predecode dropped signoff's exit
+       status.
+     - Both copies build the layout, and fault-predecode counts the fault as caught only when the read
+       finished and reported wrong bits.
+     - Recorded reruns: DR-1 and R3-3.
+   * - R4-13
+     - medium
+     - ``make read``, the README's first command, failed on a clean clone with an empty HOME, because it
+       did not build the layout.
+     - ``make read`` builds what it reads, and ``.ci/run`` runs it on its clean checkout before
+       ``make check``.
+     - Now: ``.ci/run``.
+   * - R4-14
+     - medium
+     - The latch fault reran the 100-sample offset row alone for 977 s on two processes, 46% of the CI
+       wall time.
+     - The fault is aimed at an own row of ten samples at tt, 0.9 V, -40 C (offset_sigma_short), which it
+       fails on its merits, and the offset bench sets its levels by alter and steps 50 ps on idle
+       stretches (2.4 times faster, offsets within 0.01 mV).
+     - Now: offset_sigma_short reads 5.77 mV in CI, and 35.8 mV with the fault. The CI time of each
+       bench and fault is in the README.
+   * - R4-15
+     - low
+     - The documents disagreed with the project: the design review called every figure a schematic one,
+       DR-8's tolerance and time limit were not those of the read bench and ``signoff/kousa.toml``, the
+       turn-off margin was quoted from two runs as if from one, the latch fault's patch misnamed where its
+       minimum size came from, the least periods named no rom_ctrl, and the model and flow notes misquoted
+       their own tables and hooks.
+     - Corrected: each figure names its run and level, DR-8 and R3-1 are rewritten, the sense_amp comments
+       say what each size sets, and the least fast-mode period was run again on the routed rom_ctrl.
+     - This table, the datasheet's conditions of use and the notes on the model bench and the flow.
 

@@ -33,9 +33,9 @@ Tail sized for a planted fault
 The tail was first cut to 1 um and then held at 2.5 um so that an MP5 four times wider, the planted fault
 of the time, still closed the pass-gates before VS fell. That sized the amplifier for the fault, not for
 its own job, and left only 16 ps between VS reaching 10% of VDD and the pass-gate turn-off at sf_cold
-(coupling bench, 0.9 V, -40 C, schematic), which a layout parasitic on VS could reverse. The tail is 5 um
-now, chosen for that margin: 66 to 102 ps at the five corners at 0.9 V and -40 C, and 49 ps at ff_hot at its
-own 1.32 V and 125 C. A wider tail buys little, because the SAE_N to ENSAI edge and the latch load set the
+(coupling bench, 0.9 V, -40 C, schematic with the first 2 fF wire-load estimates), which a layout
+parasitic on VS could reverse. The tail is 5 um now, chosen for that margin: 66 to 102 ps at the five
+corners at 0.9 V and -40 C, and 49 ps at ff_hot at its own 1.32 V and 125 C, in the same bench. A wider tail buys little, because the SAE_N to ENSAI edge and the latch load set the
 fall. The planted fault is now the pass-gate gates wired to ENSAI, and the coupling bench times the
 turn-off on MP1's own source-gate voltage, so a gate wired to another net is timed as it turns off.
 
@@ -176,8 +176,8 @@ Wire loads of the amplifier estimated too low
 The sense_amp schematic carried 2 fF on DL and DLB and 1 fF on VS, ENSAI and ENSAII. The drawn row
 extracts 10, 10, 7.6, 19.9 and 5.2 fF (``signoff extract signoff/sense_row.toml sa_row``), so the coupling
 bench and the replica had timed a lighter amplifier than the one that is read. The schematic now carries
-the extracted values. VS still falls below 10% of VDD 65 to 106 ps before the pass-gate turn-off at the
-five corners (coupling bench, 0.9 V, -40 C), and the access at ss_cold in fast mode went from 3.06 ns
+the extracted values. With them VS still fell below 10% of VDD 65 to 106 ps before the pass-gate turn-off
+at the five corners (coupling bench, 0.9 V, -40 C, schematic), and the access at ss_cold in fast mode went from 3.06 ns
 (first cut, schematic) to 3.15 ns (extracted row).
 
 Offset bench load on a stored state

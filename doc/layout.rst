@@ -215,8 +215,10 @@ The lean was not what made the offset mean positive. With mismatch off and an 11
 +2.49 mV on the balanced row at tt, 0.9 V, -40 C, and +7.12 and +6.80 mV at ff_hot. Without the out_row
 load the same runs read -0.15 and +0.05 mV at tt and +0.24 and -0.08 mV at ff_hot, and with DL and DLB
 swapped at the out_row inputs the 7-step bench read -2.54 mV. The mean therefore comes from the
-out_latch input, which loads DL and DLB according to its stored bit (0 after reset in the bench), and
-the old wiring lean was worth about 0.2 to 0.3 mV of it.
+out_latch input, which loaded DL and DLB according to its stored bit (0 after reset in the bench), and
+the old wiring lean was worth about 0.2 to 0.3 mV of it. Each out_latch input NMOS now sits at the foot
+of its stack, and the offset mean of the model bench's 64 amplifiers is within 0.25 mV of zero at every
+corner (see the design review, R4-2).
 
 Sign-off's extraction of the balanced row gives DL and DLB 10.43 fF of wiring, VS 7.83 fF, ENSAI
 19.5 fF and ENSAII 5.05 fF for amplifier 0, each summed over its ground and coupling capacitors. The

@@ -44,37 +44,39 @@ CLK to wordline (``t_dec_full_ns``) come from the same four edges.
        after a reset
      - the run's
      - ``t_dec``
-     - 37 to 50 s
+     - 40 to 55 s
    * - ``replica.spice``, twice
      - replica_timing with the WLEN predecode gates, the row driver of row 0, rom_array, sa_row, out_row
        and the clock load of rom_ctrl, one read
      - each mode, both at the run's supply
      - ``t_rep_fast``, ``t_rep_lv``, ``slew``, ``t_cycle_fast``, ``t_cycle_lv``
-     - 13 to 16 s each
+     - 13 to 18 s each
    * - ``sense.spice``
      - sa_row and out_row on bitlines set by small switches to levels of 80 mV and 320 mV of either sign
      - the run's
      - ``tau``, ``t_out``
-     - 3 s
+     - 3 to 4 s
    * - ``offset.spice``, seeds 1 to 8
      - sa_row and out_row with the kit's mismatch sections, every amplifier bisected on its own input
      - the run's
      - ``offset_mean``, ``offset_sigma``
-     - 7 to 12 s each
+     - 7 to 13 s each
    * - ``read.spice``
      - the read bench cut to words 0, 15, 10 and 5 after a reset
      - the run's
      - transistor access and split, and ``t_dec_full``
-     - 41 to 52 s
+     - 44 to 67 s
 
-The CPU column gives the range over the eleven runs of `Results`_. A whole corner run took 179 to 219 s of
-ngspice CPU and 96 to 107 s of wall time on two cores, against 5 minutes of CPU in the CI budget. In
+The CPU column gives the range over the eleven runs of `Results`_, in CI with eight processes on eight
+cores. A whole corner run took 199 to 247 s of ngspice CPU, against 5 minutes of CPU in the CI budget. In
 earlier runs the CPU of the same run moved by up to 27% with the load of the machine.
 
 The two reads after the reset release the synchroniser with two 4 ns clock cycles and then run at the
 benches' period (10 ns in fast mode, 20 ns in low-voltage mode). That cuts the idle reset time of the read
-bench, and the four-word read gives the same access as the full read bench (2.069 ns at tt in fast mode,
-6.296 ns at ss_cold in low-voltage mode, in the CI run of the Results table).
+bench, and the four-word read gives the access of the full read bench within 0.8% (2.094 against
+2.091 ns at tt in fast mode, 6.323 against 6.375 ns at ss_cold in low-voltage mode, in the CI run of the
+Results table). The four-word read steps at most 50 ps: with 100 ps it stopped on "timestep too small" at
+ss_cold in low-voltage mode.
 
 Parameters
 ----------
@@ -158,20 +160,10 @@ ngspice carries on and writes its waveforms.
 Results
 -------
 
-The eleven runs below were made on the model branch, one corner at a time with its own temperature, so
-that no row of the project's own adds a point. They are not the runs of a CI ``signoff run``. sa_row is
-the extracted row, rom_ctrl is routed with its extracted wire loads, and every other block is its
-schematic. The offsets come from the offset deck on the extracted row, and the model's access, split and
-``p_wrong`` from the model with the parameters of that run.
-
-::
-
-    signoff sim signoff/kousa.toml model --corner tt --at temp=27 --at speed=0,1 -j 1
-    signoff sim signoff/kousa.toml model --corner ss_cold --at temp=-40 --at speed=0,1 -j 1
-    signoff sim signoff/kousa.toml model --corner sf_cold --at temp=-40 --at speed=0,1 -j 1
-    signoff sim signoff/kousa.toml model --corner fs_hot --at temp=125 --at speed=0,1 -j 1
-    signoff sim signoff/kousa.toml model --corner ff_hot --at temp=125 --at speed=0,1 -j 1
-    signoff sim signoff/kousa.toml model --corner ss_cold --at temp=125 --at speed=1 -j 1
+The eleven runs below are those of the ``signoff run`` of CI on a clean clone of main (1192d97), on
+2026-12-25. sa_row is the extracted row, rom_ctrl is routed with its extracted wire loads, and every other
+block is its schematic. The offsets come from the offset deck on the extracted row, and the model's access,
+split and ``p_wrong`` from the model with the parameters of that run.
 
 .. list-table::
    :header-rows: 1
@@ -191,153 +183,156 @@ schematic. The offsets come from the offset deck on the extracted row, and the m
      - CPU (decoder deck)
    * - tt
      - fast, 1.2 V
-     - 2.067 ns
-     - 2.092 ns
-     - 1.23%
-     - 1.085 ns, 1.085 ns
-     - 2.58%
-     - 151.6 mV
-     - 154.1 mV
-     - 5.77, 5.11 mV
-     - 21.1 mV
-     - 4.2e-05
-     - 202 s (42 s)
+     - 2.094 ns
+     - 2.113 ns
+     - 0.93%
+     - 1.085 ns, 1.084 ns
+     - 1.81%
+     - 153.1 mV
+     - 154.2 mV
+     - -0.05, 5.50 mV
+     - 16.6 mV
+     - 2.7e-06
+     - 226 s (48 s)
    * - tt
      - low-voltage, 1.2 V
-     - 2.303 ns
-     - 2.320 ns
-     - 0.75%
-     - 1.086 ns, 1.086 ns
-     - 1.42%
-     - 224.6 mV
-     - 226.9 mV
-     - 5.77, 5.11 mV
-     - 21.1 mV
-     - 4.2e-05
-     - 219 s (50 s)
+     - 2.330 ns
+     - 2.346 ns
+     - 0.68%
+     - 1.086 ns, 1.085 ns
+     - 1.23%
+     - 226.0 mV
+     - 227.5 mV
+     - -0.05, 5.50 mV
+     - 16.6 mV
+     - 2.7e-06
+     - 247 s (53 s)
    * - ss_cold
      - fast, 1.08 V
-     - 3.185 ns
-     - 3.239 ns
-     - 1.68%
-     - 1.782 ns, 1.782 ns
-     - 3.83%
-     - 144.7 mV
-     - 146.6 mV
-     - 3.87, 4.90 mV
-     - 18.6 mV
-     - 4.0e-06
-     - 204 s (45 s)
+     - 3.230 ns
+     - 3.280 ns
+     - 1.55%
+     - 1.782 ns, 1.786 ns
+     - 3.72%
+     - 145.2 mV
+     - 145.9 mV
+     - -0.20, 5.34 mV
+     - 16.2 mV
+     - 1.4e-06
+     - 211 s (47 s)
    * - ss_cold
      - low-voltage, 0.9 V
-     - 6.300 ns
-     - 6.399 ns
-     - 1.58%
-     - 3.493 ns, 3.493 ns
-     - 3.55%
-     - 190.1 mV
-     - 191.4 mV
-     - 2.64, 4.73 mV
-     - 16.8 mV
-     - 5.8e-07
-     - 181 s (43 s)
+     - 6.323 ns
+     - 6.484 ns
+     - 2.53%
+     - 3.493 ns, 3.459 ns
+     - 4.42%
+     - 189.5 mV
+     - 191.2 mV
+     - -0.16, 5.29 mV
+     - 16.0 mV
+     - 1.2e-06
+     - 199 s (45 s)
    * - sf_cold
      - fast, 1.08 V
-     - 2.524 ns
-     - 2.559 ns
+     - 2.548 ns
+     - 2.583 ns
      - 1.40%
-     - 1.386 ns, 1.386 ns
-     - 3.09%
-     - 139.7 mV
-     - 141.5 mV
-     - 4.08, 5.04 mV
-     - 19.2 mV
-     - 8.3e-06
-     - 203 s (40 s)
+     - 1.386 ns, 1.385 ns
+     - 3.07%
+     - 140.4 mV
+     - 141.4 mV
+     - -0.21, 5.36 mV
+     - 16.3 mV
+     - 1.6e-06
+     - 223 s (48 s)
    * - sf_cold
      - low-voltage, 0.9 V
-     - 4.629 ns
-     - 4.705 ns
-     - 1.64%
-     - 2.486 ns, 2.486 ns
-     - 3.55%
-     - 180.7 mV
-     - 181.3 mV
-     - 2.81, 4.90 mV
-     - 17.5 mV
-     - 1.5e-06
-     - 197 s (46 s)
+     - 4.646 ns
+     - 4.746 ns
+     - 2.16%
+     - 2.486 ns, 2.477 ns
+     - 4.19%
+     - 180.1 mV
+     - 181.5 mV
+     - -0.25, 5.29 mV
+     - 16.1 mV
+     - 1.2e-06
+     - 217 s (50 s)
    * - fs_hot
      - fast, 1.08 V
-     - 2.740 ns
-     - 2.756 ns
-     - 0.59%
-     - 1.387 ns, 1.387 ns
-     - 1.20%
-     - 140.9 mV
-     - 142.6 mV
-     - 5.85, 5.09 mV
-     - 21.1 mV
-     - 4.2e-05
-     - 194 s (38 s)
+     - 2.772 ns
+     - 2.786 ns
+     - 0.51%
+     - 1.387 ns, 1.388 ns
+     - 1.10%
+     - 141.5 mV
+     - 142.5 mV
+     - -0.01, 5.45 mV
+     - 16.4 mV
+     - 2.3e-06
+     - 207 s (41 s)
    * - fs_hot
      - low-voltage, 0.9 V
-     - 4.399 ns
-     - 4.413 ns
+     - 4.455 ns
+     - 4.469 ns
      - 0.31%
-     - 2.126 ns, 2.126 ns
-     - 0.60%
+     - 2.126 ns, 2.131 ns
+     - 0.80%
      - 183.6 mV
-     - 185.2 mV
-     - 4.39, 4.98 mV
-     - 19.3 mV
-     - 8.7e-06
-     - 179 s (37 s)
+     - 184.8 mV
+     - -0.02, 5.27 mV
+     - 15.8 mV
+     - 1.0e-06
+     - 205 s (43 s)
    * - ff_hot
      - fast, 1.32 V
-     - 1.650 ns
-     - 1.654 ns
-     - 0.25%
-     - 0.770 ns, 0.770 ns
-     - 0.47%
-     - 161.8 mV
-     - 163.7 mV
-     - 8.32, 5.43 mV
-     - 24.6 mV
-     - 5.3e-04
-     - 200 s (44 s)
+     - 1.658 ns
+     - 1.662 ns
+     - 0.27%
+     - 0.769 ns, 0.769 ns
+     - 0.51%
+     - 162.5 mV
+     - 163.5 mV
+     - 0.17, 5.66 mV
+     - 17.2 mV
+     - 5.1e-06
+     - 227 s (48 s)
    * - ff_hot
      - low-voltage, 1.32 V
-     - 1.931 ns
-     - 1.932 ns
-     - 0.05%
+     - 1.947 ns
+     - 1.946 ns
+     - 0.04%
      - 0.770 ns, 0.770 ns
      - 0.08%
-     - 252.9 mV
-     - 255.0 mV
-     - 8.32, 5.43 mV
-     - 24.6 mV
-     - 5.3e-04
-     - 209 s (47 s)
+     - 254.5 mV
+     - 255.3 mV
+     - 0.17, 5.66 mV
+     - 17.2 mV
+     - 5.1e-06
+     - 243 s (54 s)
    * - ss at 125 C
      - fast, 1.08 V
-     - 3.449 ns
-     - 3.489 ns
-     - 1.15%
-     - 1.740 ns, 1.740 ns
-     - 2.31%
-     - 130.8 mV
-     - 132.8 mV
-     - 4.66, 4.99 mV
-     - 19.6 mV
-     - 1.1e-05
-     - 198 s (41 s)
+     - 3.491 ns
+     - 3.524 ns
+     - 0.95%
+     - 1.740 ns, 1.742 ns
+     - 2.00%
+     - 131.5 mV
+     - 132.3 mV
+     - -0.12, 5.32 mV
+     - 16.1 mV
+     - 1.3e-06
+     - 205 s (40 s)
 
-The worst error is 1.68% at ss_cold in fast mode, and 1.15% at ss, 125 C in fast mode. The model runs
-long by 1 to 99 ps in every run, and its split is 0.6 to 2.4 mV larger than the read's. The decoder
-deck's ``t_dec`` and the read's CLK to wordline agree within 0.4 ps in every run, because nothing after
-the wordline reaches back to its edge. The error on the access less ``t_dec`` is about twice the access
-error, 0.08 to 3.83%, since the same difference is taken over the shorter time after the wordline.
+The worst error is 2.53% at ss_cold in low-voltage mode, and 0.95% at ss, 125 C in fast mode. The model
+runs from 1 ps short to 160 ps long, and its split is 0.7 to 1.7 mV larger than the read's. The decoder
+deck's ``t_dec`` and the read's CLK to wordline agree within 5 ps in every run but two in low-voltage
+mode, where the read's is 9.5 ps (sf_cold) and 34 ps (ss_cold) shorter. The four-word read steps at most
+50 ps and the decoder deck 100 ps. We take that to be the cause, because with 100 ps in both the two
+agreed within 0.4 ps at every point on the first drawing of the row. The error on the access
+less ``t_dec`` is about twice the access error, 0.08 to 4.42%, since the same difference is taken over the
+shorter time after the wordline.
 
 On the synthesised rom_ctrl of an earlier run we split the read's access into its stages at ss_cold in
 low-voltage mode. CLK to wordline and wordline to SAE_N agreed with the decoder and replica decks within
@@ -345,17 +340,15 @@ low-voltage mode. CLK to wordline and wordline to SAE_N agreed with the decoder 
 deck's fit). The sense deck takes SAE_N from a kit buffer and has estimated wire for bitlines rather than
 a column.
 
-A run took 179 to 219 s of ngspice CPU, 37 to 50 s of it in the decoder deck, against 23 to 36 s for the
-whole-path deck it replaced. At tt and ff_hot both modes run at one supply, so their offsets are the same
-draws.
+A run took 199 to 247 s of ngspice CPU in CI, with eight processes on eight cores. At tt and ff_hot both
+modes run at one supply, so their offsets are the same draws.
 
-The offset mean is positive at every corner, from 2.6 mV at ss_cold in low-voltage mode to 8.3 mV at
-ff_hot, so the amplifiers of the extracted row lean towards reading 0. Three sigma alone is 14.2 to
-16.3 mV. With the lean the offset margin misses its 20 mV at tt (21.1 mV), at fs_hot in fast mode
-(21.1 mV) and at ff_hot (24.6 mV), and holds at ss_cold, sf_cold, fs_hot in low-voltage mode and ss at
-125 C. The offset row judges the sigma alone. The model takes the mean into ``p_wrong``, which is largest
-at ff_hot (5.3e-4 at 25 mV, or 0.42 wrong decisions expected in the 800 that the decisions bench makes in
-100 samples).
+The offset mean is within 0.25 mV of zero at every corner and three sigma is 15.8 to 17.0 mV, so the
+offset margin is at most 17.2 mV (ff_hot) against its 20 mV. Before each out_latch input moved to the foot
+of its stack, the mean was 2.6 to 8.3 mV and the margin missed at tt, fs_hot in fast mode and ff_hot
+(21.1 to 24.6 mV, runs on the model branch before the balanced row). The model takes the mean into
+``p_wrong``, which is now largest at ff_hot (5.1e-6 at 25 mV, or 0.004 wrong decisions expected in the 800
+that the decisions bench makes in 100 samples).
 
 Planted fault
 -------------

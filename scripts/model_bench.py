@@ -26,6 +26,9 @@ INPUT_MV = 25
 DECISIONS = 800
 
 ERROR = re.compile(r"^\s*error|error:|failed|timestep too small|simulation interrupted|aborted", re.IGNORECASE)
+# ngspice tries source stepping after gmin stepping fails, and says so; only a failure of the last
+# method (or the transient operating point it then falls back to) is a failed operating point.
+GMIN_RETRIED = re.compile(r"^warning: (dynamic|true) gmin stepping failed$", re.IGNORECASE)
 MISMATCH_SECTIONS = re.compile(r"^(\.lib\s+\S*corner(MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\w+?)(_mismatch)?\s*$",
                                re.IGNORECASE)
 
@@ -102,7 +105,8 @@ def run_spice(job):
     with open(os.path.join(folder, "cpu.txt"), "w") as handle:
         handle.write(f"{cpu:.1f}\n")
     log_text = open(os.path.join(folder, "run.log")).read()
-    errors = [line.strip() for line in log_text.splitlines() if ERROR.search(line)]
+    errors = [line.strip() for line in log_text.splitlines()
+              if ERROR.search(line) and not GMIN_RETRIED.match(line.strip())]
     if process.returncode != 0:
         errors.insert(0, f"ngspice exited with {process.returncode}")
     return name, errors, cpu

@@ -427,6 +427,25 @@ def test_timestep_too_small_fails_the_bench(signoff_run, capsys):
     assert "Timestep too small" in capsys.readouterr().err
 
 
+def test_gmin_stepping_failed_then_source_stepping_passes(signoff_run, capsys):
+    signoff_run("Circuit: model decoder\nNote: Starting dynamic gmin stepping\n"
+                "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+                "Warning: True gmin stepping failed\nNote: Starting source stepping\n"
+                "Note: Source stepping completed\nNo. of Data Rows : 1000\n")
+    assert model_bench.main(["--jobs", "1"]) == 1
+    error = capsys.readouterr().err
+    assert "simulation failed" not in error
+    assert "no waveform file" in error
+
+
+def test_source_stepping_failed_fails_the_bench(signoff_run, capsys):
+    signoff_run("Circuit: model decoder\nWarning: Dynamic gmin stepping failed\n"
+                "Warning: True gmin stepping failed\nWarning: source stepping failed\n"
+                "Note: Transient op started\nNo. of Data Rows : 1000\n")
+    assert model_bench.main(["--jobs", "1"]) == 1
+    assert "source stepping failed" in capsys.readouterr().err
+
+
 def test_a_clean_log_gets_past_the_simulation(signoff_run, capsys):
     signoff_run("Circuit: model decoder\nNo. of Data Rows : 1000\n")
     assert model_bench.main(["--jobs", "1"]) == 1

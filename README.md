@@ -29,56 +29,72 @@ levels. A SPEED pin selects fast mode (1.08 to 1.32 V, fewer cells of developmen
 ## Results
 
 The datasheet (`doc/datasheet.rst`) gives every row with its corner, margin and run. The read, offset,
-decisions, power-up, standby and model benches simulate the drawn sense-amplifier row as extracted from
-its layout (wiring capacitance, `parasitics = "c"`) and rom_ctrl as routed by the OpenROAD flow with its
-extracted wire loads; every other block is a schematic with estimated wire loads. The coupling bench
-simulates the sense_amp schematic, as the specification sets it, with the wire loads of the drawn row as
-its estimates. The drawn row passes the kit's DRC and LVS in `signoff run signoff/sense_row.toml` (see
-`doc/layout.rst`). The figures below come from the `signoff run` of `.ci/run` on a clean clone of main
-(see Runtime).
+decisions, order, power-up, standby and model benches simulate the drawn sense-amplifier row as extracted
+from its layout (wiring capacitance, `parasitics = "c"`) and rom_ctrl as routed by the OpenROAD flow with
+its extracted wire loads; every other block is a schematic with estimated wire loads. The coupling bench
+simulates the sense_amp schematic, as the specification sets it, with the drawn row's wiring as its
+estimates, coupling capacitors included. The drawn row passes the kit's DRC and LVS in `signoff run
+signoff/sense_row.toml`, and its latch nodes carry the same wiring to within 0.004 fF in every amplifier
+(`make balance`, `doc/layout.rst`). The figures below come from the `signoff run` of `.ci/run` on a clean
+clone of main (see Runtime).
 
 | Row | Limit | Typical (tt) | Worst corner | Level | Run |
 |---|---|---|---|---|---|
 | function_typical, function_corners | 0 wrong bits | 0 in both modes | 0 at all five corners in both modes | extracted row | read |
-| access_fast | at most 4 ns | 2.07 ns | 3.19 ns at ss_cold, 1.08 V | extracted row | read |
-| access_lv | at most 15 ns | 2.30 ns | 6.30 ns at ss_cold, 0.9 V | extracted row | read |
-| split | at least 80 mV | 151 mV fast, 224 mV low-voltage | 139 mV at sf_cold, fast mode | extracted row | read |
-| offset_sigma | at most 10 mV | 4.65 mV at -40 C, 4.49 mV at 125 C (0.9 V, 50 samples) | only typical process | extracted row | offset |
-| coupling_fraction | at least 90% | 742% (0.9 V, -40 C) | 599% at sf (0.9 V, -40 C) | schematic | coupling |
+| access_fast | at most 4 ns | 2.09 ns | 3.23 ns at ss_cold, 1.08 V | extracted row | read |
+| access_lv | at most 15 ns | 2.33 ns | 6.37 ns at ss_cold, 0.9 V | extracted row | read |
+| split | at least 80 mV | 152 mV fast, 225 mV low-voltage | 139 mV at sf_cold, fast mode | extracted row | read |
+| offset_sigma | at most 10 mV | 4.67 mV at -40 C, 4.57 mV at 125 C (0.9 V, 50 samples) | only typical process | extracted row | offset |
+| coupling_fraction | at least 90% | 650% (0.9 V, -40 C) | 541% at sf (0.9 V, -40 C) | schematic | coupling |
 | energy | at most 3 pJ | 2.86 pJ per access (1.2 V, fast mode) | only typical | extracted row | read |
-| model_agreement | at most 10% | 1.03% fast, 0.59% low-voltage | 1.69% at ss_cold, low-voltage mode | model against extracted row | model |
+| model_agreement | at most 10% | 0.93% fast, 0.68% low-voltage | 2.53% at ss_cold, low-voltage mode | model against extracted row | model |
 | logic_bench, logic_reset | 0 | 0 failed checks, 0 unknown outputs | no corner | RTL in Icarus | logic |
 | flow_setup, flow_hold, flow_violations | at least 0 ns, 0 | | 0.177 ns setup (slow), 0.132 ns hold (fast), 0 violations | routed rom_ctrl | flow |
-| standby_leakage (stretch) | at most 2 uA | | 6.50 uA at ff_hot, 1.32 V, 125 C, unmet | extracted row | standby |
+| standby_leakage (stretch) | at most 2 uA | | 6.49 uA at ff_hot, 1.32 V, 125 C, unmet | extracted row | standby |
 | wrong_decisions (stretch) | reported | 0 wrong in 100 samples of eight decisions at -40 C and at 125 C (0.9 V, 25 mV) | only typical process | extracted row | decisions |
-| access_fast_ss_hot (own) | at most 4 ns | | 3.45 ns at ss, 1.08 V, 125 C | extracted row | read |
+| access_fast_ss_hot (own) | at most 4 ns | | 3.49 ns at ss, 1.08 V, 125 C | extracted row | read |
 | split_fast_ss_hot (own) | at least 80 mV | | 131 mV at ss, 1.08 V, 125 C | extracted row | read |
-| power_up (own) | 0 wrong bits | | 0 at ss_cold, 0.9 V, words 0, 5 and 10 after a supply ramp with RST_N low (first access 6.19 ns) | extracted row | power_up |
+| model_agreement_fast_ss_hot (own) | at most 10% | | 0.95% at ss, 1.08 V, 125 C | model against extracted row | model |
+| offset_margin (own) | at most 20 mV | 16.6 mV | 17.2 mV at ff_hot (mean 0.17 mV, sigma 5.66 mV) | extracted row | model |
+| order_vs_lead (own) | at least 50 ps | 74 ps | 62 ps at ff_hot | extracted row | order |
+| offset_sigma_short (own) | at most 10 mV | 5.77 mV (0.9 V, -40 C, 10 samples) | only typical process | extracted row | offset |
+| function_walking (own) | 0 wrong bits | 0 in both modes (walking-bit image) | only typical | extracted row | read_walking |
+| power_up (own) | 0 wrong bits | | 0 at ss_cold, 0.9 V, words 0, 5 and 10 after a supply ramp with RST_N low (first access 6.25 ns) | extracted row | power_up |
 
-The energy has 4.6% of margin. It rose from 2.41 pJ on the first cut's schematic, because the drawn row
+The energy has 4.7% of margin. It rose from 2.41 pJ on the first cut's schematic, because the drawn row
 carries about 20 fF of ENSAI wiring and 10 fF on each latch node per amplifier and SAE_N crosses the row
 on 25 fF, because the tail is now 5 um, and because the routed rom_ctrl charges its flops' clock pins
 and its hold buffers from VDD. The stock flow's clock tree and port buffers took it to 3.06 pJ, so
 rom_ctrl is routed without them (`doc/flow.rst`).
 
-The coupling fraction reads far above 100% because the latch already regenerates while VS falls and keeps
-regenerating into the bitlines until the pass-gates turn off. VS falls below 10% of VDD 65 to 106 ps before
-the turn-off at the five corners. With the pass-gate gates wired to ENSAI (the planted fault) the
-pass-gates turn off before VS falls and the bench reads 0 (see the design review, R3-1).
+The order row times the technique on the drawing: on amplifier 0 of the extracted row at 25 mV, VS falls
+below 10% of VDD 62 to 132 ps before the pass-gates turn off, over the five corners in both modes. MP5
+was narrowed from 1.3 to 0.9 um for it, because the first drawing read 48 ps at ff_hot and at sf_cold
+in fast mode. The coupling fraction reads far above 100% because the latch already regenerates while VS
+falls and keeps regenerating into the bitlines until the pass-gates turn off. With the pass-gate gates
+wired to ENSAI (the planted fault) the pass-gates turn off before VS falls and the coupling bench reads 0
+(see the design review, R3-1 and R4-3).
 
-Inside the read, CLK to WLEN is 1.31 ns and CLK to the selected wordline 1.78 ns at ss_cold in fast mode.
+The offset mean of the 64 amplifiers of the model bench is within 0.25 mV of zero at every corner. It
+was 1.8 to 7.0 mV before each out_latch input was moved to the foot of its stack, because the output
+latch loaded DL and DLB by the bit it held (R4-2). With out_row holding 0 or 1 instead of reset, the
+offset mean is 0.17 to 0.38 mV and the sigma 4.57 to 4.68 mV (`make offset-states`).
+
+Inside the read, CLK to WLEN is 1.30 ns and CLK to the selected wordline 1.78 ns at ss_cold in fast mode.
 The WLEN delay keeps the 30% margin over the address path of the routed rom_ctrl with 0.33 ns to spare
 in the transistor bench and 0.177 ns of setup slack in the flow's derated timing (R2-1).
 
 A long mismatch run outside CI (`make long-decisions`) made 20,000 decisions at 25 mV on the extracted row,
-10,000 each at -40 and 125 C (tt, 0.9 V), with no wrong decision. The model predicts 0.09 from the
-model bench's offsets at the same points.
+10,000 each at -40 and 125 C (tt, 0.9 V), with no wrong decision. The model predicted 0.09 from the model
+bench's offsets at the same points. Both were run before the row was balanced and the output latch
+changed, and were not run again.
 
 ## Use
 
-`make read` runs the transistor read at the typical corner in both modes and prints the words read with
-their figures. `make check` builds the netlists and the layout, runs the tests, then `signoff run` on each
-configuration in `signoff/`, then prints `signoff/pending`. Both first install the Python packages the
+`make read` builds the netlists, the routed rom_ctrl and the layout, runs the transistor read at the
+typical corner in both modes and prints the words read with their figures. `make check` builds the same,
+runs the tests and the project's own layout checks, then `signoff run` on each configuration in
+`signoff/`, then prints `signoff/pending`. Both first install the Python packages the
 scripts import (numpy, scipy, pytest, klayout and matplotlib, from `requirements.txt`), so they work on a
 fresh machine that has the kit and the tools below.
 
@@ -91,9 +107,12 @@ The project needs `signoff`, the sign-off command installed on the design machin
 xschem, Yosys, Icarus Verilog, Magic, KLayout, OpenROAD with its flow scripts under `$FLOW_HOME`, and the
 IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Until then
 the items that are still open are listed in `signoff/pending`, which CI prints. `.ci/run` installs what
-the checks use and runs `make check`. `make rules` measures LU.b and the wide-metal spacing on the drawn
-sense-amplifier row with our own script. `make read-images` reads the other ROM images in `tests/cases/`
-at ss_cold and sf_cold in both modes, outside CI (`doc/images.rst`). `make plots` draws the datasheet's
+the checks use, then runs `make read` and `make check` on its clean checkout, so the first command stays
+tested. `make rules` measures LU.b and the wide-metal spacing on the drawn sense-amplifier row with our
+own script, and `make balance` extracts the row and checks that every amplifier's DL and DLB carry the
+same wiring within 0.05 fF and VS couples to each within 0.02 fF. `make read-images` reads the other ROM
+images in `tests/cases/` at ss_cold and sf_cold in both modes, one image after another, outside CI
+(`doc/images.rst`). `make plots` draws the datasheet's
 plots from the run folders that `make check` leaves in `build/signoff/kousa`.
 
 The datasheet is `doc/datasheet.rst`.
@@ -102,7 +121,7 @@ The recorded runs stay outside CI and run the benches through `bench/records.tom
 
 | Target | Runs | CPU |
 |---|---|---|
-| `make min-period` | least clock period at ss_cold and sf_cold in both modes and at ss 125 C in fast mode | 103 min |
+| `make min-period` | least clock period at ss_cold and sf_cold in both modes and at ss 125 C in fast mode; `MIN_PERIOD_CASES="--case ss_cold,1,125"` runs one case | 103 min, 22 min for one case |
 | `make crossings` | each block's shortest bench at ss 125 C, ff -40 C, ff 0.9 V 125 C and the passive corners on tt | 44 min |
 | `make slew-ratio` | replica and real bitline slews against N, tt, ss_cold and sf_cold, both modes | 3 min |
 | `make latch-restore` | out_latch threshold and the higher latch node after SAE_N rises, sf_cold, both modes | 9 min |
@@ -111,6 +130,8 @@ The recorded runs stay outside CI and run the benches through `bench/records.tom
 | `make long-decisions` | 20,000 decisions at 25 mV on the extracted row (decisions bench, 1250 seeds at -40 and at 125 C, tt, 0.9 V) and the model's prediction beside them | 176 min |
 | `make standby-blocks` | standby current of each block at ff_hot, operating point with RST_N low | under 1 min |
 | `make wlen-margin` | WLEN margin over the address path of the replica's kit flop and of the routed rom_ctrl, ss in fast mode at -40 and 125 C | 7 min |
+| `make offset-states` | offset of amplifier 0 with out_row holding 0 and holding 1, tt, 0.9 V, -40 and 125 C, 50 samples each | 67 min, with the offset bench as it was before it set its levels by alter (about 2.4 times slower) |
+| `make suppression` | order bench and offset on the extracted row and on a copy with the pass-gates on ENSAI, tt and ss_cold at 0.9 V, offsets at -40 and 125 C | 140 min, as for offset-states |
 
 `make fault-latch-model` runs the model bench at tt, 0.9 V in low-voltage mode, on the clone and on a copy
 with the latch pair at minimum size, and prints the offset sigma and the model's expected wrong decisions
@@ -127,9 +148,10 @@ of both (6 min of CPU, `doc/model_bench.rst`).
 | DOUT[7:0] | output | Read data, held until the next read resolves. Each drives 20 fF. |
 | VDD, VSS | supply | 0.9 to 1.32 V in low-voltage mode, 1.08 to 1.32 V in fast mode, -40 to 125 C. |
 
-The benches clock at 10 ns in fast mode and 20 ns in low-voltage mode. With the extracted amplifier row
-the read fails below 7.59 ns in fast mode (ss, 125 C) and 13.00 ns in low-voltage mode (ss_cold), as the
-minimum clock period notes record; the fast and skewed corners were not run there.
+The benches clock at 10 ns in fast mode and 20 ns in low-voltage mode. The read fails below 7.59 ns in
+fast mode (ss, 125 C, run again on the routed rom_ctrl and the balanced row) and 13.00 ns in low-voltage
+mode (ss_cold, run on the synthesised rom_ctrl and the first drawing of the row), as the minimum clock
+period notes record; the fast and skewed corners were not run there.
 
 ## Repository
 
@@ -143,17 +165,40 @@ minimum clock period notes record; the fast and skewed corners were not run ther
 | `spice/` | hand-written upper levels and the top `kousa.spice`; `rom_array.spice` is generated by `scripts/gen_array.py` |
 | `rom/` | the ROM image and the generated word-to-row map |
 | `bench/` | ngspice testbenches; `decoder`, `replica` and `sense_path` are block benches outside sign-off; `bench/model/` holds the model bench's block decks and `bench/logic/` the logic bench and reset test |
-| `scripts/` | array generator, rom_ctrl flow and netlist writer, read post-processing, model bench and its parameter extraction, logic bench runner, layout rule measure, datasheet plots |
+| `scripts/` | array generator, rom_ctrl flow and netlist writer, read post-processing, model bench and its parameter extraction, logic bench runner, layout rule measure, wiring balance of the extracted row, mean and sigma of recorded runs, datasheet plots |
 | `tests/` | pytest tests, `tests/faults/` with deliberate test bugs, and `tests/cases/` with test inputs |
 | `signoff/` | `kousa.toml`, `sense_row.toml` for the drawn sa_row, the copied limits and `pending` |
 | `doc/` | datasheet and its plots, design review table, failure notes, notes on the model, the logic, the flow, the layout of sa_row and the layout rules we measure ourselves |
 
 ## Runtime
 
-The whole of `.ci/run` on a clean clone of main (fd8627b) with an empty HOME took 2309 s (38 minutes) of
-wall time on 8 cores and 10,814 s (180 minutes) of CPU, and ended in `SIGNOFF PASS` for both `kousa.toml`
-and `sense_row.toml`. Of that, the benches of `kousa.toml` took 1197 s of wall time and its three planted
-faults 1021 s, most of it the 100 offset runs of `latch_minimum_size`. A read run took about 206 s of
-CPU when it was last timed alone (on the synthesised rom_ctrl), a model bench run 190 to 235 s of ngspice
-CPU (36 minutes for its ten runs), the flow bench about one minute, and the logic bench under a second. On a 2-core machine the same CPU is about 90 minutes,
-within the 120 allowed, but CI is past the 30 minutes it aims at on 8 cores.
+The whole of `.ci/run` on a clean clone of main (1192d97) with an empty HOME took 1494 s (25 minutes) of
+wall time on 8 cores and 7,740 s (129 minutes) of CPU, and ended in `SIGNOFF PASS` for both `kousa.toml`
+and `sense_row.toml`. The build (netlists, the flow of rom_ctrl and the layout) took 48 s, `make read`
+242 s, the tests and the project's layout checks 12 s, the benches of `kousa.toml` 940 s, its four planted
+faults 240 s, and `sense_row.toml` 10 s.
+
+Each bench's time below is the sum of its runs' wall times in that run, with eight processes sharing the
+eight cores, so it is close to the bench's CPU. The model bench runs two ngspice processes at a time and
+its ngspice CPU is given instead.
+
+| Bench or fault | Runs | Time |
+|---|---|---|
+| read | 11 (five corners in both modes, and ss at 125 C in fast mode) | 2314 s, 198 to 239 s a run |
+| read_walking | 2 (tt, both modes) | 469 s |
+| model | 11 | 2409 s of ngspice CPU, 199 to 247 s a run |
+| offset | 100 (50 samples at -40 and at 125 C; offset_sigma_short takes the first ten at -40 C) | 835 s |
+| decisions | 200 | 424 s |
+| order | 10 | 104 s |
+| coupling | 5 | 55 s |
+| power_up | 1 | 60 s |
+| standby | 1 | 21 s |
+| logic, flow | 1 each | under 1 s each |
+| fault `data_lines_crossed` (function_walking) | 2 reads | 238 s |
+| fault `latch_minimum_size` (offset_sigma_short) | 10 offset runs | 42 s |
+| fault `pass_gates_on_ensai` (coupling_fraction) | 5 coupling runs | 35 s |
+| fault `reset_rising` (logic_bench) | 2 Icarus runs | under 1 s |
+| fault `no_substrate_ties` (`make rules`, in `sense_row.toml`) | 1 | 4 s |
+
+`make read` in `.ci/run` costs about 4 minutes of wall time ahead of the sign-off, because its two reads
+run alone. On a 2-core machine the same CPU is about 65 minutes, within the 120 allowed.
