@@ -315,7 +315,9 @@ model.
      - ``make fault-latch-model`` judged the offset sigma that the block run feeds into the model, not a
        figure the model makes.
      - It judges the model's expected wrong decisions at 25 mV, which must rise at least a hundredfold.
-     - Recorded (``make fault-latch-model``, tt, 0.9 V, 27 C, low-voltage mode): <<LATCHMODEL>>.
+     - Recorded (``make fault-latch-model``, tt, 0.9 V, 27 C, low-voltage mode): 0.0011 wrong decisions expected
+       in 800 on the clone and 137 on the copy with the latch pair at minimum size (offset sigma 5.32 and
+       26.29 mV, extracted rows, tree of 5b9e34d).
    * - R4-9
      - medium
      - The project's own measurements lacked tests of direction, of a failed simulation and of a swapped

@@ -360,8 +360,8 @@ decisions of the decisions bench) must be at least a hundred times the clone's o
 zero. A run that leaves no figures, or more than one run folder, fails the target. Both runs simulate the
 extracted row of their own layout.
 
-It ran once on the model branch, on two cores, in 4.2 minutes of wall time and 7.5 minutes of CPU, of
-which 6.4 minutes were ngspice and the rest the copy's flow and layout.
+It ran on the tree of 5b9e34d, one ngspice process at a time, with 207 s of ngspice CPU on the clone
+and 181 s on the copy.
 
 .. list-table::
    :header-rows: 1
@@ -370,27 +370,27 @@ which 6.4 minutes were ngspice and the rest the copy's flow and layout.
      - Clone
      - Latch pair at minimum size
    * - ``wrong_expected`` in 800 decisions
-     - 0.0028
-     - 118.2
+     - 0.0011
+     - 137.1
    * - ``p_wrong`` at 25 mV
-     - 3.5e-6
-     - 0.148
+     - 1.3e-6
+     - 0.171
    * - ``offset_sigma_mv``
-     - 4.92
-     - 23.35
+     - 5.32
+     - 26.29
    * - ``offset_mean_mv``
-     - 3.63
-     - 5.06
+     - -0.17
+     - 1.87
    * - ``offset_clipped`` of 64
      - 0
      - 1
    * - ``tau_ns``
-     - 0.058
+     - 0.054
      - 0.107
    * - ``access_error_pct``
-     - 1.12
-     - 1.37
+     - 1.27
+     - 1.49
 
-The expected wrong decisions rise 42,000-fold. The smaller latch also loads the bitlines less, so the
-patched read develops 226.6 mV against 183.0 mV and reads faster (4.329 ns against 4.425 ns). The model still
-follows it within 1.4%.
+The expected wrong decisions rise about 130,000-fold. The smaller latch also loads the bitlines less, so
+the patched read develops 226.3 mV against 182.6 mV and reads faster (4.387 ns against 4.470 ns). The
+model still follows it within 1.5%.

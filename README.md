@@ -133,9 +133,10 @@ The recorded runs stay outside CI and run the benches through `bench/records.tom
 | `make offset-states` | offset of amplifier 0 with out_row holding 0 and holding 1, tt, 0.9 V, -40 and 125 C, 50 samples each | 67 min, with the offset bench as it was before it set its levels by alter (about 2.4 times slower) |
 | `make suppression` | order bench and offset on the extracted row and on a copy with the pass-gates on ENSAI, tt and ss_cold at 0.9 V, offsets at -40 and 125 C | 140 min, as for offset-states |
 
-`make fault-latch-model` runs the model bench at tt, 0.9 V in low-voltage mode, on the clone and on a copy
-with the latch pair at minimum size, and prints the offset sigma and the model's expected wrong decisions
-of both (6 min of CPU, `doc/model_bench.rst`).
+`make fault-latch-model` runs the model bench at tt, 0.9 V, 27 C in low-voltage mode, on the clone and on
+a copy with the latch pair at minimum size, and fails unless the model's expected wrong decisions at
+25 mV rise at least a hundredfold on the copy (0.0011 to 137 in 800 decisions on 5b9e34d, 6.5 min of
+ngspice CPU, `doc/model_bench.rst`).
 
 ## Pins
 
