@@ -218,7 +218,7 @@ model.
        notes for what was tried.
      - Now: ``make read-images``, outside CI, reads three images of the project's own at ss_cold and
        sf_cold in both modes (``doc/images.rst``): 0 wrong bits in all twelve runs on the extracted row
-       (tree of 898d377), about 200 s of CPU a run. The walking-bit image is also read in CI (R4-11).
+       (tree of 1192d97), about 200 s of CPU a run. The walking-bit image is also read in CI (R4-11).
    * - R3-4
      - medium
      - The slow process at 125 C in fast mode (1.08 V) is slower than ss_cold: access 3.30 ns against

@@ -7,12 +7,12 @@ read no wrong bit. CI reads the walking-bit image too, at tt in both modes, on a
 its own (row ``function_walking``, zero wrong bits). Its top and read deck are made from
 ``spice/kousa.spice`` and ``bench/read.spice`` by ``make netlists``, so they follow the hand-written ones.
 
-We ran both reads with ``signoff sim`` at tt on extracted sa_row and routed rom_ctrl. On this tree the
-walking read has 0 wrong bits in both modes (access 2.30 ns in low-voltage and 2.07 ns in fast mode). On
+In the CI run on commit 1192d97 the walking read has 0 wrong bits in both modes (access 2.33 ns in
+low-voltage and 2.09 ns in fast mode, extracted sa_row and routed rom_ctrl). On
 a copy with the planted fault ``data_lines_crossed``, which crosses the data lines of bits 1 and 3
 between sa_row and out_row, the specification's read still has 0 wrong bits in both modes, and the
-walking read has 8 in each mode (words 1, 3, 9 and 11, two bits each). One walking read took 244 s of
-CPU in low-voltage mode and 207 s in fast mode.
+walking read has 8 in each mode (words 1, 3, 9 and 11, two bits each; ``signoff sim`` at tt on a copy of
+the tree of 25ec12c). One walking read took 244 s of CPU in low-voltage mode and 207 s in fast mode.
 
 ``make read-images`` reads the project's other images in ``tests/cases/`` at ss_cold and sf_cold in
 both modes, each in a copy of the tree with its own array netlist, and fails unless every run reads every
@@ -33,8 +33,9 @@ other block is a schematic with estimated wire loads.
    * - ``image_walking``
      - a walking one in words 0 to 7 and a walking zero in words 8 to 15
 
-Results of ``make read-images IMAGE_JOBS=1`` on commit 898d377, extracted sa_row and routed rom_ctrl
-(access in ns, split in mV, wrong bits over the 21 reads of the read bench):
+Results of ``make read-images IMAGE_JOBS=4`` on commit 1192d97 (the balanced amplifier row and the
+out_latch with its inputs at the foot of their stacks), extracted sa_row and routed rom_ctrl (access in
+ns, split in mV, wrong bits over the 21 reads of the read bench):
 
 .. list-table::
    :header-rows: 1
@@ -45,23 +46,25 @@ Results of ``make read-images IMAGE_JOBS=1`` on commit 898d377, extracted sa_row
      - sf_cold, low-voltage
      - sf_cold, fast
    * - column_15_1
-     - 0 wrong, 6.30 ns, 183 mV
-     - 0 wrong, 3.19 ns, 140 mV
-     - 0 wrong, 4.62 ns, 175 mV
-     - 0 wrong, 2.52 ns, 136 mV
+     - 0 wrong, 6.37 ns, 184 mV
+     - 0 wrong, 3.23 ns, 139 mV
+     - 0 wrong, 4.66 ns, 175 mV
+     - 0 wrong, 2.55 ns, 135 mV
    * - random
-     - 0 wrong, 6.30 ns, 186 mV
-     - 0 wrong, 3.19 ns, 141 mV
-     - 0 wrong, 4.64 ns, 177 mV
-     - 0 wrong, 2.53 ns, 137 mV
+     - 0 wrong, 6.38 ns, 187 mV
+     - 0 wrong, 3.23 ns, 142 mV
+     - 0 wrong, 4.68 ns, 178 mV
+     - 0 wrong, 2.55 ns, 137 mV
    * - walking
-     - 0 wrong, 6.30 ns, 190 mV
-     - 0 wrong, 3.19 ns, 144 mV
-     - 0 wrong, 4.63 ns, 180 mV
-     - 0 wrong, 2.52 ns, 139 mV
+     - 0 wrong, 6.38 ns, 190 mV
+     - 0 wrong, 3.23 ns, 144 mV
+     - 0 wrong, 4.66 ns, 181 mV
+     - 0 wrong, 2.55 ns, 139 mV
 
-The images ran one after another on one process. The four runs of one image took 801 to 804 s of CPU,
-about 200 s a run, and the twelve runs 43 minutes with the builds of the copies.
+The images ran one after another, each with its four runs at once. The four runs of one image took 762 to
+844 s of CPU, about 200 s a run. On commit 898d377, before the row was balanced and the output latch
+changed, the same target (one process) read every word as well, with accesses up to 0.08 ns shorter and
+splits within 2 mV of these.
 
 An earlier version of this target made only the netlists in its copies, so sa_row fell back to its LVS
 netlist, which has no wiring at all. Those runs read every word too, with splits of 211 to 219 mV at
