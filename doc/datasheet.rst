@@ -363,7 +363,7 @@ VDD. The order row of the project's own holds that on amplifier 0 of the extract
 in both modes (see `Electrical characteristics`_).
 
 The offset of an amplifier does not depend on the bit that out_row holds from the read before. The
-offset_hold copy of the offset bench (``make offset-states``, extracted row, tt, 0.9 V, seeds 1 to 50)
+offset_hold copy of the offset bench (``make offset-states``, extracted row, tt, 0.9 V, seeds 1 to 50, tree of c2f3aa6)
 holds bit 0's output latch at 0 or at 1 through the whole bisection instead of resetting it.
 
 .. list-table::

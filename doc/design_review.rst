@@ -264,7 +264,7 @@ model.
        of zero.
      - Now: the own row offset_margin (mean magnitude plus three sigma of the model bench's 64 offsets,
        at most 20 mV at every corner in both modes, no new simulation) in CI: 15.8 to 17.2 mV over the corners, the most at ff_hot (mean 0.17 mV, sigma 5.66 mV).
-       Recorded (``make offset-states``, tt, 0.9 V, 50 samples, extracted row): mean 0.17 and 0.38 mV,
+       Recorded (``make offset-states``, tt, 0.9 V, 50 samples, extracted row, c2f3aa6): mean 0.17 and 0.38 mV,
        sigma 4.68 and 4.65 mV at -40 C for a stored 0 and 1, and 0.20 and 0.22 mV, 4.60 and 4.57 mV at
        125 C. The offset row in CI keeps the reset state.
    * - R4-3
