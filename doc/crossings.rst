@@ -36,7 +36,9 @@ ran in fast mode at ss and 125 C only, since that is slower than ss_cold in fast
 Results
 -------
 
-The offset and read benches simulate the extracted sense-amplifier row. The decoder bench has no
+These runs were made on the first drawing of the sense-amplifier row, with MP5 at 1.3 um and the first
+out_latch, and were not run again after the row was balanced and those two changed (see the design
+review, R4-1 to R4-3). The offset and read benches simulate the extracted sense-amplifier row. The decoder bench has no
 amplifier, and the replica, sense path and coupling benches use the sense_amp schematic with the drawn
 row's wire loads. Every other block is a schematic. Where a block bench runs in both modes, the figures
 are given as low-voltage / fast. The decoder bench is judged on its wrong-wordline and wrong-bit counts,

@@ -8,7 +8,8 @@ read as a new user would, added R3-1 to R3-6, and a review of the drawn amplifie
 tests added R4-1 to R4-15. The table keeps each finding with the fix that went into the design and the
 test or run that covers it. Each figure names its bench or recorded run and its level: the sense_amp
 schematic, the extracted amplifier row (with rom_ctrl routed and the other blocks as schematics), or the
-model.
+model. The recorded runs quoted in DR-3, DR-4, DR-6 (but its case at ss and 125 C), DR-7, DR-10, R2-1 and
+R3-5 were made on the first drawing of the row, before R4-1 to R4-3 changed it, and were not run again.
 
 .. list-table::
    :header-rows: 1
