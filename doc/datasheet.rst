@@ -423,7 +423,7 @@ latch differential when VS has fallen is the same in both, and so is the offset 
 mean moves by about 0.7 mV. At this input and on this drawing, the delayed turn-off therefore buys little
 in offset. The specification asks for the technique, and it costs no row. The copy fails the coupling row (0% at every corner, schematic) by that row's definition, since
 its pass-gates are off while VS is still above 10% of VDD. The order bench times the turn-off from
-ENSAII, which no longer drives the copy's pass-gates, so its lead is not given for the copy.
+ENSAII, which no longer drives the copy's pass-gates, so its VS-to-turn-off time is not given for the copy.
 
 Standby current
 ---------------

@@ -271,8 +271,8 @@ Pass-gates let go too early on the drawn row
 Timed on amplifier 0 of the extracted row (order bench, 25 mV), VS fell below 10% of VDD only 48 ps
 before the pass-gate turn-off at ff_hot and 48 ps before it at sf_cold in fast mode (1.08 V), against
 the 50 ps the order needs. The schematic had read 53 ps at ff_hot. MP5 went from 1.3 um to 0.9 um, so
-ENSAII rises later, and MP5 also loads ENSAI less, so VS falls a few picoseconds sooner. The lead is now
-62 ps at ff_hot, the resolve time fell slightly at every corner, and the read energy at tt stayed at
+ENSAII rises later, and MP5 also loads ENSAI less, so VS falls a few picoseconds sooner. VS now falls
+62 ps ahead of the turn-off at ff_hot (order bench), the resolve time fell slightly at every corner, and the read energy at tt stayed at
 2.85 pJ (read bench, tt and ss_cold in fast mode, extracted row).
 
 VS bar between the latch bars
@@ -351,3 +351,22 @@ Checkerboard blind to column swaps
 With 0x55 and 0xAA in the array, two columns of the same parity crossed anywhere from the array to DOUT
 read 0 wrong bits. The walking-bit image is now read in CI from its own array and word-to-row map
 (function_walking, tt, both modes), and a planted fault crosses bits 1 and 3 into out_row.
+
+Model read stopped at ss_cold in low-voltage mode
+-------------------------------------------------
+
+In the first CI run on the balanced row, the model bench's four-word read stopped with "timestep too
+small" at 42.7 ns, as the second word's outputs switched, at ss_cold in low-voltage mode, so
+model_agreement and offset_margin had no figure there. The read bench, with the same options, ran
+through. The four-word read now steps at most 50 ps instead of 100 ps. Copies of all eleven model reads
+ran through with 50 ps and gave the accesses of 100 ps within 0.5%; a relative tolerance of 1e-4 ran
+through too, but moved the accesses by up to 1.5% away from the block decks' tolerance of 3e-4.
+
+Operating point found by source stepping refused
+------------------------------------------------
+
+``make fault-latch-model`` failed on the clean tree at tt, 0.9 V: in the offset deck with seed 2, ngspice
+printed "Dynamic gmin stepping failed" and "True gmin stepping failed" and then found the operating
+point by source stepping, but the model bench failed the run on any line holding "failed". A valid
+operating point was thrown away. The bench now passes those two warnings, and still fails when source
+stepping fails or ngspice falls back to a transient operating point, with tests of both logs.

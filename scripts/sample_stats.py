@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Figures of a signoff sim run of one bench, point by point, with mean and sigma over mismatch samples."""
 import argparse
-import math
 import re
 import statistics
 import sys
 from pathlib import Path
+
+import model_params
 
 SAMPLE = re.compile(r"^(?P<point>.+)_sample_(?P<seed>\d+)$")
 
@@ -16,26 +17,14 @@ class RunError(Exception):
 
 def read_figures(log, names):
     """The named figures of one run log; every name must be printed exactly once, as a finite number."""
-    found = {}
-    for line in Path(log).read_text().splitlines():
-        if "=" not in line:
-            continue
-        name, value = (part.strip() for part in line.split("=", 1))
-        if name not in names:
-            continue
-        if name in found:
-            raise RunError(f"{log}: {name} printed twice")
-        try:
-            number = float(value)
-        except ValueError:
-            raise RunError(f"{log}: unreadable {name} '{value}'")
-        if not math.isfinite(number):
-            raise RunError(f"{log}: {name} = {value} is not finite")
-        found[name] = number
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise RunError(f"{log}: no {', '.join(missing)} line")
-    return found
+    # A bench echoes its figures once but may print other name = value lines many times (the meas
+    # lines of a bisection), so only the named lines are handed to the parser.
+    wanted = "\n".join(line for line in Path(log).read_text().splitlines()
+                       if line.split("=", 1)[0].strip() in names)
+    try:
+        return model_params.parse_figures(wanted, required=names)
+    except model_params.ParameterError as error:
+        raise RunError(f"{log}: {error}")
 
 
 def collect(run_dir, bench, names):

@@ -40,20 +40,26 @@ def test_sign_of_mean_kept(tmp_path):
 def test_failed_run_without_figure_fails(tmp_path):
     write_run(tmp_path, "offset", "tt_sample_1", "offset_mv = 1.0\n")
     write_run(tmp_path, "offset", "tt_sample_2", "Error: timestep too small\n")
-    with pytest.raises(sample_stats.RunError, match="no offset_mv line"):
+    with pytest.raises(sample_stats.RunError, match="missing offset_mv"):
         sample_stats.collect(tmp_path, "offset", ["offset_mv"])
 
 
 def test_garbled_value_fails(tmp_path):
     write_run(tmp_path, "offset", "tt_sample_1", "offset_mv = 1.0.2\n")
-    with pytest.raises(sample_stats.RunError, match="unreadable"):
+    with pytest.raises(sample_stats.RunError, match="offset_mv reads '1.0.2'"):
         sample_stats.collect(tmp_path, "offset", ["offset_mv"])
 
 
 def test_nan_fails(tmp_path):
     write_run(tmp_path, "order", "tt", "vs_lead_ps = nan\n")
-    with pytest.raises(sample_stats.RunError, match="not finite"):
+    with pytest.raises(sample_stats.RunError, match="vs_lead_ps reads nan"):
         sample_stats.collect(tmp_path, "order", ["vs_lead_ps"])
+
+
+def test_figure_printed_twice_fails(tmp_path):
+    write_run(tmp_path, "offset", "tt_sample_1", "offset_mv = 1.0\nt_sae = 2e-9\nt_sae = 2e-9\noffset_mv = 2.0\n")
+    with pytest.raises(sample_stats.RunError, match="offset_mv printed twice"):
+        sample_stats.collect(tmp_path, "offset", ["offset_mv"])
 
 
 def test_missing_bench_fails(tmp_path):
