@@ -711,9 +711,9 @@ Sign-off run
 ------------
 
 The figures of this datasheet that name no other run come from ``.ci/run`` on a clean clone of main
-(commit bf09f31) with an empty HOME, on 2026-12-25. It built every netlist, the layout of sa_row and the
-routed rom_ctrl from source, ran ``make read``, 262 pytest cases and the project's LU.b, wide-metal and
-wiring-balance checks, and then ``signoff run`` on each configuration, in 1379 s of wall time on 8 cores.
+(commit 55ea502) with an empty HOME, on 2026-12-25. It built every netlist, the layout of sa_row and the
+routed rom_ctrl from source, ran ``make read``, 263 pytest cases and the project's LU.b, wide-metal and
+wiring-balance checks, and then ``signoff run`` on each configuration, in 1437 s of wall time on 8 cores.
 The plots were drawn from the run folders of an earlier run on 1192d97, which gave the same figures. ``signoff/kousa.toml`` ended in ``SIGNOFF PASS``:
 every row of the specification was measured, every binding row and every row of the project's own was
 met, and its four planted faults were caught. The standby stretch row is printed as missed and gates

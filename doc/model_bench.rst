@@ -161,7 +161,7 @@ Results
 -------
 
 The eleven runs below are those of the ``signoff run`` of CI on a clean clone of main (1192d97), on
-2026-12-25. The CI run on bf09f31 gave the same figures. sa_row is the extracted row, rom_ctrl is routed with its extracted wire loads, and every other
+2026-12-25. The CI runs on bf09f31 and 55ea502 gave the same figures. sa_row is the extracted row, rom_ctrl is routed with its extracted wire loads, and every other
 block is its schematic. The offsets come from the offset deck on the extracted row, and the model's access,
 split and ``p_wrong`` from the model with the parameters of that run.
 

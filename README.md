@@ -173,13 +173,13 @@ period notes record; the fast and skewed corners were not run there.
 
 ## Runtime
 
-The whole of `.ci/run` on a clean clone of main (bf09f31) with an empty HOME took 1379 s (23 minutes) of
-wall time on 8 cores and 7,156 s (119 minutes) of CPU, and ended in `SIGNOFF PASS` for both `kousa.toml`
-and `sense_row.toml`. The build (netlists, the flow of rom_ctrl and the layout) took 45 s, `make read`
-221 s, the tests and the project's layout checks 10 s, the benches of `kousa.toml` 865 s, its four
-planted faults 226 s, and `sense_row.toml` 10 s. The commits after bf09f31 change only documents. An
-earlier run on 1192d97, whose code differs only in how the model bench reads an operating point that
-source stepping found, gave the same figures in 1494 s.
+The whole of `.ci/run` on a clean clone of main (55ea502) with an empty HOME took 1437 s (24 minutes) of
+wall time on 8 cores and 7,427 s (124 minutes) of CPU, and ended in `SIGNOFF PASS` for both `kousa.toml`
+and `sense_row.toml`. The build (netlists, the flow of rom_ctrl and the layout) took 47 s, `make read`
+218 s, the tests and the project's layout checks 10 s, the benches of `kousa.toml` 916 s, its four
+planted faults 233 s, and `sense_row.toml` 11 s. Its figures equal those of the earlier runs on bf09f31
+(1379 s) and 1192d97 (1494 s), whose code differs only in how the model bench and the recorded runs' script
+read a simulator's log. The commits after 55ea502 change only documents.
 
 Each bench's time below is the sum of its runs' wall times in that run, with eight processes sharing the
 eight cores, so it is close to the bench's CPU. The model bench runs two ngspice processes at a time and
@@ -187,21 +187,21 @@ its ngspice CPU is given instead.
 
 | Bench or fault | Runs | Time |
 |---|---|---|
-| read | 11 (five corners in both modes, and ss at 125 C in fast mode) | 2103 s, 164 to 219 s a run |
-| read_walking | 2 (tt, both modes) | 422 s |
-| model | 11 | 2256 s of ngspice CPU, 184 to 235 s a run |
-| offset | 100 (50 samples at -40 and at 125 C; offset_sigma_short takes the first ten at -40 C) | 758 s |
-| decisions | 200 | 397 s |
-| order | 10 | 93 s |
+| read | 11 (five corners in both modes, and ss at 125 C in fast mode) | 2092 s, 167 to 215 s a run |
+| read_walking | 2 (tt, both modes) | 484 s |
+| model | 11 | 2464 s of ngspice CPU, 205 to 254 s a run |
+| offset | 100 (50 samples at -40 and at 125 C; offset_sigma_short takes the first ten at -40 C) | 754 s |
+| decisions | 200 | 401 s |
+| order | 10 | 116 s |
 | coupling | 5 | 52 s |
-| power_up | 1 | 51 s |
+| power_up | 1 | 62 s |
 | standby | 1 | 20 s |
 | logic, flow | 1 each | under 1 s each |
-| fault `data_lines_crossed` (function_walking) | 2 reads | 224 s |
-| fault `latch_minimum_size` (offset_sigma_short) | 10 offset runs | 44 s |
-| fault `pass_gates_on_ensai` (coupling_fraction) | 5 coupling runs | 37 s |
+| fault `data_lines_crossed` (function_walking) | 2 reads | 232 s |
+| fault `latch_minimum_size` (offset_sigma_short) | 10 offset runs | 42 s |
+| fault `pass_gates_on_ensai` (coupling_fraction) | 5 coupling runs | 35 s |
 | fault `reset_rising` (logic_bench) | 2 Icarus runs | 1 s |
 | fault `no_substrate_ties` (`make rules`, in `sense_row.toml`) | 1 | 4 s |
 
 `make read` in `.ci/run` costs about 4 minutes of wall time ahead of the sign-off, because its two reads
-run alone. On a 2-core machine the same CPU is about 60 minutes, within the 120 allowed.
+run alone. On a 2-core machine the same CPU is about 62 minutes, within the 120 allowed.
