@@ -73,9 +73,8 @@ C {lab_pin.sym} 20 -30 0 0 {name=l68 lab=VS}
 C {lab_pin.sym} -20 0 0 0 {name=l69 lab=ENSAI}
 C {lab_pin.sym} 20 30 0 0 {name=l70 lab=VSS}
 C {lab_pin.sym} 20 0 2 0 {name=l71 lab=VSS}
-T {tail, drawn as two mirrored halves of two fingers. VS falls below 10% of VDD 62 to 132 ps before
-the pass-gates turn off (order bench on the extracted row, five corners in both modes).
-Wider buys little since ENSAI and the latch load set the fall} 60 -20 0 0 0.2 0.2 {}
+T {tail, drawn as two mirrored halves of two fingers. Wide so VS is down well before MP5 has
+charged ENSAII; at 2.5 um the pass-gates let go only 16 ps after VS fell at sf_cold} 60 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPI1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l74 lab=VDD}
 C {lab_pin.sym} -20 200 0 0 {name=l75 lab=SAE_N}
@@ -100,12 +99,14 @@ C {lab_pin.sym} 380 300 0 0 {name=l92 lab=ENSAI}
 C {lab_pin.sym} 420 330 0 0 {name=l93 lab=VSS}
 C {lab_pin.sym} 420 300 2 0 {name=l94 lab=VSS}
 T {pulls ENSAIB down fast as ENSAI rises, so MN6 lets go before MP5 has charged ENSAII} 460 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MP5 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MP5 l=0.15u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l96 lab=ENSAI}
 C {lab_pin.sym} -20 500 0 0 {name=l97 lab=VSS}
 C {lab_pin.sym} 20 530 0 0 {name=l98 lab=ENSAII}
 C {lab_pin.sym} 20 500 2 0 {name=l99 lab=VDD}
-T {charges the pass-gate gates, slow enough that they turn off after VS has fallen and soon enough that the latch does not spend long pulling a bitline} 60 480 0 0 0.2 0.2 {}
+T {charges the pass-gate gates. Long, so the pass-gates turn off at least 55 ps after VS falls
+below 10% of VDD at ff, 1.32 V, -40 C, where MP5 is fastest against the tail, and its mismatch is
+smaller. Any longer keeps the latch on the bitlines and drops them further} 60 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MN6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 470 0 0 {name=l102 lab=ENSAII}
 C {lab_pin.sym} 380 500 0 0 {name=l103 lab=ENSAIB}
@@ -135,6 +136,6 @@ C {lab_pin.sym} 1000 -570 0 0 {name=l125 lab=DLB}
 C {sg13g2_pr/cap_cpara.sym} 900 -200 0 0 {name=CEI_VS model=cparasitic C=2.05f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 900 -230 0 0 {name=l126 lab=ENSAI}
 C {lab_pin.sym} 900 -170 0 0 {name=l127 lab=VS}
-C {sg13g2_pr/cap_cpara.sym} 1000 200 0 0 {name=CEI_EII model=cparasitic C=1.64f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 1000 200 0 0 {name=CEI_EII model=cparasitic C=1.61f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1000 170 0 0 {name=l128 lab=ENSAI}
 C {lab_pin.sym} 1000 230 0 0 {name=l129 lab=ENSAII}
