@@ -172,8 +172,9 @@ fault-predecode:
 	  else echo "swapped predecode lines NOT caught: $$errors wrong bits, signoff exit $$status"; exit 1; fi
 
 # recorded run, outside CI: the model bench at tt, 0.9 V, low-voltage mode, on this clone and on a copy
-# with the latch pair at minimum size; the model's expected wrong decisions at 25 mV must rise at least
-# a hundredfold on the copy. A run that fails leaves no figures, and the target fails on that.
+# with the latch pair at minimum size. The model makes 800 seeded decisions at 25 mV of alternating
+# sign with offsets drawn from each run's mean and sigma; none may decide wrong on the clone and at
+# least 50 must on the copy. A run that fails prints no count, and the target fails on that.
 # The temperature is given although it is the corner's own, because a row of the project's own at
 # 125 C would otherwise add a second point to each run.
 LATCH_MODEL := build/faults/latch_model
@@ -186,14 +187,17 @@ fault-latch-model: netlists layout model-run
 	cd $(LATCH_MODEL)/copy && { signoff sim signoff/kousa.toml model $(LATCH_POINT) --out ../patched > ../patched.log 2>&1 || true; }
 	@for run in clean patched; do echo "== $$run"; \
 	  [ $$(ls $(LATCH_MODEL)/$$run/spec/model/*/command.log | wc -l) = 1 ] || { echo "$$run: not exactly one run"; exit 1; }; \
-	  grep -E '^(offset_sigma_mv|offset_mean_mv|offset_clipped|p_wrong|wrong_expected|access_error_pct|tau_ns) = ' \
+	  grep -E '^(offset_sigma_mv|offset_mean_mv|offset_clipped|p_wrong|wrong_expected|wrong_decisions|access_error_pct|tau_ns) = ' \
 	    $(LATCH_MODEL)/$$run/spec/model/*/command.log || { echo "$$run: no model figures"; exit 1; }; done
-	@clean=$$(sed -n 's/^wrong_expected = //p' $(LATCH_MODEL)/clean/spec/model/*/command.log); \
-	  patched=$$(sed -n 's/^wrong_expected = //p' $(LATCH_MODEL)/patched/spec/model/*/command.log); \
-	  awk -v clean="$$clean" -v patched="$$patched" \
-	    'BEGIN { exit !(clean ~ /^[0-9.eE+-]+$$/ && patched ~ /^[0-9.eE+-]+$$/ && patched > 0 && patched >= 100 * clean) }' && \
-	  echo "minimum-size latch caught: $$clean wrong decisions expected, $$patched with the patch" || \
-	  { echo "minimum-size latch NOT caught by the model's expected wrong decisions ($$clean, $$patched with the patch)"; exit 1; }
+	@clean=$$(sed -n 's/^wrong_decisions = //p' $(LATCH_MODEL)/clean/spec/model/*/command.log); \
+	  patched=$$(sed -n 's/^wrong_decisions = //p' $(LATCH_MODEL)/patched/spec/model/*/command.log); \
+	  if ! [[ "$$clean" =~ ^[0-9]+$$ && "$$patched" =~ ^[0-9]+$$ ]]; then \
+	    echo "minimum-size latch NOT judged: wrong_decisions reads '$$clean' on the clone" \
+	      "and '$$patched' on the copy"; exit 1; \
+	  elif [ "$$clean" -eq 0 ] && [ "$$patched" -ge 50 ]; then \
+	    echo "minimum-size latch caught: $$clean wrong decisions in 800 on the clone, $$patched with the patch"; \
+	  else echo "minimum-size latch NOT caught: $$clean wrong decisions in 800 on the clone (0 allowed)," \
+	    "$$patched with the patch (at least 50 needed)"; exit 1; fi
 
 # reads of the project's other ROM images at the cold corners in both modes, outside CI
 # The --at speed override also moves the rows' speed, so signoff's row verdicts mean nothing here:

@@ -31,10 +31,11 @@ module kousa_model (
         "vdd_v", "t_dec_ns", "t_rep_fast_ns", "t_rep_lv_ns", "slew_mv_per_ns", "tau_ns", "t_out_ns",
         "offset_mean_mv", "offset_sigma_mv", "t_cycle_fast_ns", "t_cycle_lv_ns"};
 
-    // ROM image and amplifier offsets
+    // ROM image and amplifier offsets; seed is the state of the draws, decision_seed the state after
+    // the eight amplifiers' offsets, where every count of decisions starts
     logic [7:0] image [WORDS];
     real offset_mv [BITS];
-    int seed;
+    int seed, decision_seed;
 
     // last read, and counts for benches
     real last_access_ns, last_split_mv;
@@ -218,6 +219,23 @@ module kousa_model (
         return 0.5 * (q_tail((v - offset_mean_mv) / offset_sigma_mv) + q_tail((v + offset_mean_mv) / offset_sigma_mv));
     endfunction
 
+    // Decisions at an input of v, -v, v, ... with an offset drawn from the file's mean and sigma for
+    // each, counting those that decide wrong. The draws go on from the model seed after the eight
+    // amplifiers' offsets and start there again on every call, so a seed gives one count.
+    function automatic int wrong_decisions(real input_mv, int count);
+        real v, in_mv, offset;
+        int wrong;
+        v = input_mv < 0.0 ? -input_mv : input_mv;
+        seed = decision_seed;
+        wrong = 0;
+        for (int i = 0; i < count; i++) begin
+            in_mv = i % 2 == 0 ? v : -v;
+            offset = offset_mean_mv + offset_sigma_mv * standard_normal();
+            if ((in_mv > offset) != (i % 2 == 0)) wrong++;
+        end
+        return wrong;
+    endfunction
+
     function automatic real replica_ns(bit fast);
         return fast ? t_rep_fast_ns : t_rep_lv_ns;
     endfunction
@@ -292,6 +310,7 @@ module kousa_model (
         if (!$value$plusargs("model_seed=%d", seed)) seed = DEFAULT_SEED;
         for (int b = 0; b < BITS; b++)
             offset_mv[b] = offset_mean_mv + offset_sigma_mv * standard_normal();
+        decision_seed = seed;
     end
 
     // reset: the output gate holds DOUT low and the start flop ends any read

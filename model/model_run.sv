@@ -47,7 +47,8 @@ module model_run;
         if (!$value$plusargs("period_ns=%f", period_ns)) period_ns = 10.0;
         if (!$value$plusargs("fast=%d", fast)) fast = 1;
         if (!$value$plusargs("input_mv=%f", input_mv)) input_mv = 25.0;
-        if (!$value$plusargs("decisions=%d", decisions)) decisions = 20000;
+        if (!$value$plusargs("decisions=%d", decisions)) decisions = 800;
+        if (decisions < 0) $fatal(1, "model_run: +decisions must not be negative");
         if (!$value$plusargs("words=%s", words)) words = DEFAULT_WORDS;
         if (period_ns <= 0.0) $fatal(1, "model_run: +period_ns must be positive");
         if (fast != 0 && fast != 1) $fatal(1, "model_run: +fast must be 0 or 1");
@@ -115,6 +116,7 @@ module model_run;
         $display("bit_errors = %0d", bit_errors);
         $display("p_wrong = %.6e", u_model.p_wrong(input_mv));
         $display("wrong_expected = %.6e", decisions * u_model.p_wrong(input_mv));
+        $display("wrong_decisions = %0d", u_model.wrong_decisions(input_mv, decisions));
         for (int i = 0; i < u_model.PARAMETERS; i++)
             $display("param_%s = %g", u_model.parameter_names[i], u_model.parameter_value(u_model.parameter_names[i]));
         $finish(0);

@@ -234,7 +234,10 @@ def run_model(model, parameter_file, fast, folder):
     if result.returncode != 0:
         raise BenchError(f"model exited with {result.returncode}: {(result.stderr or result.stdout).strip()[-200:]}")
     figures = model_params.parse_figures(result.stdout, ("access_ns", "split_mv", "bit_errors", "p_wrong",
-                                                         "wrong_expected"))
+                                                         "wrong_expected", "wrong_decisions"))
+    count = figures["wrong_decisions"]
+    if count != int(count) or not 0 <= count <= DECISIONS:
+        raise BenchError(f"the model counted {count} wrong decisions of {DECISIONS}")
     return figures
 
 
@@ -326,7 +329,8 @@ def main(argv=None):
                ("formula_split_mv", formula_split),
                ("model_bit_errors", model["bit_errors"]),
                ("offset_samples", samples), ("offset_clipped", clipped), ("offset_margin_mv", margin),
-               ("p_wrong", model["p_wrong"]), ("wrong_expected", model["wrong_expected"])]
+               ("p_wrong", model["p_wrong"]), ("wrong_expected", model["wrong_expected"]),
+               ("wrong_decisions", model["wrong_decisions"])]
     figures += [(name, parameters[name]) for name in model_params.PARAMETERS]
     figures.append(("spice_cpu_s", spice_cpu))
     for name, value in figures:

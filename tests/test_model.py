@@ -97,6 +97,85 @@ def test_wrong_decisions(input_mv):
     assert figures["wrong_expected"] == pytest.approx(50000 * p_wrong(values, input_mv), rel=2e-6)
 
 
+# Seeded decisions: each of +decisions decisions at +input_mv of alternating sign draws its own offset
+# from the file's mean and sigma, and wrong_decisions counts those that decide wrong.
+
+def binomial_bounds(count, p, spread=4.5):
+    """count x p within spread standard deviations of the binomial."""
+    mean, sd = count * p, math.sqrt(count * p * (1 - p))
+    return mean - spread * sd, mean + spread * sd
+
+
+@pytest.mark.parametrize("seed", [None, 1, 2, 3])
+def test_wrong_decisions_counted_at_one_sigma(tmp_path, seed):
+    # sigma = 25 mV at 25 mV: p = Q(1) = 0.1587, 3173 +- 52 of 20,000 (4.5 sd is 7% of the mean)
+    values = load(TYPED)
+    values.update(offset_mean_mv=0, offset_sigma_mv=25)
+    options = {"decisions": 20000} if seed is None else {"decisions": 20000, "model_seed": seed}
+    code, figures = run(write(tmp_path / "one_sigma.params", values), **options)
+    assert code == 0
+    low, high = binomial_bounds(20000, norm.sf(1))
+    assert low < figures["wrong_decisions"] < high
+    assert figures["wrong_decisions"] == int(figures["wrong_decisions"])
+
+
+def test_wrong_decisions_take_the_mean_and_alternate_the_sign(tmp_path):
+    # A mean of +25 mV puts half the offsets above +25 mV and none below -25 mV (10 sigma), so only the
+    # positive half of the inputs can decide wrong: 5000 +- 71 of 20,000. The same sign every time
+    # would give about 10,000 or none.
+    values = load(TYPED)
+    values.update(offset_mean_mv=25, offset_sigma_mv=5)
+    code, figures = run(write(tmp_path / "leaning.params", values), decisions=20000)
+    assert code == 0
+    low, high = binomial_bounds(10000, 0.5)
+    assert low < figures["wrong_decisions"] < high
+
+
+def test_wrong_decisions_agree_with_the_expected_count(tmp_path):
+    values = load(TYPED)
+    values.update(offset_mean_mv=2, offset_sigma_mv=12)
+    code, figures = run(write(tmp_path / "wide.params", values), decisions=20000)
+    assert code == 0
+    low, high = binomial_bounds(20000, figures["p_wrong"])
+    assert low < figures["wrong_decisions"] < high
+
+
+@pytest.mark.parametrize("seed", [None, 1, 7, 123456])
+def test_no_wrong_decision_where_no_offset_reaches_the_input(tmp_path, seed):
+    # Box-Muller on a 32-bit draw reaches at most sqrt(-2 ln(0.5 / 2^32)) = 6.77 sigma, so with
+    # sigma 3 mV no offset gets beyond 20.3 mV and every decision at 25 mV must be right.
+    values = load(TYPED)
+    values.update(offset_mean_mv=0, offset_sigma_mv=3)
+    options = {"decisions": 20000} if seed is None else {"decisions": 20000, "model_seed": seed}
+    code, figures = run(write(tmp_path / "narrow.params", values), **options)
+    assert code == 0
+    assert figures["wrong_decisions"] == 0
+    assert 0 < figures["wrong_expected"] < 1e-5
+
+
+def test_wrong_decisions_repeat_with_the_seed(tmp_path):
+    values = load(TYPED)
+    values.update(offset_mean_mv=0, offset_sigma_mv=25)
+    params = write(tmp_path / "one_sigma.params", values)
+    counts = [run(params, model_seed=seed)[1]["wrong_decisions"] for seed in (5, 5, 6, 7, 8)]
+    assert counts[0] == counts[1]
+    assert len(set(counts[1:])) > 1
+    # the count draws after the amplifiers' offsets and leaves the reads alone
+    assert run(params, model_seed=5, decisions=0)[1]["wrong_decisions"] == 0
+    assert run(params, model_seed=5, decisions=0)[1]["bit_errors"] == run(params, model_seed=5)[1]["bit_errors"]
+
+
+def test_eight_hundred_decisions_by_default(tmp_path):
+    values = load(TYPED)
+    values.update(offset_mean_mv=0, offset_sigma_mv=25)
+    code, figures = run(write(tmp_path / "one_sigma.params", values))
+    assert code == 0
+    assert figures["wrong_expected"] == pytest.approx(800 * norm.sf(1), rel=2e-6)
+    low, high = binomial_bounds(800, norm.sf(1))
+    assert low < figures["wrong_decisions"] < high
+    assert run(TYPED, decisions=-1)[0] != 0
+
+
 def test_parameters_echoed():
     code, figures = run(TYPED)
     assert code == 0
