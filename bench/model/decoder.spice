@@ -1,6 +1,11 @@
 * model decoder: CLK through rom_ctrl, the WLEN delay and the row driver to the selected wordline
-* Words 0, 15, 10 and 5 after a reset, with the read deck's stimulus. The amplifiers stay idle, so
-* nothing of the read beyond the wordline is simulated.
+* Words 0, 15, 10 and 5 after a reset, with the read deck's stimulus. rom_ctrl, the whole of
+* replica_timing (its replica column and SAE_N driver as well as WLEN), the row decoder and the array
+* run as in the read, so the selected cells develop the bitlines and SAE_N fires. Only the decision and
+* DOUT are left out: sa_row is the bitlines' load with its enable held off, SAE_N drives a copy of the
+* amplifiers' input inverters, and out_row sits on RESET_N with its inputs at the supply. As it reads
+* the read deck's words with the same stimulus, its t_dec is the read's own CLK to wordline, taken in
+* a smaller deck.
 
 .param vsup = {speed == 1 ? vdd_fast : vdd}
 .param T = {speed == 1 ? 10n : 20n}
@@ -38,7 +43,7 @@ Xb_a1 A1 a1_s VDRV 0 sg13g2_buf_1
 Xb_a2 A2 a2_s VDRV 0 sg13g2_buf_1
 Xb_a3 A3 a3_s VDRV 0 sg13g2_buf_1
 
-* the decoder path, wired as in the top level
+* rom_ctrl, replica_timing, the decoder and the array, wired as in the top level
 Xctrl CLK RST_N A0 A1 A2 A3 SPEED ADDR0 ADDR1 ADDR2 ADDR3 ADDR_N0 ADDR_N1 ADDR_N2 ADDR_N3
 + FAST RESET_N VDD 0 rom_ctrl
 Xrt CLK RESET_N FAST PCH_N WLEN SAE_N VDD 0 replica_timing
