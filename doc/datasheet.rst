@@ -649,7 +649,8 @@ rate below.
      - 205 s
 
 The error stays below 2.6% against the specification's 10%, and below 4.5% on the access less the
-decoder delay, which the model now takes from a block run of the decoder path alone. The offset of the
+decoder delay, which the model now takes from a block run without the amplifiers' decision (rom_ctrl,
+replica_timing, the row decoder and the array, with sa_row idle, on the read's words). The offset of the
 model bench comes from 64 amplifiers (eight of the extracted row at each of eight seeds), and reads 5.3 to
 5.7 mV where the offset row's 50 samples of one amplifier read 4.6 to 4.7 mV. Its mean is within 0.25 mV
 of zero at every corner, and the offset_margin row holds the mean's magnitude plus three sigma to 20 mV.

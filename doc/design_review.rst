@@ -165,7 +165,7 @@ R3-5 were made on the first drawing of the row, before R4-1 to R4-3 changed it, 
        (the project's LU.b check, seconds) and ``reset_rising`` (the reset synchroniser clocked on the
        rising edge, logic_bench, two Icarus runs of under a second; 12 failed checks on a patched copy,
        logic bench notes). Their time is in the CI timing of the README. ``make fault-latch-model`` shows
-       the latch fault moving the model's expected wrong decisions at 25 mV (R4-8).
+       the latch fault moving the model's seeded wrong decisions at 25 mV (R4-8).
    * - R2-1
      - medium
      - The address-to-WLEN race is checked on the synthesised rom_ctrl, which has no clock tree or port
@@ -300,9 +300,11 @@ R3-5 were made on the first drawing of the row, before R4-1 to R4-3 changed it, 
      - The model's t_dec came from a deck that read the whole kousa netlist with the words that the
        comparison also reads, so about 3.4 of the 6.3 ns compared at ss_cold in low-voltage mode was not
        predicted from a block.
-     - t_dec comes from a block run of the decoder path alone: rom_ctrl, the start flop and WLEN delay of
-       replica_timing, row_decoder and the array as the wordlines' load, with sa_row and out_row not
-       deciding. The full-path figure is printed beside it, and the error on access less t_dec too.
+     - t_dec comes from a block run without the amplifiers' decision: rom_ctrl, the whole of
+       replica_timing (its replica column and SAE_N driver run too), row_decoder and the array, with
+       sa_row held idle as the bitlines' load and out_row on RESET_N holding its reset. It reads the
+       comparison's words with its stimulus, so its t_dec is the read's CLK to wordline in a smaller deck.
+       The full-path figure is printed beside it, and the error on access less t_dec too.
      - Now: model bench in CI. The block's t_dec agrees with the read's CLK to wordline within 5 ps but at sf_cold and ss_cold in
        low-voltage mode (9.5 and 34 ps, where the four-word read steps at most 50 ps and the block deck
        100 ps). The error on the access less t_dec is at most 4.42% (ss_cold, low-voltage mode).
@@ -315,10 +317,12 @@ R3-5 were made on the first drawing of the row, before R4-1 to R4-3 changed it, 
      - medium
      - ``make fault-latch-model`` judged the offset sigma that the block run feeds into the model, not a
        figure the model makes.
-     - It judges the model's expected wrong decisions at 25 mV, which must rise at least a hundredfold.
-     - Recorded (``make fault-latch-model``, tt, 0.9 V, 27 C, low-voltage mode): 0.0011 wrong decisions expected
-       in 800 on the clone and 137 on the copy with the latch pair at minimum size (offset sigma 5.32 and
-       26.29 mV, extracted rows, tree of 5b9e34d).
+     - It judges the model's 800 seeded decisions at 25 mV, each with an offset drawn from the run's mean
+       and sigma: none wrong on the clone, at least 50 on the copy. (A hundredfold rise of the expected
+       count, judged before, was met by a sigma 29% above the clone's.)
+     - Recorded (``make fault-latch-model``, tt, 0.9 V, 27 C, low-voltage mode): 0 wrong decisions in 800
+       on the clone and 127 on the copy with the latch pair at minimum size (0.0011 and 137 expected,
+       offset sigma 5.32 and 26.29 mV, extracted rows, tree of 8530a56 with MP5 at 0.9 um).
    * - R4-9
      - medium
      - The project's own measurements lacked tests of direction, of a failed simulation and of a swapped

@@ -75,6 +75,13 @@ erfc, so Q(x) = erfc(x / sqrt 2) / 2 uses the Chebyshev fit of erfc in Numerical
 fractional error below 1.2e-7 everywhere). The pytest tests compare it with scipy at 0 to 7 sigma, down to
 Q(7) = 1.28e-12, within 2e-6.
 
+The function ``wrong_decisions(v, n)`` makes the decisions themselves: n decisions at +v, -v, +v, ...,
+each against an offset of its own drawn from the file's mean and sigma, and counts those that decide
+wrong. The draws use the same Box-Muller on ``$random`` and go on from the model seed after the eight
+amplifiers' offsets; every call starts there again, so a seed gives one count and the reads are not
+touched. A 32-bit draw puts the largest offset at 6.77 sigma, so with sigma below v / 6.77 no decision
+can be wrong.
+
 Reset, power-up and short periods
 ---------------------------------
 
@@ -174,26 +181,30 @@ the next edge, and a bit counts once if it is wrong or X at either.
      - 25
      - input of ``p_wrong``
    * - ``+decisions=N``
-     - 20000
-     - number of decisions for ``wrong_expected``
+     - 800
+     - number of decisions for ``wrong_expected`` and ``wrong_decisions``
 
 It prints ``access_ns`` (worst access of the reads), ``split_mv`` (least split), ``bit_errors``,
-``p_wrong`` (at ``+input_mv``), ``wrong_expected`` (decisions times ``p_wrong``) and one
-``param_NAME = value`` line for each parameter as read, and nothing else. A read that never resolves or
+``p_wrong`` (at ``+input_mv``), ``wrong_expected`` (decisions times ``p_wrong``), ``wrong_decisions``
+(the count of ``wrong_decisions`` at ``+input_mv`` over the decisions) and one ``param_NAME = value``
+line for each parameter as read, and nothing else. A read that never resolves or
 a bad option stops it with ``$fatal``. For example::
 
     make model-run
     vvp -n build/model/model_run.vvp +model_params=tests/cases/model_ss_cold.params +fast=0 +period_ns=20
 
-prints ``access_ns = 6.3097``, ``split_mv = 190.920``, ``bit_errors = 0`` and ``p_wrong = 1.395154e-06``.
+prints ``access_ns = 6.3097``, ``split_mv = 190.920``, ``bit_errors = 0``, ``p_wrong = 1.395154e-06``
+and ``wrong_decisions = 0``.
 
 Tests
 -----
 
 ``tests/test_model.py`` builds the runner and runs it in Icarus. With ``model_equations.params`` it checks
 access and split in both modes against the equations computed in Python to 0.2 ps and 2 uV, the case of
-a split above half the supply, ``p_wrong`` and ``wrong_expected`` against scipy, the echo of every
-parameter, X data for edges inside the cycle, offsets wide enough to decide wrong (repeatable with the
+a split above half the supply, ``p_wrong`` and ``wrong_expected`` against scipy, ``wrong_decisions``
+within 4.5 binomial sigma of its expected count at one sigma of offset (20,000 decisions, four seeds),
+with a mean of 25 mV (only the positive half can be wrong) and against ``p_wrong``, none where sigma is
+3 mV, the same count again with the same seed, the echo of every parameter, X data for edges inside the cycle, offsets wide enough to decide wrong (repeatable with the
 same seed, different with others), every way a parameter file or image can be wrong, and an image with
 comments.
 

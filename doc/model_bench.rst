@@ -23,13 +23,16 @@ bench's relative tolerance of 1e-4 and its sparse solver with the same shunt. Ea
 script runs two decks at a time, so a corner run uses two cores.
 
 The decoder deck needs rom_ctrl and replica_timing as well as the decoder, because the address comes
-from rom_ctrl and WLEN from the start flop and delay chain in replica_timing. It wires them as the top
-level does and stops at the array. sa_row is there as the bitlines' load, with its enable held off by a
-kit buffer, so no amplifier decides. The replica's SAE_N drives a copy of the eight amplifier input
-inverters at their schematic sizes with the 25 fF of the extracted row's SAE_N wire, and RESET_N drives
-out_row with its latch inputs held at the supply. SAE_N only ends the cycle, so its estimated load cannot
-move a wordline edge. The deck takes the read deck's stimulus and words, so its figure and the read's
-CLK to wordline (``t_dec_full_ns``) come from the same four edges.
+from rom_ctrl and WLEN from the start flop and delay chain in replica_timing. It wires them and the
+array as the top level does, so it is not the decoder path alone: the replica column and the SAE_N
+driver run too, and the selected cells develop the bitlines. Only the decision and DOUT are left out.
+sa_row is there as the bitlines' load, with its enable held off by a kit buffer, so no amplifier
+decides. The replica's SAE_N drives a copy of the eight amplifier input inverters at their schematic
+sizes with the 25 fF of the extracted row's SAE_N wire, and RESET_N drives out_row with its latch
+inputs held at the supply. SAE_N only ends the cycle, so its estimated load cannot move a wordline
+edge. The deck takes the read deck's stimulus and words, so its figure and the read's CLK to wordline
+(``t_dec_full_ns``) come from the same four edges of the same path, and ``t_dec`` is the read's own
+CLK to wordline taken in a smaller deck rather than a prediction from a separate block.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +43,8 @@ CLK to wordline (``t_dec_full_ns``) come from the same four edges.
      - Gives
      - CPU
    * - ``decoder.spice``
-     - rom_ctrl, replica_timing, row_decoder and rom_array with an idle sa_row, words 0, 15, 10 and 5
-       after a reset
+     - rom_ctrl, the whole of replica_timing, row_decoder and rom_array with an idle sa_row and out_row
+       on RESET_N, words 0, 15, 10 and 5 after a reset
      - the run's
      - ``t_dec``
      - 40 to 55 s
@@ -152,10 +155,24 @@ is 4.76% off.
      - \|offset_mean_mv\| + 3 offset_sigma_mv
      - offset_margin (at most 20 mV, every corner, both modes), which keeps the 25 mV input of the
        decisions bench 5 mV clear of the amplifiers' spread and lean
+   * - ``wrong_expected``, ``wrong_decisions``
+     - the model's 800 decisions at 25 mV of alternating sign (``+decisions=800``): the expected count,
+       800 ``p_wrong``, and the count of seeded decisions, each with an offset drawn from the run's mean
+       and sigma (``doc/model.rst``)
+     - none; ``make fault-latch-model`` judges ``wrong_decisions``
 
 The offset margin needs no run of its own. A simulator message that reads as an error (``timestep too
 small``, an operating point whose gmin and source stepping failed, an abort) fails the bench, even where
-ngspice carries on and writes its waveforms.
+ngspice carries on and writes its waveforms. So does a model that prints no whole count of wrong
+decisions between 0 and 800.
+
+``tests/test_model_bench.py`` runs the bench's ``main()`` end to end with a stand-in ngspice and vvp
+first on PATH, which check the deck each run folder is given and write the waveform files and logs of
+the real tools from data with known answers. Every printed figure is checked against a value worked out
+from that data, in both modes and with the slowest read first and last, so the two errors, the order of
+each function's arguments, the ns scaling of ``t_dec_full_ns`` and the worst of the four reads are
+pinned. A run that exits non-zero, stops on ``timestep too small`` or leaves a garbled or short waveform
+file, offset log or model output must fail it.
 
 Results
 -------
@@ -355,13 +372,22 @@ Planted fault
 
 ``make fault-latch-model`` runs the bench at tt, 0.9 V, 27 C, low-voltage mode on the clone and on a copy
 with ``tests/faults/latch_minimum_size.patch`` applied. It judges the model's output, not the offset
-sigma that the block runs feed in: the expected wrong decisions at 25 mV (``wrong_expected``, in the 800
-decisions of the decisions bench) must be at least a hundred times the clone's on the copy, and above
-zero. A run that leaves no figures, or more than one run folder, fails the target. Both runs simulate the
-extracted row of their own layout.
+sigma that the block runs feed in: of the model's 800 seeded decisions at 25 mV (``wrong_decisions``, as
+many as the decisions bench makes in 100 samples), none may be wrong on the clone and at least 50 must
+be wrong on the copy. A run that prints no whole count, or more than one run folder, fails the target.
+Both runs simulate the extracted row of their own layout.
 
-It ran on the tree of 5b9e34d, one ngspice process at a time, with 207 s of ngspice CPU on the clone
-and 181 s on the copy.
+The bar of 50 needs a probability of 0.0625 per decision, which at a mean of zero is a sigma of at least
+16.3 mV, three times the clone's 5.3 mV. The target judged ``wrong_expected`` before, and its hundredfold
+rise was met by a sigma only 29% above the clone's. The count is a sample: at the copy's sigma it is
+137 +- 11 in 800, so 50 lies 8 standard deviations below, and at the clone's sigma a single wrong
+decision in 800 has a chance of about 0.1% for a seed taken at random. The seed is fixed (the model's
+20261225), so the same parameters give the same count.
+
+It ran on the tree of 8530a56 (sense_amp with MP5 at 0.9 um; a later change of MP5 on main needs the run
+again), two ngspice decks at a time, with 302 s of ngspice CPU on the clone and 288 s on the copy. The
+whole target, with the netlists, the flow of rom_ctrl and the layout of both trees, took 448 s of wall
+time and 770 s of CPU. Every figure but the count equals that of the run on 5b9e34d.
 
 .. list-table::
    :header-rows: 1
@@ -369,6 +395,9 @@ and 181 s on the copy.
    * - Figure
      - Clone
      - Latch pair at minimum size
+   * - ``wrong_decisions`` of 800
+     - 0
+     - 127
    * - ``wrong_expected`` in 800 decisions
      - 0.0011
      - 137.1

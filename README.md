@@ -134,8 +134,9 @@ The recorded runs stay outside CI and run the benches through `bench/records.tom
 | `make suppression` | order bench and offset on the extracted row and on a copy with the pass-gates on ENSAI, tt and ss_cold at 0.9 V, offsets at -40 and 125 C | 140 min, as for offset-states |
 
 `make fault-latch-model` runs the model bench at tt, 0.9 V, 27 C in low-voltage mode, on the clone and on
-a copy with the latch pair at minimum size, and fails unless the model's expected wrong decisions at
-25 mV rise at least a hundredfold on the copy (0.0011 to 137 in 800 decisions on 5b9e34d, 6.5 min of
+a copy with the latch pair at minimum size, and fails unless the model's 800 seeded decisions at 25 mV,
+each with an offset drawn from the run's mean and sigma, give no wrong one on the clone and at least 50
+on the copy (0 and 127 on 8530a56, with MP5 at 0.9 um, offset sigma 5.32 and 26.29 mV, 9.8 min of
 ngspice CPU, `doc/model_bench.rst`).
 
 ## Pins
