@@ -326,9 +326,10 @@ wlen-margin: netlists layout
 
 # each block's shortest bench once at the crossings of the corners, outside CI; a run that fails is
 # listed at the end and fails the target
-CROSSINGS := ss_hot ff_cold ff_low_hot tt_rc_wcs tt_rc_bcs
+CROSSINGS := ss_hot ff_cold sf_high_cold ff_low_hot tt_rc_wcs tt_rc_bcs
 crossing_ss_hot := --corner ss_cold --at temp=125
 crossing_ff_cold := --corner ff_hot --at temp=-40
+crossing_sf_high_cold := --corner sf_cold --at vdd=1.32 --at vdd_fast=1.32
 crossing_ff_low_hot := --corner ff_hot --at vdd=0.9 --at temp=125
 # the fast mode's own low supply, for the benches that have a mode
 fast_ff_low_hot := --at vdd_fast=1.08
@@ -342,6 +343,8 @@ define crossing
 	  --out build/crossings/$(1)/amplifier > build/crossings/$(1)_amplifier.log 2>&1 || echo "$(1) amplifier" >> build/crossings/failed
 	signoff sim bench/records.toml offset --samples 10 $(crossing_$(1)) -j 3 \
 	  --out build/crossings/$(1)/offset > build/crossings/$(1)_offset.log 2>&1 || echo "$(1) offset" >> build/crossings/failed
+	signoff sim bench/records.toml order --samples 0 --at speed=0,1 $(crossing_$(1)) $(fast_$(1)) -j 3 \
+	  --out build/crossings/$(1)/order > build/crossings/$(1)_order.log 2>&1 || echo "$(1) order" >> build/crossings/failed
 
 endef
 

@@ -49,7 +49,9 @@ C {lab_pin.sym} 20 270 0 0 {name=l6D lab=SAE_N}
 C {lab_pin.sym} -20 300 2 0 {name=l6G lab=SAE}
 C {lab_pin.sym} 20 330 0 0 {name=l6S lab=VSS}
 C {lab_pin.sym} 20 300 0 0 {name=l6B lab=VSS}
-T {eight amplifier inverters and 15 fF of wire} 40 240 0 0 0.2 0.2 {}
+T {drives the eight amplifier input inverters and 30 fF of wire. SAE_N falls in 0.61 to 0.69 ns
+(90 to 10%) at ss_cold, 0.9 V, and the replica times that edge in. 4 um takes 2% off the access there
+for 0.01 pJ more a read} 40 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=MP4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l7S lab=VDD}
 C {lab_pin.sym} 380 300 2 0 {name=l7G lab=SAE}
