@@ -23,7 +23,7 @@ leaves = $(patsubst xschem/%.sch,build/sch/%.spice,$(wildcard $(patsubst %,xsche
 
 .PHONY: all netlists layout read read-images check test clean fault-predecode rules min-period records \
   slew-ratio latch-restore reset-release offset-passgate crossings long-decisions standby-blocks plots \
-  model-run logic-build logic fault-latch-model wlen-margin balance offset-states suppression
+  model-run logic-build logic fault-latch-model wlen-margin balance offset-states suppression crossed-lines
 all: netlists layout
 
 netlists: $(CELL_NETLISTS) $(WALKING_FILES)
@@ -170,6 +170,26 @@ fault-predecode:
 	    echo "the read did not finish (signoff exit $$status), so the swapped predecode lines were not judged"; exit 1; \
 	  elif [ "$$errors" -gt 0 ] && [ "$$status" = 1 ]; then echo "swapped predecode lines caught: $$errors wrong bits"; \
 	  else echo "swapped predecode lines NOT caught: $$errors wrong bits, signoff exit $$status"; exit 1; fi
+
+# recorded run, outside CI: the specification's read and the walking-bit read at tt in both modes on a copy
+# whose data lines of bits 1 and 3 are crossed (the planted fault's patch). The checkerboard cannot see
+# the swap, so its read must stay right, while the walking read must count wrong bits in each mode.
+CROSSED := build/faults/crossed
+crossed-lines:
+	rm -rf $(CROSSED) && mkdir -p $(CROSSED)
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(CROSSED)
+	cd $(CROSSED) && patch -p1 < tests/faults/data_lines_crossed.patch && $(MAKE) -s netlists layout > build.log 2>&1 || \
+	  { tail -20 build.log; exit 1; }
+	cd $(CROSSED) && { signoff sim signoff/kousa.toml read read_walking --corner tt --at speed=0,1 --at temp=27 -j 4 \
+	  --out reads > reads.log 2>&1; true; }
+	@grep -E '^read(_walking)? tt' $(CROSSED)/reads.log | cut -c1-200
+	@status=0; for bench in read read_walking; do for mode in 0.0 1.0; do \
+	  log=$(CROSSED)/reads/spec/$$bench/tt_speed_$${mode}_temp_27.0/post.log; \
+	  errors=$$(sed -n 's/^bit_errors = \([0-9][0-9]*\)$$/\1/p' $$log 2>/dev/null); \
+	  if [ -z "$$errors" ]; then echo "$$bench, speed=$$mode: the read did not finish"; status=1; \
+	  elif [ $$bench = read ] && [ "$$errors" != 0 ]; then echo "$$bench, speed=$$mode: $$errors wrong bits, none expected"; status=1; \
+	  elif [ $$bench = read_walking ] && [ "$$errors" = 0 ]; then echo "$$bench, speed=$$mode: crossed lines NOT caught"; status=1; \
+	  else echo "$$bench, speed=$$mode: $$errors wrong bits"; fi; done; done; exit $$status
 
 # recorded run, outside CI: the model bench at tt, 0.9 V, low-voltage mode, on this clone and on a copy
 # with the latch pair at minimum size. The model makes 800 seeded decisions at 25 mV of alternating

@@ -370,3 +370,42 @@ printed "Dynamic gmin stepping failed" and "True gmin stepping failed" and then 
 point by source stepping, but the model bench failed the run on any line holding "failed". A valid
 operating point was thrown away. The bench now passes those two warnings, and still fails when source
 stepping fails or ngspice falls back to a transient operating point, with tests of both logs.
+
+Order lead short at the cold end of the fast corner
+---------------------------------------------------
+
+The order bench timed only the pass-gate on BL, and only at the five corners. At ff, 1.32 V, -40 C,
+which lies inside the fast mode's range, VS led the turn-off by 50.1 ps on BL's pass-gate and 48.6 ps on
+BLB's, which lets go about 1.5 ps earlier because its bitline is the lower one. Over 16 fixed-seed
+mismatch samples the lead on the earlier pass-gate read 45.7 to 50.6 ps against 50 ps (order bench,
+extracted row, MP5 at 0.9 by 0.13 um). MP5 is the device that sets the delay, and at the cold fast end
+it charges ENSAII fastest against the tail. We tried it at four sizes at that point, timing both
+pass-gates:
+
+.. list-table::
+   :header-rows: 1
+
+   * - MP5 (um)
+     - Lead, nominal
+     - Lead, 16 samples
+   * - 0.9 by 0.13
+     - 48.6 ps
+     - 45.7 to 50.6 ps
+   * - 0.7 by 0.13
+     - 58.1 ps
+     - not run
+   * - 0.9 by 0.15
+     - 57.2 ps
+     - 55.6 to 58.2 ps
+   * - 0.9 by 0.16
+     - 60.9 ps
+     - 59.0 to 63.9 ps
+   * - 0.9 by 0.17
+     - 64.0 ps
+     - not run
+
+MP5 is now 0.9 by 0.15 um. The longer gate also narrows the spread, where a narrower MP5 would widen
+it. Each step keeps the pass-gates on longer, so the bitlines drop further together before they let go
+(328 mV at that point with 0.15 um, against 279 mV before), and we took the shortest length with a few
+picoseconds over every sample. The bench now times both pass-gates and takes the earlier, and an own row
+holds the lead at ff, 1.32 V, -40 C over 16 samples.
