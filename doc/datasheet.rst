@@ -649,7 +649,7 @@ rate below.
      - 205 s
 
 The error stays below 2.6% against the specification's 10%, and below 4.5% on the access less the
-decoder delay, which the model now takes from a block run without the amplifiers' decision (rom_ctrl,
+decoder delay, which the model takes from a block run without the amplifiers' decision (rom_ctrl,
 replica_timing, the row decoder and the array, with sa_row idle, on the read's words). The offset of the
 model bench comes from 64 amplifiers (eight of the extracted row at each of eight seeds), and reads 5.3 to
 5.7 mV where the offset row's 50 samples of one amplifier read 4.6 to 4.7 mV. Its mean is within 0.25 mV
@@ -694,7 +694,7 @@ tail of the offset distribution, which 64 amplifiers do not show. The run was ma
 the commands of the target, each temperature with two jobs (``-j 2``), and took 10,140 s of CPU for the
 decisions (45 and 42 minutes of wall time). Its model bench runs came from the synthesised rom_ctrl, which
 does not enter the offsets. The run was made on the first drawing of the amplifier row, with the output
-latch that loaded DL and DLB by its stored bit, and was not run again on the balanced row. The model now
+latch that loaded DL and DLB by its stored bit, and was not run again on the balanced row. The model
 expects 0.0008 to 0.0041 wrong decisions in 800 at 25 mV over the corners (model bench of the sign-off
 run).
 

@@ -243,6 +243,17 @@ synthesised netlist, and leave the ports unbuffered. The SDC times CLK from the 
 read bench's buf_1 gives it, because the WLEN budget is measured from the pin. See R2-1 in the design
 review for the margin that this gives.
 
+Read energy of the drawn row
+----------------------------
+
+On the first cut's schematic the read at tt in fast mode took 2.41 pJ per access against the 3 pJ limit
+(read bench, 1.2 V). The drawn row carries about 20 fF of ENSAI wiring and 10 fF on each latch node per
+amplifier, SAE_N crosses the row on 25 fF, and the tail is 5 um (see `Tail sized for a planted fault`_).
+With these and the routed rom_ctrl, which charges its flops' clock pins and its hold buffers from VDD,
+the read keeps only 4.7% of the limit (extracted row). That left no room for the stock flow's clock
+tree and port buffers, which rom_ctrl is now routed without (see `Read energy with the routed
+rom_ctrl`_).
+
 Read energy with the routed rom_ctrl
 ------------------------------------
 
@@ -295,7 +306,7 @@ Offset mean from the stored output bit
 
 On the first drawing the model bench's offset mean was 5.8 mV at tt and 8.3 mV at ff_hot, and its mean
 plus three sigma 24.6 mV against the 20 mV of the offset_margin row. Balancing the wiring moved it
-little, because the wiring lean was worth only 0.2 to 0.3 mV. On the balanced row, without mismatch, the
+little, to 1.8 to 7.0 mV over the corners, because the wiring lean was worth only 0.2 to 0.3 mV. On the balanced row, without mismatch, the
 offset bench read +2.6 mV with out_row holding 0 and -2.6 mV holding 1 at tt, 0.9 V, and +6.8 and
 -6.8 mV at ff_hot, 1.32 V. In
 out_latch each input NMOS sat at the top of its stack. With the bit that grounds the stack below it, its

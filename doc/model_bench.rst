@@ -77,8 +77,8 @@ earlier runs the CPU of the same run moved by up to 27% with the load of the mac
 The two reads after the reset release the synchroniser with two 4 ns clock cycles and then run at the
 benches' period (10 ns in fast mode, 20 ns in low-voltage mode). That cuts the idle reset time of the read
 bench, and the four-word read gives the access of the full read bench within 0.8% (2.094 against
-2.091 ns at tt in fast mode, 6.323 against 6.375 ns at ss_cold in low-voltage mode, in the CI run of the
-Results table). The four-word read steps at most 50 ps: with 100 ps it stopped on "timestep too small" at
+2.091 ns at tt in fast mode, 6.323 against 6.375 ns at ss_cold in low-voltage mode, in the CI run of
+`Results`_). The four-word read steps at most 50 ps: with 100 ps it stopped on "timestep too small" at
 ss_cold in low-voltage mode.
 
 Parameters
@@ -177,170 +177,76 @@ file, offset log or model output must fail it.
 Results
 -------
 
-The eleven runs below are those of the ``signoff run`` of CI on a clean clone of main (1192d97), on
+The eleven runs are those of the ``signoff run`` of CI on a clean clone of main (1192d97), on
 2026-12-25. The CI runs on bf09f31 and 55ea502 gave the same figures. sa_row is the extracted row, rom_ctrl is routed with its extracted wire loads, and every other
 block is its schematic. The offsets come from the offset deck on the extracted row, and the model's access,
-split and ``p_wrong`` from the model with the parameters of that run.
+split and ``p_wrong`` from the model with the parameters of that run. The access, split, both errors,
+offsets, ``p_wrong`` and ngspice CPU of each run stand in the datasheet, section Model. The table below
+gives the rest.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Mode, supply
-     - Transistor access
-     - Model access
-     - Error
      - ``t_dec``, decoder deck and read
-     - Error less ``t_dec``
-     - Transistor split
-     - Model split
-     - Offset mean, sigma
      - Offset margin
-     - p_wrong at 25 mV
-     - CPU (decoder deck)
+     - CPU of the decoder deck
    * - tt
      - fast, 1.2 V
-     - 2.094 ns
-     - 2.113 ns
-     - 0.93%
      - 1.085 ns, 1.084 ns
-     - 1.81%
-     - 153.1 mV
-     - 154.2 mV
-     - -0.05, 5.50 mV
      - 16.6 mV
-     - 2.7e-06
-     - 226 s (48 s)
+     - 48 s
    * - tt
      - low-voltage, 1.2 V
-     - 2.330 ns
-     - 2.346 ns
-     - 0.68%
      - 1.086 ns, 1.085 ns
-     - 1.23%
-     - 226.0 mV
-     - 227.5 mV
-     - -0.05, 5.50 mV
      - 16.6 mV
-     - 2.7e-06
-     - 247 s (53 s)
+     - 53 s
    * - ss_cold
      - fast, 1.08 V
-     - 3.230 ns
-     - 3.280 ns
-     - 1.55%
      - 1.782 ns, 1.786 ns
-     - 3.72%
-     - 145.2 mV
-     - 145.9 mV
-     - -0.20, 5.34 mV
      - 16.2 mV
-     - 1.4e-06
-     - 211 s (47 s)
+     - 47 s
    * - ss_cold
      - low-voltage, 0.9 V
-     - 6.323 ns
-     - 6.484 ns
-     - 2.53%
      - 3.493 ns, 3.459 ns
-     - 4.42%
-     - 189.5 mV
-     - 191.2 mV
-     - -0.16, 5.29 mV
      - 16.0 mV
-     - 1.2e-06
-     - 199 s (45 s)
+     - 45 s
    * - sf_cold
      - fast, 1.08 V
-     - 2.548 ns
-     - 2.583 ns
-     - 1.40%
      - 1.386 ns, 1.385 ns
-     - 3.07%
-     - 140.4 mV
-     - 141.4 mV
-     - -0.21, 5.36 mV
      - 16.3 mV
-     - 1.6e-06
-     - 223 s (48 s)
+     - 48 s
    * - sf_cold
      - low-voltage, 0.9 V
-     - 4.646 ns
-     - 4.746 ns
-     - 2.16%
      - 2.486 ns, 2.477 ns
-     - 4.19%
-     - 180.1 mV
-     - 181.5 mV
-     - -0.25, 5.29 mV
      - 16.1 mV
-     - 1.2e-06
-     - 217 s (50 s)
+     - 50 s
    * - fs_hot
      - fast, 1.08 V
-     - 2.772 ns
-     - 2.786 ns
-     - 0.51%
      - 1.387 ns, 1.388 ns
-     - 1.10%
-     - 141.5 mV
-     - 142.5 mV
-     - -0.01, 5.45 mV
      - 16.4 mV
-     - 2.3e-06
-     - 207 s (41 s)
+     - 41 s
    * - fs_hot
      - low-voltage, 0.9 V
-     - 4.455 ns
-     - 4.469 ns
-     - 0.31%
      - 2.126 ns, 2.131 ns
-     - 0.80%
-     - 183.6 mV
-     - 184.8 mV
-     - -0.02, 5.27 mV
      - 15.8 mV
-     - 1.0e-06
-     - 205 s (43 s)
+     - 43 s
    * - ff_hot
      - fast, 1.32 V
-     - 1.658 ns
-     - 1.662 ns
-     - 0.27%
      - 0.769 ns, 0.769 ns
-     - 0.51%
-     - 162.5 mV
-     - 163.5 mV
-     - 0.17, 5.66 mV
      - 17.2 mV
-     - 5.1e-06
-     - 227 s (48 s)
+     - 48 s
    * - ff_hot
      - low-voltage, 1.32 V
-     - 1.947 ns
-     - 1.946 ns
-     - 0.04%
      - 0.770 ns, 0.770 ns
-     - 0.08%
-     - 254.5 mV
-     - 255.3 mV
-     - 0.17, 5.66 mV
      - 17.2 mV
-     - 5.1e-06
-     - 243 s (54 s)
+     - 54 s
    * - ss at 125 C
      - fast, 1.08 V
-     - 3.491 ns
-     - 3.524 ns
-     - 0.95%
      - 1.740 ns, 1.742 ns
-     - 2.00%
-     - 131.5 mV
-     - 132.3 mV
-     - -0.12, 5.32 mV
      - 16.1 mV
-     - 1.3e-06
-     - 205 s (40 s)
+     - 40 s
 
 The worst error is 2.53% at ss_cold in low-voltage mode, and 0.95% at ss, 125 C in fast mode. The model
 runs from 1 ps short to 160 ps long, and its split is 0.7 to 1.7 mV larger than the read's. The decoder

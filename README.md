@@ -61,23 +61,19 @@ clone of main (see Runtime).
 | function_walking (own) | 0 wrong bits | 0 in both modes (walking-bit image) | only typical | extracted row | read_walking |
 | power_up (own) | 0 wrong bits | | 0 at ss_cold, 0.9 V, words 0, 5 and 10 after a supply ramp with RST_N low (first access 6.25 ns) | extracted row | power_up |
 
-The energy has 4.7% of margin. It rose from 2.41 pJ on the first cut's schematic, because the drawn row
-carries about 20 fF of ENSAI wiring and 10 fF on each latch node per amplifier and SAE_N crosses the row
-on 25 fF, because the tail is now 5 um, and because the routed rom_ctrl charges its flops' clock pins
-and its hold buffers from VDD. The stock flow's clock tree and port buffers took it to 3.06 pJ, so
-rom_ctrl is routed without them (`doc/flow.rst`).
+The energy has 4.7% of margin. rom_ctrl is routed without the stock flow's clock tree and port buffers,
+which would take the read past the 3 pJ limit (`doc/flow.rst`).
 
 The order row times the technique on the drawing: on amplifier 0 of the extracted row at 25 mV, VS falls
-below 10% of VDD 62 to 132 ps before the pass-gates turn off, over the five corners in both modes. MP5
-was narrowed from 1.3 to 0.9 um for it, because the first drawing read 48 ps at ff_hot and at sf_cold
-in fast mode. The coupling fraction reads far above 100% because the latch already regenerates while VS
+below 10% of VDD 62 to 132 ps before the pass-gates turn off, over the five corners in both modes.
+The coupling fraction reads far above 100% because the latch already regenerates while VS
 falls and keeps regenerating into the bitlines until the pass-gates turn off. With the pass-gate gates
 wired to ENSAI (the planted fault) the pass-gates turn off before VS falls and the coupling bench reads 0
 (see the design review, R3-1 and R4-3).
 
-The offset mean of the 64 amplifiers of the model bench is within 0.25 mV of zero at every corner. It
-was 1.8 to 7.0 mV before each out_latch input was moved to the foot of its stack, because the output
-latch loaded DL and DLB by the bit it held (R4-2). With out_row holding 0 or 1 instead of reset, the
+The offset mean of the 64 amplifiers of the model bench is within 0.25 mV of zero at every corner. Each
+out_latch input sits at the foot of its stack, so its gate load on DL and DLB does not depend on the bit
+it holds (R4-2). With out_row holding 0 or 1 instead of reset, the
 offset mean is 0.17 to 0.38 mV and the sigma 4.57 to 4.68 mV (`make offset-states`).
 
 Inside the read, CLK to WLEN is 1.30 ns and CLK to the selected wordline 1.78 ns at ss_cold in fast mode.
