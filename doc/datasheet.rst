@@ -379,9 +379,6 @@ holds bit 0's output latch at 0 or at 1 through the whole bisection instead of r
      - 0.38 mV, 4.65 mV
      - 0.22 mV, 4.57 mV
 
-Before each out_latch input was moved to the foot of its stack, the same copy without mismatch read
-+2.6 and -2.6 mV for the two stored bits at tt, 0.9 V, and +6.8 and -6.8 mV at ff_hot, 1.32 V.
-
 The table below compares the amplifier with a copy whose pass-gate gates are wired to ENSAI, in the
 schematic and in the drawn row, so that they turn off as soon as the enable rises, before VS falls
 (``make suppression``, the planted fault's patch, extracted rows, 0.9 V, tree of c2f3aa6). The
