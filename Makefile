@@ -23,7 +23,7 @@ leaves = $(patsubst xschem/%.sch,build/sch/%.spice,$(wildcard $(patsubst %,xsche
 
 .PHONY: all netlists layout read read-images check test clean fault-predecode rules min-period records \
   slew-ratio latch-restore reset-release offset-passgate crossings long-decisions standby-blocks plots \
-  model-run logic-build logic fault-latch-model wlen-margin balance offset-states suppression
+  model-run logic-build logic fault-latch-model wlen-margin balance offset-states suppression lean-offset
 all: netlists layout
 
 netlists: $(CELL_NETLISTS) $(WALKING_FILES)
@@ -228,7 +228,7 @@ min-period: netlists layout
 
 # copies of the read and offset benches for the recorded runs, from bench/records/*.sed
 RECORDS := build/records/read_reset.spice build/records/read_latch.spice build/records/offset_copy.spice \
-  build/records/offset_passgate.spice build/records/offset_hold.spice
+  build/records/offset_passgate.spice build/records/offset_hold.spice build/records/offset_lean.spice
 records: $(RECORDS)
 
 # a line each copy must hold, so a read bench that no longer matches its script fails here
@@ -274,6 +274,32 @@ offset-states: build/requirements.stamp netlists layout build/records/offset_hol
 	  { tail -5 build/records/offset_hold.log; exit 1; }
 	$(PYTHON) scripts/sample_stats.py build/records/offset_hold --bench offset_hold \
 	  --figure offset_mv --figure held_v | tee build/records/offset_hold.txt
+
+build/records/offset_lean.spice: bench/offset.spice bench/records/offset_lean.sed
+	@mkdir -p $(@D)
+	sed -f bench/records/offset_lean.sed $< > $@
+	@grep -q '^repeat 14$$' $@ && grep -q ' sa_row_lean$$' $@ || \
+	  { echo "$@: bench/records/offset_lean.sed no longer matches bench/offset.spice"; rm -f $@; exit 1; }
+build/records/sa_row_lean.spice: build/extracted/sa_row.spice bench/records/sa_row_lean.sed
+	@mkdir -p $(@D)
+	sed -f bench/records/sa_row_lean.sed $< > $@
+	@test "$$(grep -c '^Clean_' $@)" = 8 && grep -q '^\.ends sa_row_lean$$' $@ || \
+	  { echo "$@: bench/records/sa_row_lean.sed no longer matches the extracted row"; rm -f $@; exit 1; }
+
+# recorded run, outside CI: what wiring from DL to each net that make balance weighs is worth in offset.
+# Amplifier 0 of the extracted row gets 0.1 fF more from DL to one net at a time, without mismatch, at
+# tt, 0.9 V and -40 C. A run that printed no offset fails the target.
+LEAN_NETS := ensaii ensai vs sae_n bl blb vdd vss
+LEAN_OFFSET := build/records/lean_offset
+lean-offset: build/requirements.stamp netlists layout build/records/sa_row_lean.spice build/records/offset_lean.spice
+	rm -rf $(LEAN_OFFSET) && mkdir -p $(LEAN_OFFSET)
+	for net in none $(LEAN_NETS); do \
+	  signoff sim bench/records.toml offset_lean --corner tt --at vdd=0.9 --at temp=-40 --samples 0 \
+	    $$([ $$net = none ] || echo --at lean_$$net=1e-16) --out $(LEAN_OFFSET)/$$net > $(LEAN_OFFSET)/$$net.log 2>&1; \
+	done; true
+	@for net in none $(LEAN_NETS); do \
+	  $(PYTHON) scripts/sample_stats.py $(LEAN_OFFSET)/$$net --bench offset_lean --figure offset_mv --label "$$net " \
+	  || exit 1; done | tee $(LEAN_OFFSET).txt; exit $${PIPESTATUS[0]}
 
 # recorded run, outside CI: what the delayed pass-gate turn-off buys, on the extracted row and on a copy
 # with the pass-gates on ENSAI (the planted fault's patch), tt and ss_cold at 0.9 V: the order bench at
@@ -381,10 +407,13 @@ plots: build/requirements.stamp layout
 rules: build/layout/sa_row.gds scripts/layout_rules.py
 	$(PYTHON) scripts/layout_rules.py $< --top sa_row
 
-# DL against DLB and VS against both in every amplifier of the extracted row, by our own script
-balance: build/layout/sa_row.gds build/cells/sa_row.spice scripts/row_balance.py
+build/extracted/sa_row.spice: build/layout/sa_row.gds build/cells/sa_row.spice
 	signoff extract signoff/sense_row.toml sa_row
-	$(PYTHON) scripts/row_balance.py build/extracted/sa_row.spice
+
+# DL against DLB, and each net's coupling to DL against its mirror's coupling to DLB, in every
+# amplifier of the extracted row, by our own script
+balance: build/extracted/sa_row.spice scripts/row_balance.py
+	$(PYTHON) scripts/row_balance.py $<
 
 # tests, then every configuration, then the list of what is still open
 check: build/requirements.stamp netlists layout model-run test rules balance

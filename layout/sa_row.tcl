@@ -261,19 +261,28 @@ box values 0 0 0 0
 # b between that rail and the PMOS row, a between the PMOS row and the pass-gates. A bar
 # takes on the coupling of whatever it lies next to (a rail, a row of gates, the pass-gate
 # pads), so the orders were picked from the extraction to share that out between DL and
-# DLB. Two trims then even out what is left: the inner VS bar runs past its strips
-# towards the DLB bar above it, and the DLB bar of channel b runs past DL's.
+# DLB. Channel a keeps a spare track under the pass-gate pads, because the bar next to
+# them took on more of ENSAII and the bitlines than the other node. Trims then even out
+# what is left.
 set order_d {dl gap dlb gap vs}
 set order_c {dlb gap dl}
 set order_b {dlb gap dl}
-set order_a {dlb gap dl pass}
-set vs_trim 0.25
-set dlb_trim 0.15
+set order_a {dlb gap dl gap pass}
+
+# Trims in um: how far each latch bar runs past the strips or gates it joins, at both ends.
+# The DL bar of channel a ends just past the latch columns, short of the pass-gates above
+# it, so that ENSAII and the bitlines reach DL no more than DLB. The DLB bar of channel c
+# runs on towards the dummies' VSS, the DL bar of channel b towards the outer VDD strips,
+# and the inner VS bar past its strips towards DLB's.
+set bar_trim {d_dl 0 d_dlb 0 c_dl 0 c_dlb 0.3 b_dl 0.3 b_dlb 0 a_dl -0.7 a_dlb 0}
+set vs_trim 0.15
 
 # Heights: a row of devices leaves 0.75 um to the first track on its strip side and 1.1 um
 # beyond its widest finger on its gate side; a track keeps 0.85 um from a rail's centre.
-# DL and DLB bars never lie on neighbouring tracks (the gaps), to keep their mutual
-# capacitance, which counts twice in the latch's differential load, small.
+# DL and DLB bars never lie on neighbouring tracks (the gaps). That takes about 1.8 fF off
+# their mutual capacitance, which counts twice in the latch's differential load, but the
+# strips, stubs and columns, where the two nodes run side by side or cross, still give
+# 4.4 fF, over 40% of each node's wiring.
 #   enable tail: VDD rail, MPI1, SAE_N line, MNI1 and MN1, VSS rail
 #   latch: NMOS row, VDD rail, PMOS row, pass-gates
 #   enable head: MP5 and MPI2, VDD rail, MN6 and MNI2, VSS rail
@@ -288,7 +297,6 @@ set y_latch_n [expr {[channel d [expr {$y_vss + 0.85}] $order_d] + 0.75}]
 set y_vdd_mid [grid [expr {[channel c [expr {$y_latch_n + [dict get $latch_n w] + 1.1}] $order_c] + 0.85}]]
 set y_latch_p [expr {[channel b [expr {$y_vdd_mid + 0.85}] $order_b] + 0.75}]
 set y_pass [expr {[channel a [expr {$y_latch_p + [dict get $latch_p w] + 1.1}] $order_a] + 0.75}]
-set a_latch_last [expr {max($a_dl, $a_dlb)}]
 set head_w [expr {max([dict get $delay_p w], [dict get $inv2_p w])}]
 lassign [tracks [expr {$y_pass + [dict get $pass w] + 1.1}] 3] p_ensaii p_vss p_ensai
 set y_head_p [expr {$p_ensai + 1.1 + $head_w}]
@@ -321,11 +329,11 @@ proc abba_row {prefix type size xc y names} {
 }
 
 proc amplifier {index} {
-    global pitch line column vs_trim dlb_trim y_top y_vss y_vss_high y_vdd_low y_vdd_mid y_vdd_high
+    global pitch line column vs_trim bar_trim y_top y_vss y_vss_high y_vdd_low y_vdd_mid y_vdd_high
     global y_inv_p y_inv_n y_latch_n y_latch_p y_pass y_head_p y_head_n
     global pass latch_p latch_n tail inv1_p inv1_n inv2_p inv2_n delay_p hold_n
     global g_ensai f_sae f_ensai e_ensai e_vs d_dl d_vs d_dlb c_dlb c_dl b_dlb b_dl
-    global d_first c_last b_first a_latch_last
+    global d_first c_last b_first
     global a_dl a_dlb a_pass p_ensaii p_vss p_ensai q_ensai q_ensaii q_ensaib
     global s_ensaib s_ensai r_ensaii r_ensaib
     set xc [expr {$index * $pitch + $pitch / 2.0}]
@@ -389,7 +397,7 @@ proc amplifier {index} {
 
     # Latch bars. The contacts read VS DL | DLB VS | VS DLB | DL VS (VDD for VS in the
     # PMOS row), so DL and DLB each have one supply and one latch neighbour. DLB's contacts
-    # lie inside DL's, and its bars are drawn as long as DL's, but for the trim in channel b.
+    # lie inside DL's, and its bars are drawn as long as DL's before the trims.
     set latch_left [lindex [dict get $mn2a contacts] end]
     set latch_right [lindex [dict get $mn2b contacts] 0]
     set gate_left [lindex [dict get $mn2a gates] 0]
@@ -397,10 +405,21 @@ proc amplifier {index} {
     foreach {dev k} [list $mn2a 1 $mn3a 0 $mn3b 1 $mn2b 0] {carry $dev contacts $k $d_first}
     foreach {dev k} [list $mp3a 1 $mp4a 0 $mp4b 1 $mp3b 0] {carry $dev contacts $k $b_first}
     foreach dev [list $mn2a $mn3a $mn3b $mn2b] {carry $dev gates 0 $c_last}
-    foreach dev [list $mp3a $mp4a $mp4b $mp3b] {carry $dev gates 0 $a_latch_last}
-    foreach y [list $d_dl $d_dlb $b_dl] {hline m3 $y $latch_left $latch_right}
-    hline m3 $b_dlb [expr {$latch_left - $dlb_trim}] [expr {$latch_right + $dlb_trim}]
-    foreach y [list $c_dl $c_dlb $a_dl $a_dlb] {hline m3 $y $gate_left $gate_right}
+    # The PMOS gate stubs stop at their own bar. Carried on to the upper bar of channel a,
+    # DLB's outer stubs coupled to the next amplifiers' DLB and to VDD.
+    foreach {bar net span} {d_dl dl strips d_dlb dlb strips c_dl dl gates c_dlb dlb gates
+            b_dl dl strips b_dlb dlb strips a_dl dl gates a_dlb dlb gates} {
+        set trim [dict get $bar_trim $bar]
+        if {$span eq "strips"} {
+            set left [expr {$latch_left - $trim}]
+            set right [expr {$latch_right + $trim}]
+        } else {
+            set left [expr {$gate_left - $trim}]
+            set right [expr {$gate_right + $trim}]
+        }
+        if {$x($net) < $left || $x($net) > $right} {error "bar $bar is trimmed short of its column"}
+        hline m3 [set ::$bar] $left $right
+    }
 
     # VS leaves the NMOS row on short Metal3: the inner strips meet over the centre line
     # and drop on a centre column, and each outer strip steps out to its own column.

@@ -14,4 +14,8 @@ Cw10 DLB1 VSS 4.035e-15
 Cw11 DLB1 xsa1_vs 1.2e-15
 Cw12 xsa1_ensai xsa1_vs 2.0e-15
 Cw13 xsa1_ensai xsa1_ensaii 1.6e-15
+Cw14 BL0 VSS 8e-15
+Cw15 BLB0 VSS 8e-15
+Cw16 BL1 VSS 8e-15
+Cw17 BLB1 VSS 8e-15
 .ends sa_row
