@@ -250,9 +250,13 @@ R3-5 were made on the first drawing of the row, before R4-1 to R4-3 changed it, 
        track order comes from the extraction, every DL and DLB strip runs to the far track of its
        channel, and the pass-gates sit over the latch columns (``doc/layout.rst``).
      - Now: ``make balance`` in CI extracts the row and fails unless every amplifier carries DL and DLB
-       within 0.05 fF and VS couples to each within 0.02 fF (``scripts/row_balance.py``, with tests).
-       The extraction at f81bef2 reads at most 0.004 fF and 0.001 fF. Without mismatch the lean of the
-       first drawing was worth 0.2 to 0.3 mV of offset (offset bench copies, extracted row).
+       within 0.05 fF, VS couples to each within 0.02 fF, and each net couples to DL as its mirror
+       couples to DLB within 0.02 fF (``scripts/row_balance.py``, with tests). The extraction at
+       5d025b1 reads at most 0.018, 0.002 and 0.018 fF. f81bef2 met the first two within 0.004 fF
+       while VDD leaned 0.13 fF one way and the bitlines and ENSAII the other. Without mismatch the
+       lean of the first drawing was worth 0.2 to 0.3 mV of offset (offset bench copies, extracted row),
+       and 0.02 fF on the most sensitive net, ENSAI, is worth 0.46 mV (``make lean-offset``,
+       ``doc/layout.rst``).
    * - R4-2
      - high
      - The model bench's offset mean was positive at every corner, 1.8 to 7.0 mV, so at ff_hot the mean

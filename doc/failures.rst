@@ -290,6 +290,17 @@ In the redraw the rail heights were tied to a named track of the latch channel, 
 put the VDD rail on DLB's bar and LVS found DLB shorted to VDD. Each channel is now an ordered list of
 tracks, and its rail follows the last one.
 
+Totals balanced by trading leans
+--------------------------------
+
+The balanced row (f81bef2) met ``make balance`` on the totals: DL and DLB carried the same wiring within
+0.004 fF and VS coupled to each within 0.001 fF. Compared net by net (``make balance`` at efff5d5, the same
+drawing), DLB took 0.12 to 0.13 fF more of VDD, and DL 0.05 fF more of each bitline, 0.036 fF more of
+ENSAII and 0.026 fF more of VSS. The two trims had been set to even out the totals, so they traded a lean
+to a supply against leans to moving nets, whose offset per femtofarad differs. The script now compares
+each net's coupling to DL with its mirror's coupling to DLB, and the redrawn row (5d025b1) keeps every
+pair within 0.018 fF.
+
 Offset mean from the stored output bit
 --------------------------------------
 

@@ -2,7 +2,7 @@ Layout of sa_row
 ================
 
 sa_row holds the eight sense amplifiers side by side, one per bit pair, at a pitch of 8 um. The row is
-68 um wide (the eight amplifiers and a 2 um end on each side for the supply straps) and 43.15 um tall.
+68 um wide (the eight amplifiers and a 2 um end on each side for the supply straps) and 43.7 um tall.
 ``layout/sa_row.tcl`` draws it in Magic with the kit's device generators and writes
 ``build/layout/sa_row.gds``::
 
@@ -16,7 +16,7 @@ and Via1 spacing rules.
 
 .. image:: sa_row_layout.png
 
-The plot comes from the built GDS, through ``scripts/plot_layout.py`` under KLayout, which ``make plots``
+The plot comes from the GDS built at 5d025b1, through ``scripts/plot_layout.py`` under KLayout, which ``make plots``
 runs with the other datasheet plots.
 
 Pitch
@@ -43,22 +43,22 @@ or through to a rail. Metal4 columns join the channels and carry BL, BLB, DL and
    * - Height (um)
      - Band
      - Contents
-   * - 42.15 to 43.15
-     - VSS rail at 42.55
+   * - 42.7 to 43.7
+     - VSS rail at 43.1
      - substrate ties
-   * - 38.0 to 42.15
+   * - 38.55 to 42.7
      - enable head, NMOS
      - MN6 and MNI2
-   * - 37.2 to 38.0
-     - VDD rail at 37.6
+   * - 37.75 to 38.55
+     - VDD rail at 38.15
      - well ties of the upper well
-   * - 33.25 to 37.2
+   * - 33.8 to 37.75
      - enable head, PMOS
      - MP5 and MPI2
-   * - 28.25 to 33.25
+   * - 28.8 to 33.8
      - pass-gates
      - MP1 and MP2, with the ENSAII bar above them
-   * - 22.05 to 28.25
+   * - 22.05 to 28.8
      - latch PMOS
      - ABBA row of MP3 and MP4 halves between channels b and a
    * - 21.25 to 22.05
@@ -78,7 +78,8 @@ or through to a rail. Metal4 columns join the channels and carry BL, BLB, DL and
      - MPI1 on the centre line, VDD rail at 0.6 with the well ties of the lower well
 
 The latch nodes are joined in four channels of Metal3 tracks at a pitch of 0.55 um, one on each side
-of each latch row. A channel holds one DL bar and one DLB bar with an empty track between them.
+of each latch row. A channel holds one DL bar and one DLB bar with an empty track between them, and
+channel a has a second empty track between its DL bar and the pass-gate pads.
 
 .. list-table::
    :header-rows: 1
@@ -97,7 +98,7 @@ of each latch row. A channel holds one DL bar and one DLB bar with an empty trac
      - DLB 22.5, DL 23.6
      - VDD rail below, PMOS strips above
    * - a, over the PMOS row
-     - DLB 26.3, DL 27.4, pass-gate pads 27.95
+     - DLB 26.3, DL 27.4, pass-gate pads 28.5
      - PMOS gates below, pass-gates above
 
 MP5, MN6 and the second inverter sit next to the pass-gates, so ENSAII stays short (5.1 fF of wiring). ENSAI, which the 6 um MPI1 drives, is the net that runs the
@@ -123,30 +124,62 @@ The wiring keeps DL and DLB alike, because any difference in what they couple to
 - VS has no bar in channel d. The inner VS strips meet on a short bar over the centre and drop on a
   centre column, and each outer strip steps out to its own column, so VS crosses each latch bar once,
   on the centre column;
-- every latch strip and gate stub runs on to the far track of its channel, so DL and DLB reach equally
-  deep and each crosses the other's bar;
-- DL and DLB bars never lie on neighbouring tracks, which keeps their mutual capacitance (counted twice
-  in the latch's differential load) small.
+- every latch strip and NMOS gate stub runs on to the far track of its channel, so DL and DLB reach
+  equally deep and each crosses the other's bar. The PMOS gate stubs stop at their own bar, because
+  DLB's outer stubs, carried up to the DL bar of channel a, coupled to the next amplifiers' DLB and
+  to VDD;
+- DL and DLB bars never lie on neighbouring tracks.
+
+The empty tracks do not make the mutual capacitance of DL and DLB (counted twice in the latch's
+differential load) small. It is 4.41 fF at 5d025b1, 44% of each node's 10.11 fF, against 4.63 fF on
+the first drawing and 4.65 fF on the previous one, because the two nodes' strips, stubs and columns run
+side by side and cross. The empty tracks are worth about 1.8 fF of it: a copy of the script at 5d025b1
+with every DL and DLB bar on neighbouring tracks extracted 6.19 fF.
 
 Balance
 -------
 
 A bar takes on the coupling of whatever lies beside it, so the two bars of one channel differ even when
-they are equally long. The first drawing put the VS bar on the top track of channel d, 1.1 um from the
-DLB bar and 2.2 um from the DL bar, and the upper bar of channel a under the pass-gate bars. In every
-amplifier DLB then carried 0.29 to 0.31 fF more than DL and VS coupled 0.12 fF more to DLB. We took VS
-out of the channel as described above, swapped the bars of channel a and moved the pass-gates 0.315 um
-outwards so that DL and DLB need no bar on the pass track. Channel a lost a track, and the row is 0.55 um
-lower. The orders of the four channels were picked from the extraction so that what each bar lies next
-to is shared out between DL and DLB. Two trims even out the rest: the inner VS bar runs 0.25 um beyond
-its strips towards the DLB bar above it, and the DLB bar of channel b runs 0.15 um beyond the strips at
-each end. Both are set at the top of ``layout/sa_row.tcl``.
+they are equally long. The first drawing (ab4b2a1) put the VS bar on the top track of channel d, 1.1 um
+from the DLB bar and 2.2 um from the DL bar, and in every amplifier DLB carried 0.29 to 0.31 fF more
+than DL. The second drawing (f81bef2, unchanged up to efff5d5) took VS out of the channel as described
+above and trimmed two bars until DL and DLB carried the same total within 0.004 fF. That total hid leans
+that cancelled each other. DLB took 0.12 to 0.13 fF more of VDD, while DL took 0.05 fF more of each
+bitline, 0.036 fF more of ENSAII and 0.026 fF more of VSS. A net that moves while the latch decides is
+worth more or less offset per femtofarad than a supply (see below), so such a trade cancels only as far
+as the worths happen to match, and we now balance each net on its own.
+
+The present drawing (5d025b1) changes only the routing:
+
+- channel a has an empty track under the pass-gate pads, so the row is 0.55 um taller;
+- the DL bar of channel a ends just past the latch columns instead of running on under the pass-gates
+  and the BL and BLB pads, where it took on ENSAII and the bitlines;
+- the PMOS gate stubs stop at their own bar (see above);
+- every latch bar has its own trim, set at the top of ``layout/sa_row.tcl``. The DLB bar of channel c
+  runs 0.3 um further towards the dummies' VSS, the DL bar of channel b 0.3 um further towards the outer
+  VDD strips, and the DL bar of channel a stops 0.7 um short of the outer gates. The inner VS bar runs
+  0.15 um past its strips.
 
 ``make balance`` extracts the row (``signoff extract signoff/sense_row.toml sa_row``) and runs
-``scripts/row_balance.py`` on it. The script sums every capacitor on each net and fails when DL and DLB
-of any amplifier differ by more than 0.05 fF, when VS couples to them more than 0.02 fF apart, or when a
-net, an amplifier or a line of the netlist cannot be read. The figures below come from that run at
-f81bef2, in fF, with the first drawing (ab4b2a1) beside them. Amplifiers 1 to 6 read alike.
+``scripts/row_balance.py`` on it. The script sums every capacitor on each net and fails, in any
+amplifier, when:
+
+- DL and DLB differ by more than 0.05 fF in all;
+- VS couples to them more than 0.02 fF apart;
+- a net's coupling to DL and its mirror's coupling to DLB are more than 0.02 fF apart.
+
+The mirror is taken about the amplifier's centre line, as the drawing is. BL mirrors to BLB, and the nets
+that run on the centre line or on mirrored columns (VS, ENSAI, ENSAII, ENSAIB, SAE_N, VDD, VSS) mirror to
+themselves. DL and DLB couple to each other alike both ways, so that pair is left out. The amplifiers are
+placed side by side as copies, not as mirror images, so a net of the amplifier one number higher mirrors to
+the mirrored net of the one a number lower. For example, DL of amplifier 4 couples to DL of amplifier 3, and
+the script compares that with the coupling of DLB of amplifier 2 to DLB of amplifier 3. At the ends of
+the row the mirrored amplifier is missing, and its coupling counts as zero. The script also fails when a
+net, an amplifier or a line of the netlist cannot be read, and when a net couples to the latch while its
+mirror inside the row has no capacitance at all.
+
+The figures below come from that run at 5d025b1, in fF, with the previous drawing (efff5d5) beside them.
+Amplifiers 1 to 6 read alike.
 
 .. list-table::
    :header-rows: 1
@@ -161,15 +194,33 @@ f81bef2, in fF, with the first drawing (ab4b2a1) beside them. Amplifiers 1 to 6 
      - ENSAI to ENSAII
      - DL to DLB
    * - 0
-     - 10.432
-     - 10.431
-     - -0.000
-     - 1.186
-     - 1.185
+     - 10.112
+     - 10.124
+     - +0.012
+     - 1.182
+     - 1.184
      - 2.048
      - 1.642
-     - 4.653
+     - 4.412
    * - 1 to 6
+     - 10.096
+     - 10.113
+     - +0.018
+     - 1.182
+     - 1.184
+     - 2.048
+     - 1.642
+     - 4.412
+   * - 7
+     - 10.110
+     - 10.126
+     - +0.016
+     - 1.182
+     - 1.184
+     - 2.048
+     - 1.642
+     - 4.412
+   * - 1 to 6, efff5d5
      - 10.418
      - 10.416
      - -0.003
@@ -178,63 +229,163 @@ f81bef2, in fF, with the first drawing (ab4b2a1) beside them. Amplifiers 1 to 6 
      - 2.048
      - 1.642
      - 4.653
-   * - 7
-     - 10.430
-     - 10.434
-     - +0.004
-     - 1.186
-     - 1.185
-     - 2.048
-     - 1.642
-     - 4.653
-   * - 0, first drawing
-     - 10.012
-     - 10.307
-     - +0.296
-     - 1.004
-     - 1.126
-     - 2.042
-     - 1.617
-     - 4.635
-   * - 7, first drawing
-     - 10.005
-     - 10.313
-     - +0.308
-     - 1.004
-     - 1.126
-     - 2.042
-     - 1.617
-     - 4.634
 
-The balanced row carries more wiring on DL (10.43 against 10.01 fF) and on VS (7.83 against 7.56 fF),
-where 0.24 fF of the 0.27 fF is coupling to DL and DLB. The order row on the extracted row moved by 0.1 to 0.5 ps (61.8 ps
-at ff_hot against 61.9 ps), and the resolve row by at most 5 ps.
+The second table gives, for each pair, the coupling of the second net to DLB less that of the first net
+to DL. A name with +1 or -1 is a net of the amplifier one number higher or lower. ENSAIB and the
+neighbours' ENSAI, at most 0.002 fF in either drawing, are left out.
 
-The lean was not what made the offset mean positive. With mismatch off and an 11-step bisection
-(scratch copies of ``bench/offset.spice``, not kept), amplifier 0 read +2.28 mV on the first drawing and
-+2.49 mV on the balanced row at tt, 0.9 V, -40 C, and +7.12 and +6.80 mV at ff_hot. Without the out_row
-load the same runs read -0.15 and +0.05 mV at tt and +0.24 and -0.08 mV at ff_hot, and with DL and DLB
-swapped at the out_row inputs the 7-step bench read -2.54 mV. The mean therefore comes from the
-out_latch input, which loaded DL and DLB according to its stored bit (0 after reset in the bench), and
-the old wiring lean was worth about 0.2 to 0.3 mV of it. Each out_latch input NMOS now sits at the foot
-of its stack, and the offset mean of the model bench's 64 amplifiers is within 0.25 mV of zero at every
-corner (see the design review, R4-2).
+.. list-table::
+   :header-rows: 1
 
-Sign-off's extraction of the balanced row gives DL and DLB 10.43 fF of wiring, VS 7.83 fF, ENSAI
-19.5 fF and ENSAII 5.05 fF for amplifier 0, each summed over its ground and coupling capacitors. The
-sense_amp schematic, which the coupling bench and the replica simulate, carries these as its estimated
-wire loads: ENSAI to VS (2.05 fF), ENSAI to ENSAII (1.64 fF) and DL to DLB (4.65 fF) as coupling
-capacitors, and the rest of each net to VSS (5.78 fF on DL, DLB and VS, 15.85 fF on ENSAI and 3.41 fF on
-ENSAII). Its finger counts are those of the drawing. ENSAIB (3.8 fF) and the row's share of BL and BLB
-(2.6 fF each) have no load in the schematic. The first estimates were 2 fF on DL and DLB and 1 fF on the
-other nodes, and the first drawing's were 10, 10, 7.5, 20 and 5 fF, all to VSS.
+   * - Net to DL, net to DLB
+     - Amplifier 0
+     - 1 to 6
+     - 7
+     - 1 to 6, efff5d5
+   * - VDD
+     - -0.007
+     - -0.001
+     - +0.008
+     - +0.125
+   * - VSS
+     - -0.014
+     - +0.001
+     - +0.001
+     - -0.026
+   * - BL, BLB
+     - +0.017
+     - +0.017
+     - +0.017
+     - -0.051
+   * - BLB, BL
+     - +0.017
+     - +0.017
+     - +0.017
+     - -0.051
+   * - ENSAII
+     - -0.014
+     - -0.014
+     - -0.014
+     - -0.036
+   * - VS
+     - +0.002
+     - +0.002
+     - +0.002
+     - -0.001
+   * - ENSAI
+     - +0.001
+     - +0.001
+     - +0.001
+     - +0.003
+   * - SAE_N
+     - +0.000
+     - -0.000
+     - -0.001
+     - -0.000
+   * - DL+1, DLB-1
+     - -0.018
+     - -0.002
+     - +0.016
+     - +0.016
+   * - DL-1, DLB+1
+     - +0.016
+     - -0.002
+     - -0.018
+     - +0.016
+   * - DLB-1, DL+1
+     - +0.012
+     - +0.000
+     - -0.012
+     - +0.000
+
+The largest difference left is the coupling to the one neighbour of each end amplifier, 0.018 fF. In
+the previous drawing DLB's carried stubs made it 0.027 fF. Inside the row the bitlines lean 0.017 fF
+towards DLB and ENSAII 0.014 fF towards DL. The balanced row carries less wiring on DL (10.11 against
+10.43 fF), and the resolve row is up to 11 ps faster (see Sign-off). On amplifier 0 the order bench read
+62.0 ps at ff_hot (61.9 ps on efff5d5) and 68.2 ps at sf_cold, both in fast mode.
+
+What a lean is worth
+--------------------
+
+``make lean-offset`` adds 0.1 fF from DL to one net at a time on a copy of the extracted row and runs a
+copy of the offset bench that bisects to 8 uV, on amplifier 0 without mismatch at tt, 0.9 V and -40 C.
+At 5d025b1 it read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - 0.1 fF more from DL to
+     - Offset (mV)
+     - Change (mV)
+     - Per fF (mV)
+   * - nothing
+     - -0.237
+     -
+     -
+   * - ENSAI
+     - -2.558
+     - -2.321
+     - -23.2
+   * - ENSAII
+     - -1.098
+     - -0.861
+     - -8.6
+   * - VS
+     - +0.708
+     - +0.944
+     - +9.4
+   * - VDD or VSS
+     - -0.797
+     - -0.560
+     - -5.6
+   * - BLB
+     - -0.784
+     - -0.547
+     - -5.5
+   * - SAE_N
+     - +0.023
+     - +0.259
+     - +2.6
+   * - BL
+     - -0.414
+     - -0.178
+     - -1.8
+
+A supply, and BLB, act as a plain load on DL. ENSAI, ENSAII and VS move while the latch decides and
+count for more than a load, VS with the other sign. SAE_N and BL, which the pass-gate joins to DL, count
+for less. The 0.02 fF of
+the mirror check is therefore worth at most 0.46 mV (on ENSAI) and 0.19 mV on any other net, against an
+offset sigma of 4 to 5 mV. A 0.05 fF lean of the total is worth about 0.28 mV as a plain load.
+
+Without mismatch the same bench reads amplifier 0 at -0.24 mV on 5d025b1 and -0.08 mV on efff5d5 (a copy
+of efff5d5 with the lean-offset target added). At ss_cold it read -0.21 and -0.05 mV, and at ff_hot -0.31
+and -0.02 mV. Weighted by the table, with the neighbours' nets counted as plain loads, the leans of
+amplifier 0 come to about -0.06 mV on 5d025b1 and +0.16 mV on efff5d5, most of the latter from DLB0's
+coupling to DLB1. So about 0.2 mV of amplifier 0's offset does not come from the wiring lean, and the
+previous drawing's leans happened to cancel it.
+
+The lean was never what made the offset mean positive. With mismatch off, on the first drawing and on
+f81bef2, amplifier 0 read +2.28 and +2.49 mV at tt, 0.9 V, -40 C and +7.12 and +6.80 mV at ff_hot (an
+11-step bisection on scratch copies of ``bench/offset.spice``, not kept). Without the out_row load the
+same runs read -0.15 and +0.05 mV at tt and +0.24 and -0.08 mV at ff_hot. The mean came from the
+out_latch input, which loaded DL and DLB according to its stored bit. Each out_latch input NMOS now sits
+at the foot of its stack (see the design review, R4-2).
+
+The extraction at 5d025b1 gives amplifier 0 10.11 fF of wiring on DL and 10.12 fF on DLB, VS 7.81 fF,
+ENSAI 19.65 fF and ENSAII 5.05 fF, each summed over its ground and coupling capacitors. The sense_amp
+schematic, which the coupling bench and the replica simulate, still carries the previous drawing's
+figures as its estimated wire loads: ENSAI to VS (2.05 fF), ENSAI to ENSAII (1.64 fF) and DL to DLB
+(4.65 fF) as coupling capacitors, and the rest of each net to VSS (5.78 fF on DL, DLB and VS, 15.85 fF on
+ENSAI and 3.41 fF on ENSAII). Against the present drawing that is 0.24 fF too much between DL and DLB and
+0.07 to 0.08 fF too much from each of them to VSS. Its finger counts are those of the drawing. ENSAIB (3.8 fF)
+and the row's share of BL and BLB (2.5 fF each) have no load in the schematic.
 
 Ties and rails
 --------------
 
 Five rails of 0.8 um run the full width of the row in Metal1 and Metal2 with a Via1 row between them.
-Each has a tap row under it: substrate ties under the two VSS rails (13.1 um and 42.55 um) and well ties
-under the three VDD rails (0.6 um, 21.65 um and 37.6 um). Every NMOS lies within 6 um of a substrate
+Each has a tap row under it: substrate ties under the two VSS rails (13.1 um and 43.1 um) and well ties
+under the three VDD rails (0.6 um, 21.65 um and 38.15 um). Every NMOS lies within 6 um of a substrate
 tie, well inside the 20 um of LU.b. The rails of each supply meet in 0.6 um Metal4 straps at both ends
 of the row. There is one ground, VSS, which is also the substrate.
 
@@ -285,9 +436,10 @@ loads each latch node with the gates of one out_latch input. It prints the worst
 amplifiers from SAE_N falling through VDD/2 to the latch differential reaching VDD/2. A wrong or
 unresolved bit prints 1 us, which fails the row.
 
-The figures below come from ``signoff run signoff/sense_row.toml`` on the balanced row at f81bef2. The
-whole run took 11 s of wall time and 30 s of CPU time, with KLayout's DRC on one thread and the planted
-fault included. The first drawing (ab4b2a1) read 0.307, 0.856 and 0.260 ns in the same run.
+The figures below come from ``signoff run signoff/sense_row.toml`` at 5d025b1. The whole run took 18 s
+of wall time and 51 s of CPU time, with KLayout's DRC on one thread and the planted fault included. The
+previous drawing (efff5d5) read 0.309, 0.861 and 0.261 ns in the same run, and in the run at f81bef2 the
+first drawing (ab4b2a1) read 0.307, 0.856 and 0.260 ns.
 
 .. list-table::
    :header-rows: 1
@@ -301,16 +453,16 @@ fault included. The first drawing (ab4b2a1) read 0.307, 0.856 and 0.260 ns in th
      - 0
    * - LVS
      - match
-     - 139 devices and 35 ports match
+     - 136 devices and 35 ports match
    * - resolve, tt (1.2 V, 27 C)
      - at most 1 ns
-     - 0.309 ns
+     - 0.305 ns
    * - resolve, ss_cold (0.9 V, -40 C)
      - at most 1 ns
-     - 0.861 ns
+     - 0.850 ns
    * - resolve, ff_hot (1.32 V, 125 C)
      - at most 1 ns
-     - 0.261 ns
+     - 0.258 ns
 
 With the 2.5 um tail of the first drawing the row read 0.333, 0.947 and 0.281 ns. The same bench on the
 schematic of sa_row without wire loads (``signoff sim signoff/sense_row.toml sense_row --schematic``, 2.5 um
@@ -323,6 +475,14 @@ bench and the replica still use the sense_amp schematic with its estimates. The 
 LVS compares is sense_amp netlisted a second time with ``set lvs_ignore 1``, which leaves out the eight
 wire loads marked ``lvs_ignore=open``.
 
+Note that a change to the drawing can change the order in which the extraction lists the devices, and
+each mismatch seed then lands on other devices. The redrawn row (5d025b1) lists them in another order
+than efff5d5. Its offset_sigma_short read 3.81 mV on the ten seeds against 5.77 mV at efff5d5, and
+5.77 mV again with the same netlist's devices put back in efff5d5's order (a copy of the offset bench
+on the reordered netlist, not kept). On 50 seeds offset_sigma read 4.04 mV at -40 C and at 125 C
+(tt, 0.9 V), against 4.67 and 4.57 mV in the CI run on 55ea502. A sigma over ten or 50 seeds can move
+that far with the draws alone, so such a change says nothing about the amplifier.
+
 Planted fault
 -------------
 
@@ -334,7 +494,11 @@ project's own LU.b check (``make rules``), which reports all 88 N+ areas of the 
 On the clean row the worst N+ point lies 5.35 um from a tie.
 
 ``tests/faults/latch_minimum_size.patch`` draws every latch half at the kit's minimum size, in the
-schematic and in the script. It is a ``[[fault]]`` of ``signoff/kousa.toml`` aimed at offset_sigma. On
-the balanced row (f81bef2) a 10-sample offset run of its extracted row read 35.8 mV (tt, 0.9 V, -40 C,
-no sample beyond the bisection's 64 mV), against 25.9 mV on the first drawing. The patched row passes
-the kit's DRC and LVS, and its resolve row misses at ss_cold (1.25 ns against 1 ns).
+schematic and in the script. It is a ``[[fault]]`` of ``signoff/kousa.toml`` aimed at
+offset_sigma_short, the ten-seed offset row. At f81bef2 the patched row read 35.8 mV there (tt, 0.9 V,
+-40 C, no sample beyond the bisection's 64 mV), against 25.9 mV on the first drawing. At 5d025b1 it
+reads only 10.01 mV, so the fault fails its row by 0.01 mV. The devices are in another order there
+(see Sign-off): with them put back in the order of the patched efff5d5 the same seeds read 35.77 mV,
+and 50 seeds in their own order read 23.9 mV (copies of the offset bench, not kept). The patched row
+passes the kit's DRC and LVS, and its resolve row misses at ss_cold (1.18 ns against 1 ns at 5d025b1,
+1.25 ns at f81bef2).

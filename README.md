@@ -34,9 +34,9 @@ from its layout (wiring capacitance, `parasitics = "c"`) and rom_ctrl as routed 
 its extracted wire loads; every other block is a schematic with estimated wire loads. The coupling bench
 simulates the sense_amp schematic, as the specification sets it, with the drawn row's wiring as its
 estimates, coupling capacitors included. The drawn row passes the kit's DRC and LVS in `signoff run
-signoff/sense_row.toml`, and its latch nodes carry the same wiring to within 0.004 fF in every amplifier
-(`make balance`, `doc/layout.rst`). The figures below come from the `signoff run` of `.ci/run` on a clean
-clone of main (see Runtime).
+signoff/sense_row.toml`, and in every amplifier each net couples to DL as its mirror couples to DLB
+within 0.02 fF (`make balance`, `doc/layout.rst`). The figures below come from the `signoff run` of
+`.ci/run` on a clean clone of main (see Runtime).
 
 | Row | Limit | Typical (tt) | Worst corner | Level | Run |
 |---|---|---|---|---|---|
@@ -110,9 +110,9 @@ the items that are still open are listed in `signoff/pending`, which CI prints. 
 the checks use, then runs `make read` and `make check` on its clean checkout, so the first command stays
 tested. `make rules` measures LU.b and the wide-metal spacing on the drawn sense-amplifier row with our
 own script, and `make balance` extracts the row and checks that every amplifier's DL and DLB carry the
-same wiring within 0.05 fF and VS couples to each within 0.02 fF. `make read-images` reads the other ROM
-images in `tests/cases/` at ss_cold and sf_cold in both modes, one image after another, outside CI
-(`doc/images.rst`). `make plots` draws the datasheet's
+same wiring within 0.05 fF, and that each net's coupling to DL matches its mirror's coupling to DLB
+within 0.02 fF. `make read-images` reads the other ROM images in `tests/cases/` at ss_cold and sf_cold
+in both modes, one image after another, outside CI (`doc/images.rst`). `make plots` draws the datasheet's
 plots from the run folders that `make check` leaves in `build/signoff/kousa`.
 
 The datasheet is `doc/datasheet.rst`.
@@ -131,6 +131,7 @@ The recorded runs stay outside CI and run the benches through `bench/records.tom
 | `make standby-blocks` | standby current of each block at ff_hot, operating point with RST_N low | under 1 min |
 | `make wlen-margin` | WLEN margin over the address path of the replica's kit flop and of the routed rom_ctrl, ss in fast mode at -40 and 125 C | 7 min |
 | `make offset-states` | offset of amplifier 0 with out_row holding 0 and holding 1, tt, 0.9 V, -40 and 125 C, 50 samples each | 67 min, with the offset bench as it was before it set its levels by alter (about 2.4 times slower) |
+| `make lean-offset` | offset of amplifier 0 without mismatch, with 0.1 fF more from DL to each net that `make balance` weighs in turn, tt, 0.9 V, -40 C | 4 min |
 | `make suppression` | order bench and offset on the extracted row and on a copy with the pass-gates on ENSAI, tt and ss_cold at 0.9 V, offsets at -40 and 125 C | 140 min, as for offset-states |
 
 `make fault-latch-model` runs the model bench at tt, 0.9 V, 27 C in low-voltage mode, on the clone and on
@@ -179,7 +180,9 @@ and `sense_row.toml`. The build (netlists, the flow of rom_ctrl and the layout) 
 218 s, the tests and the project's layout checks 10 s, the benches of `kousa.toml` 916 s, its four
 planted faults 233 s, and `sense_row.toml` 11 s. Its figures equal those of the earlier runs on bf09f31
 (1379 s) and 1192d97 (1494 s), whose code differs only in how the model bench and the recorded runs' script
-read a simulator's log. The commits after 55ea502 change only documents.
+read a simulator's log. The commits after 55ea502 up to efff5d5 change only documents. 5d025b1 redraws
+the routing of sa_row and checks its balance net by net (`doc/layout.rst`), and `.ci/run` has not run
+on it, so the figures of the extracted row above are those of the previous drawing.
 
 Each bench's time below is the sum of its runs' wall times in that run, with eight processes sharing the
 eight cores, so it is close to the bench's CPU. The model bench runs two ngspice processes at a time and
