@@ -87,8 +87,9 @@ def position(net, index):
 
 
 def reflect(offset, role):
-    """The amplifiers are copies side by side, each drawn symmetric about its own centre, so the
-    mirror about amplifier INDEX swaps DL with DLB and BL with BLB, and takes INDEX + d to INDEX - d."""
+    """A position mirrored about the amplifier's centre. The amplifiers are copies side by side, each
+    drawn symmetric about its own centre, so the mirror swaps DL with DLB and BL with BLB, and takes the
+    amplifier d places up the row to the one d places down."""
     return (None if offset is None else -offset), MIRROR_ROLE.get(role, role)
 
 
