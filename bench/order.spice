@@ -13,7 +13,9 @@ Vlow low 0 {vsup-input}
 Vpch pch_in 0 pwl(0 0 2.1n 0 2.15n {vsup})
 Vsae sae_in 0 pwl(0 {vsup} 2.6n {vsup} 2.65n 0)
 Xbpch pch_n pch_in vdd 0 sg13g2_buf_2
-Vrst rst_in 0 {vsup}
+* RESET_N is low for the operating point and the threshold sweep, so every output latch has one
+* state there, and high from the start of the transient, whose initial state the .ic lines set.
+Vrst rst_in 0 dc 0 pwl(0 {vsup} 1n {vsup})
 Xbrst rst_n rst_in vdd 0 sg13g2_buf_1
 * The buffer's SAE_N edge into the row is within 10 ps of the read's at ff, 1.32 V, -40 C (0.19 ns,
 * 90 to 10%), where the lead is least, and slower than the read's at ss_cold.
@@ -138,12 +140,12 @@ meas tran latch_least min latch_mid from=t_sae to=t_vs
 meas tran bitline_at_off find bitline_mid at=t_off
 
 * held outputs: bits 2, 4 and 6 stay 1, bits 3, 5 and 7 stay 0
-meas tran held_low_2 min v(dout2) from=t_sae to=4.2n
-meas tran held_low_4 min v(dout4) from=t_sae to=4.2n
-meas tran held_low_6 min v(dout6) from=t_sae to=4.2n
-meas tran held_high_3 max v(dout3) from=t_sae to=4.2n
-meas tran held_high_5 max v(dout5) from=t_sae to=4.2n
-meas tran held_high_7 max v(dout7) from=t_sae to=4.2n
+meas tran held_low_2 min v(dout2) from=0 to=4.2n
+meas tran held_low_4 min v(dout4) from=0 to=4.2n
+meas tran held_low_6 min v(dout6) from=0 to=4.2n
+meas tran held_high_3 max v(dout3) from=0 to=4.2n
+meas tran held_high_5 max v(dout5) from=0 to=4.2n
+meas tran held_high_7 max v(dout7) from=0 to=4.2n
 * worst move of a held output, as a fraction of VDD
 let held_drops = vector(3)
 let held_drops[0] = $vdd_value - held_low_2
@@ -158,9 +160,9 @@ let held_rise = vecmax(held_rises)
 let dout_held_pct = 100 * (held_drop + held_rise + abs(held_drop - held_rise)) / 2 / $vdd_value
 
 * inside the held latches of bits 2 and 3, and the least of bit 2's winning latch node
-meas tran held_q_low min v(xout.xol2.q) from=t_sae to=4.2n
-meas tran held_q_high max v(xout.xol3.q) from=t_sae to=4.2n
-meas tran winner_least min v(dl2) from=t_sae to=4.2n
+meas tran held_q_low min v(xout.xol2.q) from=0 to=4.2n
+meas tran held_q_high max v(xout.xol3.q) from=0 to=4.2n
+meas tran winner_least min v(dl2) from=0 to=4.2n
 let held_q_pct = 100 * ($vdd_value - held_q_low + held_q_high + abs($vdd_value - held_q_low - held_q_high)) / 2 / $vdd_value
 let winner_least_mv = winner_least * 1000
 

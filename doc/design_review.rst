@@ -287,7 +287,7 @@ R3-5 were made on the first drawing of the row, before R4-1 to R4-3 changed it, 
      - The sense_amp schematic carried the drawn row's wiring as loads to VSS, so ENSAI's coupling to VS
        and ENSAII and the coupling between DL and DLB were not in the coupling bench, and its finger
        counts differed from the drawing.
-     - The schematic carries ENSAI to VS (2.05 fF), ENSAI to ENSAII (1.64 fF) and DL to DLB (4.65 fF) as
+     - The schematic carries ENSAI to VS (2.05 fF), ENSAI to ENSAII (1.61 fF) and DL to DLB (4.41 fF) as
        coupling capacitors, the rest of each net to VSS, and the drawn fingers (MN1 4, MPI1 2, MNI1 2).
      - Now: coupling bench in CI on the schematic, 541% at sf_cold the least (0.9 V, -40 C). LVS of the
        drawn row against its schematic in ``signoff run signoff/sense_row.toml``.

@@ -371,13 +371,12 @@ same runs read -0.15 and +0.05 mV at tt and +0.24 and -0.08 mV at ff_hot. The me
 out_latch input, which loaded DL and DLB according to its stored bit. Each out_latch input NMOS now sits
 at the foot of its stack (see the design review, R4-2).
 
-The extraction at 5d025b1 gives amplifier 0 10.11 fF of wiring on DL and 10.12 fF on DLB, VS 7.81 fF,
-ENSAI 19.65 fF and ENSAII 5.05 fF, each summed over its ground and coupling capacitors. The sense_amp
-schematic, which the coupling bench and the replica simulate, still carries the previous drawing's
-figures as its estimated wire loads: ENSAI to VS (2.05 fF), ENSAI to ENSAII (1.64 fF) and DL to DLB
-(4.65 fF) as coupling capacitors, and the rest of each net to VSS (5.78 fF on DL, DLB and VS, 15.85 fF on
-ENSAI and 3.41 fF on ENSAII). Against the present drawing that is 0.24 fF too much between DL and DLB and
-0.07 to 0.08 fF too much from each of them to VSS. Its finger counts are those of the drawing. ENSAIB (3.8 fF)
+The extraction at 727d844 (MP5 at 0.9 by 0.15 um) gives amplifier 0 10.11 fF of wiring on DL and
+10.12 fF on DLB, VS 7.81 fF, ENSAI 19.62 fF and ENSAII 5.02 fF, each summed over its ground and coupling
+capacitors. The sense_amp schematic, which the coupling bench and the replica simulate, carries these as
+its estimated wire loads: ENSAI to VS (2.05 fF), ENSAI to ENSAII (1.61 fF) and DL to DLB (4.41 fF) as
+coupling capacitors, and the rest of each net to VSS (5.70 fF on DL, 5.71 fF on DLB, 5.77 fF on VS,
+15.96 fF on ENSAI and 3.41 fF on ENSAII). Its finger counts are those of the drawing. ENSAIB (3.8 fF)
 and the row's share of BL and BLB (2.5 fF each) have no load in the schematic.
 
 Ties and rails

@@ -113,24 +113,24 @@ C {lab_pin.sym} 380 500 0 0 {name=l103 lab=ENSAIB}
 C {lab_pin.sym} 420 530 0 0 {name=l104 lab=VSS}
 C {lab_pin.sym} 420 500 2 0 {name=l105 lab=VSS}
 T {holds ENSAII low while idle, small so it barely delays the MP5 edge} 460 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 -600 0 0 {name=CDL model=cparasitic C=5.78f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 800 -600 0 0 {name=CDL model=cparasitic C=5.70f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 800 -630 0 0 {name=l108 lab=DL}
 C {lab_pin.sym} 800 -570 0 0 {name=l109 lab=VSS}
 T {wire loads of amplifier 0 in the extracted row. ENSAI to VS, ENSAI to ENSAII and DL to DLB
 are coupling capacitors, and the rest of each net goes to VSS} 860 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 -600 0 0 {name=CDLB model=cparasitic C=5.78f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 900 -600 0 0 {name=CDLB model=cparasitic C=5.71f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 900 -630 0 0 {name=l112 lab=DLB}
 C {lab_pin.sym} 900 -570 0 0 {name=l113 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 -200 0 0 {name=CVS model=cparasitic C=5.78f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 800 -200 0 0 {name=CVS model=cparasitic C=5.77f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 800 -230 0 0 {name=l115 lab=VS}
 C {lab_pin.sym} 800 -170 0 0 {name=l116 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 200 0 0 {name=CEI model=cparasitic C=15.85f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 800 200 0 0 {name=CEI model=cparasitic C=15.96f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 800 170 0 0 {name=l118 lab=ENSAI}
 C {lab_pin.sym} 800 230 0 0 {name=l119 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 900 200 0 0 {name=CEII model=cparasitic C=3.41f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 900 170 0 0 {name=l121 lab=ENSAII}
 C {lab_pin.sym} 900 230 0 0 {name=l122 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 -600 0 0 {name=CDL_DLB model=cparasitic C=4.65f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 1000 -600 0 0 {name=CDL_DLB model=cparasitic C=4.41f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1000 -630 0 0 {name=l124 lab=DL}
 C {lab_pin.sym} 1000 -570 0 0 {name=l125 lab=DLB}
 C {sg13g2_pr/cap_cpara.sym} 900 -200 0 0 {name=CEI_VS model=cparasitic C=2.05f spiceprefix=X lvs_ignore=open}
