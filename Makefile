@@ -341,7 +341,7 @@ suppression: build/requirements.stamp netlists layout
 	cd $(SUPPRESSION)/copy && patch -p1 < tests/faults/pass_gates_on_ensai.patch && $(MAKE) -s netlists layout
 	for run in clean copy; do \
 	  root=$$([ $$run = clean ] && echo . || echo $(SUPPRESSION)/copy); out=$$PWD/$(SUPPRESSION)/$$run; \
-	  ( cd $$root && signoff sim signoff/kousa.toml order $(SUPPRESSION_POINTS) --at speed=0 -j 2 \
+	  ( cd $$root && signoff sim signoff/kousa.toml order $(SUPPRESSION_POINTS) --at speed=0 --samples 0 -j 2 \
 	      --out $$out/order > $$out.order.log 2>&1; \
 	    signoff sim signoff/kousa.toml offset $(SUPPRESSION_POINTS) --samples 50 -j 3 \
 	      --out $$out/offset > $$out.offset.log 2>&1 ); \
@@ -376,10 +376,11 @@ wlen-margin: netlists layout
 CROSSINGS := ss_hot ff_cold sf_high_cold ff_low_hot tt_rc_wcs tt_rc_bcs
 crossing_ss_hot := --corner ss_cold --at temp=125
 crossing_ff_cold := --corner ff_hot --at temp=-40
-crossing_sf_high_cold := --corner sf_cold --at vdd=1.32 --at vdd_fast=1.32
+crossing_sf_high_cold := --corner sf_cold --at vdd=1.32
 crossing_ff_low_hot := --corner ff_hot --at vdd=0.9 --at temp=125
-# the fast mode's own low supply, for the benches that have a mode
+# the fast mode's own supply, for the benches that have a mode
 fast_ff_low_hot := --at vdd_fast=1.08
+fast_sf_high_cold := --at vdd_fast=1.32
 crossing_tt_rc_wcs := --corner tt_rc_wcs
 crossing_tt_rc_bcs := --corner tt_rc_bcs
 
