@@ -5,7 +5,8 @@ The plan was reviewed before any circuit existed, by reviewers who read only the
 locked limits, the reference paper and the kit. A second reading of the plan and the specification added two
 cases (R2-1 and R2-2). Nothing was simulated in either review. A review of the first cut, which tried the
 read as a new user would, added R3-1 to R3-6, and a review of the drawn amplifier row, the model and the
-tests added R4-1 to R4-15. The table keeps each finding with the fix that went into the design and the
+tests added R4-1 to R4-15, and a review of the balanced row, the model and the tests added R5-1 to
+R5-10. The table keeps each finding with the fix that went into the design and the
 test or run that covers it. Each figure names its bench or recorded run and its level: the sense_amp
 schematic, the extracted amplifier row (with rom_ctrl routed and the other blocks as schematics), or the
 model. The recorded runs quoted in DR-3, DR-4, DR-6 (but its case at ss and 125 C), DR-7, DR-10, R2-1 and
@@ -385,4 +386,90 @@ R3-5 were made on the first drawing of the row, before R4-1 to R4-3 changed it, 
      - Corrected: each figure names its run and level, DR-8 and R3-1 are rewritten, the sense_amp comments
        say what each size sets, and the least fast-mode period was run again on the routed rom_ctrl.
      - This table, the datasheet's conditions of use and the notes on the model bench and the flow.
-
+   * - R5-1
+     - high
+     - The order bench timed only the pass-gate on BL, and only at the five corners. At ff, 1.32 V,
+       -40 C, inside the fast mode's range, VS led the turn-off by 50.1 ps on BL's pass-gate and 48.6 ps
+       on BLB's, which lets go first, and 45.7 to 50.6 ps over 16 mismatch samples, against 50 ps.
+     - The bench times both pass-gates and takes the earlier. MP5 is 0.9 by 0.15 um instead of 0.9 by
+       0.13 um, so ENSAII rises later and MP5's own mismatch is smaller (four sizes tried, failure
+       notes). An own row holds the lead at that point over 16 fixed-seed samples.
+     - Now: order_vs_lead (five corners, both modes) and order_vs_lead_ff_cold (ff_hot at -40 C, fast
+       mode, 16 samples) in CI: @@ORDER. ``make crossings`` runs the order bench at every crossing
+       (@@CROSSORDER).
+   * - R5-2
+     - medium
+     - Nothing recorded how long the pass-gates stay on, so nothing showed whether the latch spends its
+       drive on the bitlines.
+     - The order bench prints the latch differential and the drop of the bitlines' common mode at the
+       turn-off. MP5's comment gives the reason for its length, which keeps the window short.
+     - Now: order bench in CI, table in the datasheet (section Sense amplifier): @@WINDOW.
+   * - R5-3
+     - medium
+     - While an amplifier resolves, its winning latch node dips to about 620 mV at ff_hot, so both
+       out_latch inputs dip together and the Q of a latch that holds 0 rises by about 110 mV. out_latch's
+       comment claimed a 300 mV droop never sets the latch, from a threshold run that predated the
+       present stack.
+     - The order bench stores a bit in six output latches that they keep through the read (by .ic, with
+       RESET_N low for the operating point only) and measures their DOUT into 20 fF. The comment gives
+       the trip points of the present stack.
+     - Now: own rows dout_held (five corners, both modes) and dout_held_ff_cold (16 samples) in CI:
+       @@HELD. latch_threshold on the present stack: 380 to 573 mV over the corners, 42 to 46% of VDD
+       (``make latch-restore``, @@LATCHREC).
+   * - R5-4
+     - medium
+     - The model's t_dec is the read's own CLK to wordline (the decoder deck runs the same path and words),
+       so about half of the compared access at ss_cold in low-voltage mode is not predicted, and
+       model_agreement dilutes the error on the part that is.
+     - The decoder deck's header and the notes say what it runs. Own rows hold the error on the access
+       less t_dec, the part the model predicts from the replica, sense and output blocks.
+     - Now: model_agreement_less_dec (every corner, both modes) and model_agreement_less_dec_fast_ss_hot
+       in CI: @@LESSDEC.
+   * - R5-5
+     - medium
+     - The model bench's main() ran to completion in no test. The two printed errors swapped, either
+       function's arguments reversed, the 1e9 dropped from t_dec_full or the second read taken instead
+       of the worst each left every test passing.
+     - ``tests/test_model_bench.py`` runs main() with a stand-in ngspice and vvp that write known,
+       unequal results, in both modes with the slowest read first and last, and asserts every printed
+       figure. Fourteen broken inputs must fail it.
+     - Now: pytest in CI. Each of the five slips, applied to a copy of the script, fails every
+       end-to-end case.
+   * - R5-6
+     - medium
+     - ``make fault-latch-model`` computed the expected wrong decisions in closed form, and its
+       hundredfold bar was met by a sigma rise of 29%.
+     - The model makes 800 seeded decisions at 25 mV, each with an offset drawn from the run's mean and
+       sigma. The target needs none wrong on the clone and at least 50 on the copy.
+     - Recorded: @@LATCHMODEL.
+   * - R5-7
+     - medium
+     - The balance check compared only VS's coupling to DL and DLB. ENSAII coupled 0.073 fF to DL and
+       0.036 fF to DLB, and BLB-DL was 0.084 fF against 0.034 fF for BL-DLB.
+     - Every net's coupling to DL is compared with its mirror's coupling to DLB, and the drawing was
+       rebalanced (R4-1).
+     - Now: ``make balance`` in CI, at most 0.018 fF apart.
+   * - R5-8
+     - medium
+     - The SAE_N driver was sized for 15 fF of wire, while the drawn row puts 25 fF on SAE_N and the top
+       level 5 fF more.
+     - The edge was measured in the read: 0.61 to 0.69 ns from 90 to 10% at ss_cold, 0.9 V, and 0.19 ns
+       at ff, 1.32 V, -40 C. A 4 um MN4 took 2% off the access at ss_cold and added 0.01 pJ a read, and
+       the replica times the edge in, so MN4 stays 2 um and its comment gives that reason. The order
+       bench's SAE_N edge is within 10 ps of the read's where its lead is least.
+     - Read bench on a copy with MN4 at 4 um, ss_cold in both modes, sf_cold and tt in fast mode (tree of
+       5b3d10d, before the row was rebalanced).
+   * - R5-9
+     - medium
+     - The records of DR-1 and R4-11 were on 25ec12c, before the balanced row and the present out_latch,
+       and the crossings, latch-restore and long-decision records predated them too.
+     - Rerun on the present tree, with ``make crossed-lines`` for R4-11's read.
+     - Recorded on @@TREE: @@RECORDS.
+   * - R5-10
+     - low
+     - The documents disagreed with the design: the spare tracks were said to keep DL-DLB small (it is
+       4.4 fF, over 40% of each node), the latch fault was said to be aimed at offset_sigma, the tail's
+       comment said a wider tail buys little, pending gave the standby figure rounded up, and the
+       datasheet told the design's history and gave the model table twice.
+     - Corrected, with the history in the failure notes and the model table in the datasheet only.
+     - This table, ``doc/layout.rst``, ``doc/model_bench.rst`` and ``signoff/pending``.
