@@ -9,7 +9,7 @@ set inv1_p  {w 6.0  l 0.13} ;# MPI1: wide, for one fast ENSAI edge
 set inv1_n  {w 1.0  l 0.13} ;# MNI1: holds ENSAI low while SAE_N is high
 set inv2_p  {w 0.3  l 0.13} ;# MPI2: small second inverter
 set inv2_n  {w 0.3  l 0.13} ;# MNI2: fast, so MN6 lets go before MP5 charges ENSAII
-set delay_p {w 0.9  l 0.15} ;# MP5: always-on delay to ENSAII, long for the order margin at ff and -40 C
+set delay_p {w 0.7  l 0.13} ;# MP5: always-on delay to ENSAII, narrow for the order margin at ff and -40 C
 set hold_n  {w 0.3  l 0.13} ;# MN6: holds ENSAII low while idle
 
 # Floorplan

@@ -99,14 +99,15 @@ C {lab_pin.sym} 380 300 0 0 {name=l92 lab=ENSAI}
 C {lab_pin.sym} 420 330 0 0 {name=l93 lab=VSS}
 C {lab_pin.sym} 420 300 2 0 {name=l94 lab=VSS}
 T {pulls ENSAIB down fast as ENSAI rises, so MN6 lets go before MP5 has charged ENSAII} 460 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MP5 l=0.15u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MP5 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l96 lab=ENSAI}
 C {lab_pin.sym} -20 500 0 0 {name=l97 lab=VSS}
 C {lab_pin.sym} 20 530 0 0 {name=l98 lab=ENSAII}
 C {lab_pin.sym} 20 500 2 0 {name=l99 lab=VDD}
-T {charges the pass-gate gates. Long, so the pass-gates turn off at least 55 ps after VS falls
-below 10% of VDD at ff, 1.32 V, -40 C, where MP5 is fastest against the tail, and its mismatch is
-smaller. Any longer keeps the latch on the bitlines and drops them further} 60 480 0 0 0.2 0.2 {}
+T {charges the pass-gate gates. Narrow, so the pass-gates turn off at least 56 ps after VS falls
+below 10% of VDD at ff, 1.32 V, -40 C, where MP5 is fastest against the tail. Narrow, not long: a
+longer gate slows it most at 0.9 V, keeps the latch on the bitlines longer there and raises the offset.
+Any narrower keeps the latch on the bitlines and drops them further} 60 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MN6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 470 0 0 {name=l102 lab=ENSAII}
 C {lab_pin.sym} 380 500 0 0 {name=l103 lab=ENSAIB}
