@@ -13,7 +13,7 @@ Figures below come from three levels, named in every table. "Extracted row" mean
 the sense-amplifier row extracted from its layout, rom_ctrl routed with its extracted wire loads, and
 every other block a schematic with estimated wire loads. "Schematic" means the sense_amp schematic with
 the drawn row's wiring as its loads and coupling capacitors. "Model" means the real-number model. Unless a row says otherwise, figures
-come from the ``signoff run`` of CI named in `Sign-off run`_.
+come from the sign-off run named in `Sign-off run`_.
 
 Pins
 ----
@@ -175,44 +175,44 @@ the distance to the limit as a share of the limit.
      - read
    * - access_fast
      - at most 4 ns
-     - 3.23 ns at ss_cold, 1.08 V (2.09 ns at tt)
+     - 3.22 ns at ss_cold, 1.08 V (2.09 ns at tt)
      - 19%
      - extracted row
      - read
    * - access_lv
      - at most 15 ns
-     - 6.37 ns at ss_cold, 0.9 V (2.33 ns at tt)
+     - 6.36 ns at ss_cold, 0.9 V (2.32 ns at tt)
      - 58%
      - extracted row
      - read
    * - split
      - at least 80 mV
-     - 139 mV at sf_cold, fast mode (181 mV in low-voltage mode)
-     - 74%
+     - 141 mV at sf_cold, fast mode (183 mV in low-voltage mode)
+     - 76%
      - extracted row
      - read
    * - offset_sigma
      - at most 10 mV
-     - 4.67 mV at -40 C, 4.57 mV at 125 C (tt, 0.9 V, 50 samples)
-     - 53%
+     - 4.94 mV at -40 C, 4.87 mV at 125 C (tt, 0.9 V, 50 samples)
+     - 51%
      - extracted row
      - offset
    * - coupling_fraction
      - at least 90%
-     - 541% at sf_cold (0.9 V, -40 C; 650% at tt)
+     - 676% at sf_cold (0.9 V, -40 C; 805% at tt)
      - large
      - schematic
      - coupling
    * - energy
      - at most 3 pJ
-     - 2.86 pJ per access at tt, 1.2 V, fast mode
-     - 4.7%
+     - 2.85 pJ per access at tt, 1.2 V, fast mode
+     - 5.0%
      - extracted row
      - read
    * - model_agreement
      - at most 10%
-     - 2.53% at ss_cold, low-voltage mode
-     - 75%
+     - 2.56% at ss_cold, low-voltage mode
+     - 74%
      - model against extracted row
      - model
    * - standby_leakage (stretch)
@@ -254,32 +254,68 @@ The project holds rows of its own besides, in the same run.
      - read
    * - split_fast_ss_hot
      - at least 80 mV
-     - 131 mV at ss, 1.08 V, 125 C
-     - 64%
+     - 132 mV at ss, 1.08 V, 125 C
+     - 65%
      - extracted row
      - read
    * - model_agreement_fast_ss_hot
      - at most 10%
-     - 0.95% at ss, 1.08 V, 125 C
-     - 90%
+     - 0.94% at ss, 1.08 V, 125 C
+     - 91%
+     - model against extracted row
+     - model
+   * - model_agreement_less_dec
+     - at most 10%
+     - 4.48% at ss_cold, low-voltage mode (1.91% at tt, fast mode)
+     - 55%
+     - model against extracted row
+     - model
+   * - model_agreement_less_dec_fast_ss_hot
+     - at most 10%
+     - 1.97% at ss, 1.08 V, 125 C
+     - 80%
      - model against extracted row
      - model
    * - offset_margin
      - at most 20 mV
-     - 17.2 mV at ff_hot (mean 0.17 mV, sigma 5.66 mV, 64 amplifiers)
-     - 14%
+     - 18.8 mV at ff_hot (mean 0.57 mV, sigma 6.09 mV, 64 amplifiers; 17.7 mV at tt)
+     - 5.8%
+     - extracted row
+     - model
+   * - offset_margin_high_cold
+     - at most 20 mV
+     - 18.1 mV at ff, 1.32 V, -40 C (mean 0.29 mV, sigma 5.93 mV, 64 amplifiers; 17.6 mV at sf)
+     - 9.6%
      - extracted row
      - model
    * - order_vs_lead
      - at least 50 ps
-     - 62 ps at ff_hot, amplifier 0 at 25 mV (74 ps at tt)
-     - 24%
+     - 71.9 ps at ff_hot, amplifier 0 at 25 mV (86.4 ps at tt)
+     - 44%
+     - extracted row
+     - order
+   * - order_vs_lead_ff_cold
+     - at least 50 ps
+     - 56.7 ps at ff, 1.32 V, -40 C, fast mode (16 samples, 56.7 to 60.8 ps)
+     - 13%
+     - extracted row
+     - order
+   * - dout_held
+     - at most 10% of VDD
+     - 0.0081% at ff_hot (0.0028% at tt)
+     - large
+     - extracted row
+     - order
+   * - dout_held_ff_cold
+     - at most 10% of VDD
+     - 0.0054% at ff, 1.32 V, -40 C, fast mode (16 samples)
+     - large
      - extracted row
      - order
    * - offset_sigma_short
      - at most 10 mV
-     - 5.77 mV (tt, 0.9 V, -40 C, 10 samples)
-     - 42%
+     - 4.37 mV (tt, 0.9 V, -40 C, 10 samples)
+     - 56%
      - extracted row
      - offset
    * - function_walking
@@ -291,15 +327,22 @@ The project holds rows of its own besides, in the same run.
    * - power_up
      - 0 wrong bits
      - 0 for words 0, 5 and 10 after a supply ramp from 0 V with RST_N low, ss_cold, 0.9 V (first access
-       6.25 ns)
+       6.24 ns)
      -
      - extracted row
      - power_up
 
 In fast mode the slow process is slower at 125 C than at -40 C, so access, split and the model are also
-held there. The offset margin is the offset mean's magnitude plus three sigma, against the 25 mV
-decision input less 5 mV. The order row holds the technique on the drawing (see `Sense amplifier`_). The
-short offset row is the one that the planted latch fault reruns.
+held there. The model's t_dec is the same simulation of CLK to wordline as the read's, so the rows on the
+access less t_dec hold the part that the model predicts from the replica, sense and output blocks on
+its own. The offset margin is the offset mean's magnitude plus three sigma, against the 25 mV decision
+input less 5 mV. It is the thinnest row besides the energy, with 1.2 mV to spare at ff_hot. At 1.32 V
+and -40 C, on the fast and skewed process, it comes within 1.9 and 2.4 mV of its limit, and that point
+lies inside the range but at none of the five corners, so it is a row of its own. The order rows hold the technique on the
+drawing, and the held-output rows hold a DOUT that keeps its bit while an amplifier resolves (see
+`Sense amplifier`_). The fast process at 1.32 V and -40 C gives the shortest order lead, and mismatch
+moves it, so that point is held over 16 fixed-seed samples. The short offset row is the one that the
+planted latch fault reruns.
 
 By corner, the read gives:
 
@@ -314,44 +357,44 @@ By corner, the read gives:
      - CLK to wordline, fast
    * - tt (1.2 V, 27 C)
      - 2.09 ns
-     - 2.33 ns
-     - 152 mV
-     - 225 mV
+     - 2.32 ns
+     - 153 mV
+     - 228 mV
      - 1.09 ns
    * - ss_cold (1.08 / 0.9 V, -40 C)
-     - 3.23 ns
-     - 6.37 ns
-     - 144 mV
-     - 191 mV
+     - 3.22 ns
+     - 6.36 ns
+     - 146 mV
+     - 193 mV
      - 1.78 ns
    * - sf_cold (1.08 / 0.9 V, -40 C)
-     - 2.55 ns
-     - 4.66 ns
-     - 139 mV
-     - 181 mV
+     - 2.54 ns
+     - 4.65 ns
+     - 141 mV
+     - 183 mV
      - 1.39 ns
    * - fs_hot (1.08 / 0.9 V, 125 C)
-     - 2.77 ns
+     - 2.76 ns
      - 4.45 ns
-     - 141 mV
-     - 184 mV
+     - 142 mV
+     - 186 mV
      - 1.39 ns
    * - ff_hot (1.32 V, 125 C)
      - 1.66 ns
-     - 1.95 ns
-     - 162 mV
-     - 253 mV
+     - 1.94 ns
+     - 164 mV
+     - 255 mV
      - 0.77 ns
    * - ss at 125 C (1.08 V)
      - 3.49 ns
      - not run
-     - 131 mV
+     - 132 mV
      - not run
      - 1.74 ns
 
 .. image:: access_split_corners.png
 
-The energy per access is 2.22 pJ at ss_cold and 3.91 pJ at ff_hot in fast mode. The specification's row
+The energy per access is 2.22 pJ at ss_cold and 3.90 pJ at ff_hot in fast mode. The specification's row
 is at tt only.
 
 Sense amplifier
@@ -359,12 +402,90 @@ Sense amplifier
 
 Each amplifier is a latch whose PMOS pass-gates stay on while the tail node VS falls, so the bitlines
 take the enable kick and the latch keeps the split. The pass-gates let go only once VS is below 10% of
-VDD. The order row of the project's own holds that on amplifier 0 of the extracted row at every corner
-in both modes (see `Electrical characteristics`_).
+VDD. The order rows of the project's own hold that on amplifier 0 of the extracted row at every corner
+in both modes and at ff, 1.32 V, -40 C over 16 samples (see `Electrical characteristics`_). The bench
+times the turn-off of both pass-gates and takes the earlier. MP5, the always-on PMOS that charges
+ENSAII, sets that delay: at 0.7 by 0.13 um it keeps the lead above 56 ps on every sample where MP5 is
+fastest against the tail, at the cold end of the fast corner.
+
+The pass-gates should not stay on much longer than that, or the latch spends its drive on the bitlines.
+The order bench gives the window at the turn-off, on amplifier 0 at 25 mV: the latch differential that
+has built up, and how far the bitlines' common mode has dropped since SAE_N fell (the sign-off run's order runs;
+1.32 V at ff_hot and tt's own 1.2 V in both modes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mode, supply
+     - Lead of VS
+     - Latch differential at turn-off
+     - Bitline drop at turn-off
+   * - tt
+     - both, 1.2 V
+     - 86.4 ps
+     - 250 mV
+     - 282 mV
+   * - ss_cold
+     - fast, 1.08 V
+     - 107.2 ps
+     - 270 mV
+     - 228 mV
+   * - ss_cold
+     - low-voltage, 0.9 V
+     - 152.5 ps
+     - 256 mV
+     - 169 mV
+   * - sf_cold
+     - fast, 1.08 V
+     - 82.1 ps
+     - 223 mV
+     - 207 mV
+   * - sf_cold
+     - low-voltage, 0.9 V
+     - 102.8 ps
+     - 197 mV
+     - 140 mV
+   * - fs_hot
+     - fast, 1.08 V
+     - 116.6 ps
+     - 211 mV
+     - 269 mV
+   * - fs_hot
+     - low-voltage, 0.9 V
+     - 152.4 ps
+     - 201 mV
+     - 218 mV
+   * - ff_hot
+     - both, 1.32 V
+     - 71.9 ps
+     - 187 mV
+     - 326 mV
+   * - ff, -40 C, 16 samples
+     - fast, 1.32 V
+     - 56.7 to 60.8 ps
+     - 163 to 453 mV
+     - 319 to 343 mV
+
+At turn-off the latch holds 0.16 to 0.45 V of differential, so it has decided, and the bitlines have
+dropped by 0.14 to 0.34 V together, most at 1.32 V where the pass-gates let go latest against the tail.
+
+While an amplifier resolves, both of its latch nodes dip before the loser falls, and so do both inputs of
+its output latch. A DOUT that keeps its bit through the read must not move: the order bench stores a bit
+in the output latches of bits 2 to 7, which the read gives the same bits again (set by .ic, with RESET_N
+low for the operating point only), and the rows dout_held and dout_held_ff_cold hold their largest move
+into 20 fF to 10% of VDD. It is 0.0081% at ff_hot, and at most 0.0054% at ff, 1.32 V, -40 C over 16
+samples. Inside the latch the move is larger. The winning latch node falls to 458 to 638 mV over the
+corners before it recovers, which stays 49 to 138 mV above the output latch's trip point (380 to 573 mV,
+``signoff sim bench/records.toml latch_threshold`` at the five corners in both modes, tree of 14ce010,
+whose out_row is the present one), least at ff_hot. At ff, 1.32 V, -40 C it falls to 640 mV at least over
+the 16 samples, 40 mV above the trip points of 598 and 600 mV there. The held Q moves by up to 8.2% of VDD
+(108 mV at ff_hot), and its output buffer does not pass that on.
 
 The offset of an amplifier does not depend on the bit that out_row holds from the read before. The
-offset_hold copy of the offset bench (``make offset-states``, extracted row, tt, 0.9 V, seeds 1 to 50, tree of c2f3aa6)
-holds bit 0's output latch at 0 or at 1 through the whole bisection instead of resetting it.
+offset_hold copy of the offset bench (``make offset-states``, extracted row, tt, 0.9 V, seeds 1 to 50,
+tree of 2927ccf) holds bit 0's output latch at 0 or at 1 through the whole bisection instead of
+resetting it.
 
 .. list-table::
    :header-rows: 1
@@ -373,15 +494,18 @@ holds bit 0's output latch at 0 or at 1 through the whole bisection instead of r
      - -40 C, mean and sigma
      - 125 C, mean and sigma
    * - 0
-     - 0.17 mV, 4.68 mV
-     - 0.20 mV, 4.60 mV
+     - -0.35 mV, 4.94 mV
+     - -0.29 mV, 4.85 mV
    * - 1
-     - 0.38 mV, 4.65 mV
-     - 0.22 mV, 4.57 mV
+     - -0.07 mV, 4.86 mV
+     - -0.15 mV, 4.83 mV
+
+The offset row, which resets the latch, reads -0.36 and -0.28 mV of mean and 4.94 and 4.87 mV of sigma
+on the same seeds.
 
 The table below compares the amplifier with a copy whose pass-gate gates are wired to ENSAI, in the
 schematic and in the drawn row, so that they turn off as soon as the enable rises, before VS falls
-(``make suppression``, the planted fault's patch, extracted rows, 0.9 V, tree of c2f3aa6). The
+(``make suppression``, the planted fault's patch, extracted rows, 0.9 V, tree of 2927ccf). The
 bitline kick is the dip of the mean of BL and BLB from SAE_N falling through VDD/2 to VS reaching 10% of
 VDD, and the latch differential is taken at that same instant, on amplifier 0 at 25 mV (order bench, tt
 at 27 C and ss_cold at -40 C). The offsets are 50 samples at each of -40 and 125 C.
@@ -393,34 +517,36 @@ at 27 C and ss_cold at -40 C). The offsets are 50 samples at each of -40 and 125
      - Pass-gates on ENSAII (the design)
      - Pass-gates on ENSAI
    * - Bitline kick at enable, tt / ss_cold
-     - 79 / 66 mV
+     - 88 / 75 mV
      - 0 / 2 mV
    * - Latch common-mode dip to VS at 10%, tt / ss_cold
-     - 229 / 186 mV
-     - 240 / 188 mV
+     - 236 / 194 mV
+     - 248 / 197 mV
    * - Latch differential when VS reaches 10% of VDD, tt / ss_cold
-     - 47.0 / 48.9 mV
-     - 48.9 / 47.9 mV
+     - 46.6 / 48.4 mV
+     - 47.4 / 46.5 mV
    * - Offset mean, tt at -40 and 125 C
-     - 0.16, 0.19 mV
-     - -0.58, -0.46 mV
+     - -0.36, -0.28 mV
+     - -0.23, -0.02 mV
    * - Offset sigma, tt at -40 and 125 C
-     - 4.68, 4.60 mV
-     - 4.68, 4.57 mV
+     - 4.94, 4.87 mV
+     - 5.05, 4.71 mV
    * - Offset mean, ss at -40 and 125 C
-     - 0.20, 0.15 mV
-     - -0.61, -0.51 mV
+     - -0.30, -0.33 mV
+     - -0.25, -0.17 mV
    * - Offset sigma, ss at -40 and 125 C
-     - 4.58, 4.51 mV
-     - 4.68, 4.54 mV
+     - 4.89, 4.74 mV
+     - 5.13, 4.80 mV
 
-With the pass-gates open, the bitlines carry 66 to 79 mV of the enable's common-mode kick, which the
+With the pass-gates open, the bitlines carry 75 to 88 mV of the enable's common-mode kick, which the
 latch nodes of the copy keep instead. On the balanced row that kick reaches DL and DLB alike, so the
-latch differential when VS has fallen is the same in both, and so is the offset sigma. The copy's offset
-mean moves by about 0.7 mV. At this input and on this drawing, the delayed turn-off therefore buys little
-in offset. The specification asks for the technique, and it costs no row. The copy fails the coupling row (0% at every corner, schematic) by that row's definition, since
-its pass-gates are off while VS is still above 10% of VDD. The order bench times the turn-off from
-ENSAII, which no longer drives the copy's pass-gates, so its VS-to-turn-off time is not given for the copy.
+latch differential when VS has fallen is about the same in both, and so is the offset. The copy's
+extraction lists its devices in its own order, so its seeds are other draws, and its offset moves by no
+more than such draws move it. At this input and on this drawing, the delayed turn-off therefore buys
+little in offset. The specification asks for the technique, and it costs no row. The copy fails the
+coupling row (0% at every corner, schematic) by that row's definition, since its pass-gates are off while
+VS is still above 10% of VDD. The order bench times the turn-off from ENSAII, which no longer drives the
+copy's pass-gates, so its VS-to-turn-off time is not given for the copy.
 
 Standby current
 ---------------
@@ -429,8 +555,8 @@ With the clock stopped after a read, the whole read path draws 6.49 uA at ff_hot
 the transient of the standby bench. The specification's stretch row asks for 2 uA, so that row is unmet.
 It gates nothing and is listed as unmet in ``signoff/pending``. The table splits the current by block,
 from the operating point with RST_N low and one ammeter on each block's supply (``make standby-blocks``,
-ff_hot, extracted amplifier row, run before the row was balanced). The operating point sums to
-6.25 uA, 4% below the transient.
+ff_hot, extracted amplifier row, tree of 2927ccf). The operating point sums to 6.24 uA, 4% below the
+transient.
 
 .. list-table::
    :header-rows: 1
@@ -442,7 +568,7 @@ ff_hot, extracted amplifier row, run before the row was balanced). The operating
    * - row_decoder
      - 1.32 uA
    * - replica_timing
-     - 0.97 uA
+     - 0.96 uA
    * - sa_row (extracted)
      - 0.65 uA
    * - rom_ctrl
@@ -450,7 +576,7 @@ ff_hot, extracted amplifier row, run before the row was balanced). The operating
    * - out_row
      - 0.33 uA
    * - total
-     - 6.25 uA
+     - 6.24 uA
 
 The array and the row decoder draw more than half of it.
 
@@ -525,132 +651,158 @@ rate below.
      - ngspice CPU
    * - tt
      - fast, 1.2 V
-     - 2.094 ns
-     - 2.113 ns
-     - 0.93%
-     - 1.81%
-     - 153.1 mV
-     - 154.2 mV
-     - -0.05, 5.50 mV
-     - 2.7e-06
-     - 226 s
+     - 2.090 ns
+     - 2.111 ns
+     - 0.97%
+     - 1.91%
+     - 154.8 mV
+     - 155.5 mV
+     - 0.26, 5.81 mV
+     - 8.7e-06
+     - 240 s
    * - tt
      - low-voltage, 1.2 V
-     - 2.330 ns
-     - 2.346 ns
-     - 0.68%
-     - 1.23%
-     - 226.0 mV
-     - 227.5 mV
-     - -0.05, 5.50 mV
-     - 2.7e-06
-     - 247 s
+     - 2.326 ns
+     - 2.342 ns
+     - 0.72%
+     - 1.31%
+     - 228.4 mV
+     - 229.7 mV
+     - 0.26, 5.81 mV
+     - 8.7e-06
+     - 262 s
    * - ss_cold
      - fast, 1.08 V
-     - 3.230 ns
-     - 3.280 ns
-     - 1.55%
-     - 3.72%
-     - 145.2 mV
-     - 145.9 mV
-     - -0.20, 5.34 mV
-     - 1.4e-06
-     - 211 s
+     - 3.225 ns
+     - 3.276 ns
+     - 1.58%
+     - 3.79%
+     - 146.8 mV
+     - 147.3 mV
+     - 0.14, 5.62 mV
+     - 4.4e-06
+     - 220 s
    * - ss_cold
      - low-voltage, 0.9 V
-     - 6.323 ns
-     - 6.484 ns
-     - 2.53%
-     - 4.42%
-     - 189.5 mV
-     - 191.2 mV
-     - -0.16, 5.29 mV
-     - 1.2e-06
-     - 199 s
+     - 6.314 ns
+     - 6.475 ns
+     - 2.56%
+     - 4.48%
+     - 191.6 mV
+     - 193.2 mV
+     - 0.14, 5.43 mV
+     - 2.1e-06
+     - 214 s
    * - sf_cold
      - fast, 1.08 V
-     - 2.548 ns
-     - 2.583 ns
-     - 1.40%
-     - 3.07%
-     - 140.4 mV
-     - 141.4 mV
-     - -0.21, 5.36 mV
-     - 1.6e-06
-     - 223 s
+     - 2.543 ns
+     - 2.580 ns
+     - 1.44%
+     - 3.16%
+     - 142.0 mV
+     - 142.9 mV
+     - 0.14, 5.63 mV
+     - 4.5e-06
+     - 237 s
    * - sf_cold
      - low-voltage, 0.9 V
-     - 4.646 ns
-     - 4.746 ns
-     - 2.16%
+     - 4.638 ns
+     - 4.738 ns
+     - 2.15%
      - 4.19%
-     - 180.1 mV
-     - 181.5 mV
-     - -0.25, 5.29 mV
-     - 1.2e-06
-     - 217 s
+     - 182.1 mV
+     - 183.3 mV
+     - 0.14, 5.57 mV
+     - 3.7e-06
+     - 229 s
    * - fs_hot
      - fast, 1.08 V
-     - 2.772 ns
-     - 2.786 ns
-     - 0.51%
-     - 1.10%
-     - 141.5 mV
-     - 142.5 mV
-     - -0.01, 5.45 mV
-     - 2.3e-06
-     - 207 s
+     - 2.770 ns
+     - 2.782 ns
+     - 0.46%
+     - 1.02%
+     - 143.1 mV
+     - 143.9 mV
+     - 0.33, 5.74 mV
+     - 6.9e-06
+     - 233 s
    * - fs_hot
      - low-voltage, 0.9 V
-     - 4.455 ns
-     - 4.469 ns
-     - 0.31%
-     - 0.80%
-     - 183.6 mV
-     - 184.8 mV
-     - -0.02, 5.27 mV
-     - 1.0e-06
-     - 205 s
+     - 4.448 ns
+     - 4.463 ns
+     - 0.32%
+     - 0.82%
+     - 185.5 mV
+     - 186.7 mV
+     - 0.29, 5.58 mV
+     - 3.9e-06
+     - 232 s
    * - ff_hot
      - fast, 1.32 V
-     - 1.658 ns
-     - 1.662 ns
-     - 0.27%
-     - 0.51%
-     - 162.5 mV
-     - 163.5 mV
-     - 0.17, 5.66 mV
-     - 5.1e-06
-     - 227 s
+     - 1.655 ns
+     - 1.660 ns
+     - 0.26%
+     - 0.49%
+     - 164.3 mV
+     - 165.2 mV
+     - 0.57, 6.09 mV
+     - 2.2e-05
+     - 234 s
    * - ff_hot
      - low-voltage, 1.32 V
-     - 1.947 ns
-     - 1.946 ns
+     - 1.943 ns
+     - 1.943 ns
      - 0.04%
-     - 0.08%
-     - 254.5 mV
-     - 255.3 mV
-     - 0.17, 5.66 mV
-     - 5.1e-06
-     - 243 s
+     - 0.06%
+     - 257.2 mV
+     - 257.8 mV
+     - 0.57, 6.09 mV
+     - 2.2e-05
+     - 253 s
    * - ss at 125 C
      - fast, 1.08 V
-     - 3.491 ns
-     - 3.524 ns
-     - 0.95%
-     - 2.00%
-     - 131.5 mV
-     - 132.3 mV
-     - -0.12, 5.32 mV
-     - 1.3e-06
-     - 205 s
+     - 3.486 ns
+     - 3.519 ns
+     - 0.94%
+     - 1.97%
+     - 133.0 mV
+     - 133.6 mV
+     - 0.25, 5.66 mV
+     - 5.0e-06
+     - 232 s
+   * - ff at -40 C
+     - low-voltage, 1.32 V
+     - 1.495 ns
+     - 1.506 ns
+     - 0.71%
+     - 1.35%
+     - 256.5 mV
+     - 257.8 mV
+     - 0.29, 5.93 mV
+     - 1.3e-05
+     - 283 s
+   * - sf at 1.32 V
+     - low-voltage, 1.32 V
+     - 1.832 ns
+     - 1.848 ns
+     - 0.87%
+     - 1.75%
+     - 241.6 mV
+     - 243.2 mV
+     - 0.20, 5.81 mV
+     - 8.7e-06
+     - 290 s
 
-The error stays below 2.6% against the specification's 10%, and below 4.5% on the access less the
-decoder delay, which the model takes from a block run without the amplifiers' decision (rom_ctrl,
-replica_timing, the row decoder and the array, with sa_row idle, on the read's words). The offset of the
-model bench comes from 64 amplifiers (eight of the extracted row at each of eight seeds), and reads 5.3 to
-5.7 mV where the offset row's 50 samples of one amplifier read 4.6 to 4.7 mV. Its mean is within 0.25 mV
-of zero at every corner, and the offset_margin row holds the mean's magnitude plus three sigma to 20 mV.
+The last two lines are the runs of offset_margin_high_cold, at -40 C. The error stays below 2.6% against
+the specification's 10%, and below 4.5% on the access less t_dec. The model's t_dec comes from the
+decoder deck, which runs rom_ctrl, replica_timing for WLEN, the row decoder and the array, with sa_row
+idle and out_row held in reset, on the read's words: it is the same simulation of CLK to wordline as the
+read's, so it is not a prediction, and the error on the access less t_dec is the error on what the model
+predicts from the replica, sense and output blocks. The offset of the model bench comes from 64
+amplifiers (eight of the extracted row at each of eight seeds) and reads 5.4 to 6.1 mV, where the offset
+row's 50 samples of one amplifier read 4.9 mV. Its mean is within 0.6 mV of zero at every corner. The
+offset margin, the mean's magnitude plus three sigma, is 16.4 to 18.8 mV against 20 mV, most at ff_hot,
+and 17.6 and 18.1 mV at 1.32 V and -40 C.
 
 .. image:: model_agreement.png
 
@@ -675,25 +827,22 @@ sigma of the model bench at the same point (64 amplifiers, eight seeds).
    * - -40 C
      - 10,000
      - 0
-     - 649 mV
-     - 2.16 mV, 5.19 mV
-     - 0.028 wrong (p = 2.8e-6)
+     - 701 mV
+     - 0.15 mV, 5.51 mV
+     - 0.029 wrong (p = 2.9e-6)
    * - 125 C
      - 10,000
      - 0
-     - 688 mV
-     - 3.13 mV, 5.19 mV
-     - 0.063 wrong (p = 6.3e-6)
+     - 725 mV
+     - 0.31 mV, 5.58 mV
+     - 0.038 wrong (p = 3.8e-6)
 
-So the run saw no wrong decision where the model expects 0.09. A run this long can only bound the rate:
+So the run saw no wrong decision where the model expects 0.07. A run this long can only bound the rate:
 with none in 20,000, the rate is below 1.5e-4 at 95% confidence. The model's figure depends on the far
-tail of the offset distribution, which 64 amplifiers do not show. The run was made on 2026-12-25 with
-the commands of the target, each temperature with two jobs (``-j 2``), and took 10,140 s of CPU for the
-decisions (45 and 42 minutes of wall time). Its model bench runs came from the synthesised rom_ctrl, which
-does not enter the offsets. The run was made on the first drawing of the amplifier row, with the output
-latch that loaded DL and DLB by its stored bit, and was not run again on the balanced row. The model
-expects 0.0008 to 0.0041 wrong decisions in 800 at 25 mV over the corners (model bench of the sign-off
-run).
+tail of the offset distribution, which 64 amplifiers do not show. The run was made on the tree of 2927ccf
+on 2026-12-26 with the commands of the target, each temperature on four processes (``LONG_JOBS=4``)
+beside other recorded runs, and took 102 minutes of CPU in all. The model expects 0.0017 to 0.018 wrong
+decisions in 800 at 25 mV over the corners (model bench of the sign-off run).
 
 Plots
 -----
@@ -708,14 +857,14 @@ below, and the layout from the GDS that its build drew.
 Sign-off run
 ------------
 
-The figures of this datasheet that name no other run come from ``.ci/run`` on a clean clone of main
-(commit 55ea502) with an empty HOME, on 2026-12-25. It built every netlist, the layout of sa_row and the
-routed rom_ctrl from source, ran ``make read``, 263 pytest cases and the project's LU.b, wide-metal and
-wiring-balance checks, and then ``signoff run`` on each configuration, in 1437 s of wall time on 8 cores.
-The plots were drawn from the run folders of an earlier run on 1192d97, which gave the same figures. ``signoff/kousa.toml`` ended in ``SIGNOFF PASS``:
-every row of the specification was measured, every binding row and every row of the project's own was
-met, and its four planted faults were caught. The standby stretch row is printed as missed and gates
-nothing. ``signoff/sense_row.toml`` ended in ``SIGNOFF PASS`` (0 DRC errors, LVS match, resolve time of
-the extracted row within 1 ns at tt, ss_cold and ff_hot) and caught its layout fault (substrate ties left
+The figures of this datasheet that name no other run come from ``make check`` on the tree of 2927ccf,
+built from an empty ``build/`` on 2026-12-26. It built every netlist, the layout of sa_row and the routed
+rom_ctrl from source, ran 307 pytest cases and the project's LU.b, wide-metal and wiring-balance checks,
+and then ``signoff run`` on each configuration. The plots were drawn from its run folders, and the layout
+from the GDS that its build drew. ``signoff/kousa.toml`` ended in ``SIGNOFF PASS``: every row of the
+specification was measured, every binding row and every row of the project's own (28 of 28) was met, and
+its four planted faults were caught. The standby stretch row is printed as missed and gates nothing.
+``signoff/sense_row.toml`` ended in ``SIGNOFF PASS`` (0 DRC errors, LVS match, resolve time of the
+extracted row within 1 ns at tt, ss_cold and ff_hot) and caught its layout fault (substrate ties left
 out). ``signoff/pending`` lists what stays open: the standby stretch row and the replica slew ratio of
-DR-3, a design criterion of the project's own.
+DR-3, a design criterion of the project's own. The README gives the time that CI takes.

@@ -6,11 +6,12 @@ locked limits, the reference paper and the kit. A second reading of the plan and
 cases (R2-1 and R2-2). Nothing was simulated in either review. A review of the first cut, which tried the
 read as a new user would, added R3-1 to R3-6, and a review of the drawn amplifier row, the model and the
 tests added R4-1 to R4-15, and a review of the balanced row, the model and the tests added R5-1 to
-R5-10. The table keeps each finding with the fix that went into the design and the
+R5-10. R5-11 came from the runs at the crossings that followed. The table keeps each finding with the fix that went into the design and the
 test or run that covers it. Each figure names its bench or recorded run and its level: the sense_amp
 schematic, the extracted amplifier row (with rom_ctrl routed and the other blocks as schematics), or the
-model. The recorded runs quoted in DR-3, DR-4, DR-6 (but its case at ss and 125 C), DR-7, DR-10, R2-1 and
-R3-5 were made on the first drawing of the row, before R4-1 to R4-3 changed it, and were not run again.
+model. The recorded runs quoted in DR-6 (but its case at ss and 125 C), DR-7 and DR-10 were made on the
+first drawing of the row, before R4-1 to R4-3 changed it, and were not run again. Those of DR-1, DR-3,
+DR-4, R2-1, R3-5, R4-8 and R4-11 were run again on the present tree (R5-9).
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +33,8 @@ R3-5 were made on the first drawing of the row, before R4-1 to R4-3 changed it, 
      - Now: pytest cases of the read post with a wrong wordline, an extra wordline and swapped ADDR[3:2]
        lines. A recorded read (``make fault-predecode``, tt, fast mode, extracted row) on a copy with the
        PHI1 and PHI2 predecode lines swapped reported 88 wrong bits (eleven accesses of words 4 to 11, each
-       counted as eight) with every other figure equal to the clean read (2.07 ns, 152 mV, 2.85 pJ, tree
-       of 25ec12c). The first run of this target made only the netlists in its copy, so sa_row fell back
+       counted as eight) with every other figure equal to the clean read (2.09 ns, 153 mV, 2.85 pJ, tree
+       of 2927ccf, 323 s of CPU). The first run of this target made only the netlists in its copy, so sa_row fell back
        to its LVS netlist with no wiring; the copy now builds the layout (R4-12).
    * - DR-2
      - high
@@ -57,14 +58,15 @@ R3-5 were made on the first drawing of the row, before R4-1 to R4-3 changed it, 
      - The replica bitline carries a real column's junctions and wire, the column precharge device, an idle
        sense_amp and an out_latch on its latch nodes.
      - Now: the split row in CI at every corner in both modes. Recorded block run (``make slew-ratio``,
-       slew_ratio bench, extracted sa_row, other blocks schematic) of column pair 0 of rom_array with
-       sa_row and out_row beside replica_timing. From each wordline at VDD/2 to SAE_N at VDD/2 the replica
-       falls 3.12, 3.38 and 3.43 times as fast as the real bitline in low-voltage mode at tt, ss_cold and
-       sf_cold (N_LV = 4), and 5.19, 5.30 and 5.41 times in fast mode (N_FAST = 7), 14 to 26% below N.
-       Up to the replica's VDD/2 crossing the ratios are 3.40, 3.90 and 3.71, and 6.06, 6.54 and 6.36,
-       within 10% of N at ss_cold and sf_cold in both modes but 13 to 15% low at tt. These are misses
-       against the plan's N within 10%, kept in ``signoff/pending``. The replica is slower than N real
-       columns, so the split is more than the replica swing over N, and the same runs read 143 to 229 mV.
+       slew_ratio bench, extracted sa_row, other blocks schematic, tree of 2927ccf) of column pair 0 of
+       rom_array with sa_row and out_row beside replica_timing. From each wordline at VDD/2 to SAE_N at
+       VDD/2 the replica falls 3.10, 3.39 and 3.44 times as fast as the real bitline in low-voltage mode
+       at tt, ss_cold and sf_cold (N_LV = 4), and 5.16, 5.32 and 5.38 times in fast mode (N_FAST = 7),
+       14 to 26% below N. Up to the replica's VDD/2 crossing the ratios are 3.37, 3.92 and 3.72, and
+       6.05, 6.58 and 6.34, within 10% of N at ss_cold and sf_cold in both modes but 14 to 16% low at
+       tt. These are misses against the plan's N within 10%, kept in ``signoff/pending``. The replica is
+       slower than N real columns, so the split is more than the replica swing over N, and the same runs
+       read 145 to 232 mV.
    * - DR-4
      - medium
      - SAE_N returned high at half restore and MN6 on SAE_N reopened the pass-gates before the tail was off,
@@ -74,11 +76,11 @@ R3-5 were made on the first drawing of the row, before R4-1 to R4-3 changed it, 
      - Now: the read post checks DOUT again 50 ps before the next edge. The replica block bench prints the
        replica level when SAE_N rises (95 to 99% of VDD at tt, ss_cold, sf_cold and ff_hot). Recorded read
        at sf_cold (``make latch-restore``, a copy of the read bench with the latch nodes saved, extracted
-       sa_row): from each SAE_N rise to the next wordline, the higher of DL and DLB stays at or above
-       883 mV in low-voltage mode (0.9 V) and 1054 mV in fast mode (1.08 V), over the eight bits and 21
-       reads, which all read 0 wrong bits. The out_latch trips at 467 mV on either input at 0.9 V and at
-       546 mV (DL) and 544 mV (DLB) at 1.08 V (latch_threshold bench, schematic, DC sweep of one input with
-       the other low, sf_cold), which leaves 415 and 509 mV.
+       sa_row, tree of 2927ccf): from each SAE_N rise to the next wordline, the higher of DL and DLB stays
+       at or above 883 mV in low-voltage mode (0.9 V) and 1054 mV in fast mode (1.08 V), over the eight
+       bits and 21 reads, which all read 0 wrong bits. The out_latch trips at 470 mV (DL) and 469 mV (DLB)
+       at 0.9 V and at 546 mV (DL) and 545 mV (DLB) at 1.08 V (latch_threshold bench, schematic, DC sweep
+       of one input with the other low, sf_cold), which leaves 413 and 508 mV.
    * - DR-5
      - medium
      - A NAND3 predecode without an inverter fires three neighbours during precharge; the detector inverter
@@ -179,7 +181,7 @@ R3-5 were made on the first drawing of the row, before R4-1 to R4-3 changed it, 
        ``signoff run`` (``doc/flow.rst``). The stock tree and port buffers first added 0.38 ns and left 17%
        of margin, so the flow builds no tree (``doc/failures.rst``). Recorded runs of the replica_ctrl
        bench (``signoff sim bench/records.toml replica_ctrl --corner ss_cold --at speed=1 --at
-       temp=-40,125``, schematic blocks) put rom_ctrl ahead of replica_timing: WLEN leads the address
+       temp=-40,125``, ``make wlen-margin``, tree of 2927ccf) put rom_ctrl ahead of replica_timing: WLEN leads the address
        path by 80.1% at ss_cold and 81.0% at 125 C, 0.33 ns over 30%. The three buffer delays stay,
        because the flow's derated timing needs them.
    * - R2-2
@@ -269,10 +271,12 @@ R3-5 were made on the first drawing of the row, before R4-1 to R4-3 changed it, 
        does not depend on the stored bit. The same runs then read within the bisection's 1 mV bracket
        of zero.
      - Now: the own row offset_margin (mean magnitude plus three sigma of the model bench's 64 offsets,
-       at most 20 mV at every corner in both modes, no new simulation) in CI: 15.8 to 17.2 mV over the corners, the most at ff_hot (mean 0.17 mV, sigma 5.66 mV).
-       Recorded (``make offset-states``, tt, 0.9 V, 50 samples, extracted row, c2f3aa6): mean 0.17 and 0.38 mV,
-       sigma 4.68 and 4.65 mV at -40 C for a stored 0 and 1, and 0.20 and 0.22 mV, 4.60 and 4.57 mV at
-       125 C. The offset row in CI keeps the reset state.
+       at most 20 mV at every corner in both modes, no new simulation) in CI: 16.4 to 18.8 mV over the
+       corners, the most at ff_hot (mean 0.57 mV, sigma 6.09 mV), and 17.6 and 18.1 mV at 1.32 V, -40 C
+       (offset_margin_high_cold, R5-11). Recorded (``make offset-states``, tt, 0.9 V, 50 samples,
+       extracted row, 2927ccf): mean -0.35 and -0.07 mV, sigma 4.94 and 4.86 mV at -40 C for a stored 0
+       and 1, and -0.29 and -0.15 mV, 4.85 and 4.83 mV at 125 C. The offset row in CI keeps the reset
+       state.
    * - R4-3
      - high
      - The order that defines the amplifier (VS below 10% of VDD, then the pass-gate turn-off) was only
@@ -281,8 +285,9 @@ R3-5 were made on the first drawing of the row, before R4-1 to R4-3 changed it, 
      - MP5 is 0.9 um instead of 1.3 um, so ENSAII rises later and ENSAI carries less load. The resolve time
        fell slightly and the energy stayed at 2.86 pJ.
      - Now: the own row order_vs_lead (order bench, amplifier 0 of the extracted row at 25 mV, turn-off
-       where V(BL) minus V(ENSAII) falls to the spare PMOS threshold, at least 50 ps) at every corner in
-       both modes in CI: 61.9 ps at ff_hot is the least, 132 ps the most.
+       where V(BL) or V(BLB) minus V(ENSAII) first falls to the spare PMOS threshold, at least 50 ps) at
+       every corner in both modes in CI: 71.9 ps at ff_hot is the least, 152 ps the most (R5-1 for
+       MP5's present size).
    * - R4-4
      - medium
      - The sense_amp schematic carried the drawn row's wiring as loads to VSS, so ENSAI's coupling to VS
@@ -290,16 +295,16 @@ R3-5 were made on the first drawing of the row, before R4-1 to R4-3 changed it, 
        counts differed from the drawing.
      - The schematic carries ENSAI to VS (2.05 fF), ENSAI to ENSAII (1.61 fF) and DL to DLB (4.41 fF) as
        coupling capacitors, the rest of each net to VSS, and the drawn fingers (MN1 4, MPI1 2, MNI1 2).
-     - Now: coupling bench in CI on the schematic, 541% at sf_cold the least (0.9 V, -40 C). LVS of the
+     - Now: coupling bench in CI on the schematic, 676% at sf_cold the least (0.9 V, -40 C). LVS of the
        drawn row against its schematic in ``signoff run signoff/sense_row.toml``.
    * - R4-5
      - medium
      - Nothing showed what the delayed pass-gate turn-off buys on the drawn row.
      - A recorded comparison with a copy whose pass-gates are wired to ENSAI in schematic and drawing.
-     - Recorded (``make suppression``, extracted rows, 0.9 V, tt and ss_cold): with the delay the bitlines
-       take 66 to 79 mV of the enable's common-mode kick; the latch differential when VS reaches 10% of
-       VDD is 47 to 49 mV in both; offset sigma is the same and the copy's mean moves by about 0.7 mV.
-       Table in the datasheet.
+     - Recorded (``make suppression``, extracted rows, 0.9 V, tt and ss_cold, tree of 2927ccf): with the
+       delay the bitlines take 75 to 88 mV of the enable's common-mode kick; the latch differential when
+       VS reaches 10% of VDD is 46 to 49 mV in both; the offsets differ by no more than other draws
+       (4.7 to 5.1 mV of sigma, means within 0.4 mV of zero). Table in the datasheet.
    * - R4-6
      - medium
      - The model's t_dec came from a deck that read the whole kousa netlist with the words that the
@@ -326,8 +331,8 @@ R3-5 were made on the first drawing of the row, before R4-1 to R4-3 changed it, 
        and sigma: none wrong on the clone, at least 50 on the copy. (A hundredfold rise of the expected
        count, judged before, was met by a sigma 29% above the clone's.)
      - Recorded (``make fault-latch-model``, tt, 0.9 V, 27 C, low-voltage mode): 0 wrong decisions in 800
-       on the clone and 127 on the copy with the latch pair at minimum size (0.0011 and 137 expected,
-       offset sigma 5.32 and 26.29 mV, extracted rows, tree of 8530a56 with MP5 at 0.9 um).
+       on the clone and 143 on the copy with the latch pair at minimum size (0.0029 and 138 expected,
+       offset sigma 5.57 and 26.31 mV, extracted rows, tree of 2927ccf).
    * - R4-9
      - medium
      - The project's own measurements lacked tests of direction, of a failed simulation and of a swapped
@@ -351,7 +356,7 @@ R3-5 were made on the first drawing of the row, before R4-1 to R4-3 changed it, 
        function_walking, tt, both modes).
      - Now: function_walking in CI, 0 wrong bits. The planted fault ``data_lines_crossed`` crosses bits 1
        and 3 into out_row and fails it with 8 wrong bits in each mode, while the specification's read of
-       the same copy reads 0 (recorded on a copy, extracted row).
+       the same copy reads 0 (``make crossed-lines``, extracted row, tree of 2927ccf).
    * - R4-12
      - medium
      - ``make read-images`` and ``make fault-predecode`` made only the netlists in their copies, so the
@@ -391,19 +396,23 @@ R3-5 were made on the first drawing of the row, before R4-1 to R4-3 changed it, 
      - The order bench timed only the pass-gate on BL, and only at the five corners. At ff, 1.32 V,
        -40 C, inside the fast mode's range, VS led the turn-off by 50.1 ps on BL's pass-gate and 48.6 ps
        on BLB's, which lets go first, and 45.7 to 50.6 ps over 16 mismatch samples, against 50 ps.
-     - The bench times both pass-gates and takes the earlier. MP5 is 0.9 by 0.15 um instead of 0.9 by
-       0.13 um, so ENSAII rises later and MP5's own mismatch is smaller (four sizes tried, failure
-       notes). An own row holds the lead at that point over 16 fixed-seed samples.
+     - The bench times both pass-gates and takes the earlier. MP5 is 0.7 by 0.13 um instead of 0.9 by
+       0.13 um, so ENSAII rises later (five sizes tried, failure notes). An own row holds the lead at that
+       point over 16 fixed-seed samples.
      - Now: order_vs_lead (five corners, both modes) and order_vs_lead_ff_cold (ff_hot at -40 C, fast
-       mode, 16 samples) in CI: @@ORDER. ``make crossings`` runs the order bench at every crossing
-       (@@CROSSORDER).
+       mode, 16 samples) in CI: 71.9 ps at ff_hot (least of the five corners), 56.7 to 60.8 ps over
+       the 16 samples (sign-off run, extracted row). ``make crossings`` runs the order bench at every
+       crossing: 58.1 ps at ff, -40 C, 64.1 ps at sf, 1.32 V, -40 C, and 85.8 to 168 ps at the others
+       (tree of 2927ccf).
    * - R5-2
      - medium
      - Nothing recorded how long the pass-gates stay on, so nothing showed whether the latch spends its
        drive on the bitlines.
      - The order bench prints the latch differential and the drop of the bitlines' common mode at the
-       turn-off. MP5's comment gives the reason for its length, which keeps the window short.
-     - Now: order bench in CI, table in the datasheet (section Sense amplifier): @@WINDOW.
+       turn-off. MP5's comment gives the reason for its size, which keeps the window short.
+     - Now: order bench in CI, table in the datasheet (section Sense amplifier): 187 to
+       270 mV of latch differential and 140 to 326 mV of bitline drop at the five corners, 163 to 453 mV
+       and 319 to 343 mV over the 16 samples at ff, 1.32 V, -40 C.
    * - R5-3
      - medium
      - While an amplifier resolves, its winning latch node dips to about 620 mV at ff_hot, so both
@@ -414,8 +423,11 @@ R3-5 were made on the first drawing of the row, before R4-1 to R4-3 changed it, 
        RESET_N low for the operating point only) and measures their DOUT into 20 fF. The comment gives
        the trip points of the present stack.
      - Now: own rows dout_held (five corners, both modes) and dout_held_ff_cold (16 samples) in CI:
-       @@HELD. latch_threshold on the present stack: 380 to 573 mV over the corners, 42 to 46% of VDD
-       (``make latch-restore``, @@LATCHREC).
+       at most 0.0081% of VDD (ff_hot) and 0.0054% over the 16 samples, with the held Q moving by up to
+       8.2% of VDD inside the latch. latch_threshold on the present stack: 380 to 573 mV over the
+       corners, 42 to 52% of VDD (``signoff sim bench/records.toml latch_threshold`` at the five corners
+       in both modes, tree of 14ce010, whose out_row is the present one), and 470 and 546 mV at sf_cold
+       (``make latch-restore``, tree of 2927ccf).
    * - R5-4
      - medium
      - The model's t_dec is the read's own CLK to wordline (the decoder deck runs the same path and words),
@@ -424,7 +436,8 @@ R3-5 were made on the first drawing of the row, before R4-1 to R4-3 changed it, 
      - The decoder deck's header and the notes say what it runs. Own rows hold the error on the access
        less t_dec, the part the model predicts from the replica, sense and output blocks.
      - Now: model_agreement_less_dec (every corner, both modes) and model_agreement_less_dec_fast_ss_hot
-       in CI: @@LESSDEC.
+       in CI: at most 4.48% (ss_cold, low-voltage mode) and 1.97%
+       at ss, 1.08 V, 125 C.
    * - R5-5
      - medium
      - The model bench's main() ran to completion in no test. The two printed errors swapped, either
@@ -441,7 +454,8 @@ R3-5 were made on the first drawing of the row, before R4-1 to R4-3 changed it, 
        hundredfold bar was met by a sigma rise of 29%.
      - The model makes 800 seeded decisions at 25 mV, each with an offset drawn from the run's mean and
        sigma. The target needs none wrong on the clone and at least 50 on the copy.
-     - Recorded: @@LATCHMODEL.
+     - Recorded (``make fault-latch-model``, tree of 2927ccf): 0 wrong decisions in 800 on the clone,
+       143 on the copy (R4-8).
    * - R5-7
      - medium
      - The balance check compared only VS's coupling to DL and DLB. ENSAII coupled 0.073 fF to DL and
@@ -464,7 +478,12 @@ R3-5 were made on the first drawing of the row, before R4-1 to R4-3 changed it, 
      - The records of DR-1 and R4-11 were on 25ec12c, before the balanced row and the present out_latch,
        and the crossings, latch-restore and long-decision records predated them too.
      - Rerun on the present tree, with ``make crossed-lines`` for R4-11's read.
-     - Recorded on @@TREE: @@RECORDS.
+     - Recorded on 2927ccf, with MP5 at its final size: ``make fault-predecode`` 88 wrong bits with
+       every other figure as the clean read's (DR-1), ``make crossed-lines`` 0 wrong bits in the
+       specification's read and 8 in each walking read (R4-11), ``make crossings`` every block working
+       and every row held at every crossing (R3-5, ``doc/crossings.rst``), ``make latch-restore`` 0 wrong
+       bits with the higher latch node at or above 883 and 1054 mV (DR-4), and ``make long-decisions`` 0
+       wrong in 20,000 decisions where the model expects 0.07 (datasheet, section Long mismatch run).
    * - R5-10
      - low
      - The documents disagreed with the design: the spare tracks were said to keep DL-DLB small (it is
@@ -473,3 +492,17 @@ R3-5 were made on the first drawing of the row, before R4-1 to R4-3 changed it, 
        datasheet told the design's history and gave the model table twice.
      - Corrected, with the history in the failure notes and the model table in the datasheet only.
      - This table, ``doc/layout.rst``, ``doc/model_bench.rst`` and ``signoff/pending``.
+   * - R5-11
+     - medium
+     - The offset margin was held at the five corners only. With MP5 at 0.9 by 0.15 um the model bench
+       read 19.8 mV at ff_hot, and 19.6 and 19.5 mV at 1.32 V and -40 C on the fast and skewed process,
+       inside the range and at none of the corners, against 20 mV. Its offset sigma had risen from 5.8
+       to 6.6 mV at ff_hot, but the extraction lists the devices in another order for each MP5 size, so
+       the fixed seeds land on other devices and the rise is not a property of the size.
+     - MP5 is 0.7 by 0.13 um for the lead (R5-1), and the offset margin at 1.32 V and -40 C is an own
+       row on the fast and skewed process.
+     - Now: offset_margin_high_cold in CI: 18.1 mV on the fast and 17.6 mV on the skewed process
+       (sign-off run). The model bench at the other crossings, low-voltage mode (``signoff sim
+       signoff/kousa.toml model``, tree of 2927ccf): offset margin 17.2 mV at ff, 0.9 V, 125 C, 16.8 mV at
+       ss, 0.9 V, 125 C and 18.0 mV at ss, 1.32 V, 125 C, with access errors of 0.2 to 1.4%.
+

@@ -401,8 +401,12 @@ which lies inside the fast mode's range, VS led the turn-off by 50.1 ps on BL's 
 BLB's, which lets go about 1.5 ps earlier because its bitline is the lower one. Over 16 fixed-seed
 mismatch samples the lead on the earlier pass-gate read 45.7 to 50.6 ps against 50 ps (order bench,
 extracted row, MP5 at 0.9 by 0.13 um). MP5 is the device that sets the delay, and at the cold fast end
-it charges ENSAII fastest against the tail. We tried it at four sizes at that point, timing both
-pass-gates:
+it charges ENSAII fastest against the tail. We tried it at five sizes at that point, timing both
+pass-gates (order bench, extracted row; the 16 samples are seeds 1 to 16). The window columns are the
+nominal order bench at tt, 0.9 V, -40 C, the offset row's point: SAE_N to the turn-off, and the drop of
+the bitlines' common mode by then. The samples of 0.9 by 0.13 um and the leads of 0.9 by 0.16 um come
+from runs before the row was rebalanced; every other figure from copies of 14ce010 with MP5 changed and
+from the sign-off runs of 14ce010 and 2927ccf.
 
 .. list-table::
    :header-rows: 1
@@ -410,24 +414,45 @@ pass-gates:
    * - MP5 (um)
      - Lead, nominal
      - Lead, 16 samples
+     - Window at tt, 0.9 V
+     - Bitline drop at tt, 0.9 V
    * - 0.9 by 0.13
      - 48.6 ps
      - 45.7 to 50.6 ps
+     - 485 ps
+     - 141 mV
+   * - 0.9 by 0.14
+     - 53.2 ps
+     - 51.7 to 55.6 ps
+     - 493 ps
+     - 153 mV
+   * - 0.9 by 0.15
+     - 57.3 ps
+     - 55.2 to 59.9 ps
+     - 499 ps
+     - 163 mV
    * - 0.7 by 0.13
      - 58.1 ps
-     - not run
-   * - 0.9 by 0.15
-     - 57.2 ps
-     - 55.6 to 58.2 ps
+     - 56.7 to 60.8 ps
+     - 508 ps
+     - 177 mV
    * - 0.9 by 0.16
      - 60.9 ps
      - 59.0 to 63.9 ps
-   * - 0.9 by 0.17
-     - 64.0 ps
+     - not run
      - not run
 
-MP5 is now 0.9 by 0.15 um. The longer gate also narrows the spread, where a narrower MP5 would widen
-it. Each step keeps the pass-gates on longer, so the bitlines drop further together before they let go
-(328 mV at that point with 0.15 um, against 279 mV before), and we took the shortest length with a few
-picoseconds over every sample. The bench now times both pass-gates and takes the earlier, and an own row
-holds the lead at ff, 1.32 V, -40 C over 16 samples.
+MP5 was first lengthened to 0.9 by 0.15 um (14ce010). With it, ``make check`` read an offset sigma of
+6.12 mV at tt, 0.9 V, -40 C (50 samples) and an offset margin of 19.8 mV at ff_hot, 0.2 mV inside its
+20 mV, where a copy of the same tree with MP5 at 0.9 by 0.13 um read 4.04 mV and 17.4 mV. The window moved by only 14 ps at the
+offset row's point, though, and the extraction lists the devices in another order for each MP5 size,
+so each fixed seed lands on other devices: 0.9 by 0.14 um read 4.92 mV and 0.7 by 0.13 um 4.94 mV on
+the same seeds, with windows on either side of 0.9 by 0.15 um's (offset bench, 50 samples, copies of
+the tree). The offset figures of the sizes are therefore different draws, and we did not take them as a
+property of MP5's size. On the circuit's own criteria 0.9 by 0.15 and 0.7 by 0.13 um are close: the
+narrower one gives 1.5 ps more on the worst sample (56.7 ps) at the kit's least length, as the other
+enable devices have, keeps the pass-gates on 9 ps longer at tt, 0.9 V, and drops the bitlines about the
+same at ff, 1.32 V, -40 C (331 against 327 mV). MP5 is now 0.7 by 0.13 um. The bench now times both pass-gates and takes the earlier, and an own row
+holds the lead at ff, 1.32 V, -40 C over 16 samples. The offset margin at 1.32 V and -40 C, between the
+corners, came within 0.5 mV of its limit with MP5 at 0.15 um (model bench, fast and skewed process), so
+that point is an own row too.

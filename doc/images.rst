@@ -7,12 +7,13 @@ read no wrong bit. CI reads the walking-bit image too, at tt in both modes, on a
 its own (row ``function_walking``, zero wrong bits). Its top and read deck are made from
 ``spice/kousa.spice`` and ``bench/read.spice`` by ``make netlists``, so they follow the hand-written ones.
 
-In the CI run on commit 1192d97 the walking read has 0 wrong bits in both modes (access 2.33 ns in
-low-voltage and 2.09 ns in fast mode, extracted sa_row and routed rom_ctrl). On
-a copy with the planted fault ``data_lines_crossed``, which crosses the data lines of bits 1 and 3
-between sa_row and out_row, the specification's read still has 0 wrong bits in both modes, and the
-walking read has 8 in each mode (words 1, 3, 9 and 11, two bits each; ``signoff sim`` at tt on a copy of
-the tree of 25ec12c). One walking read took 244 s of CPU in low-voltage mode and 207 s in fast mode.
+In the sign-off run named in the datasheet the walking read has 0 wrong bits in both modes (access
+2.32 ns in low-voltage and 2.09 ns in fast mode, extracted sa_row and routed rom_ctrl). ``make
+crossed-lines`` reads both images at tt in both modes on a copy with the planted fault
+``data_lines_crossed``, which crosses the data lines of bits 1 and 3 between sa_row and out_row. On the
+tree of 2927ccf the specification's read still has 0 wrong bits in both modes, and the walking read has 8
+in each mode (words 1, 3, 9 and 11, two bits each). The target took 1150 s of CPU, with the four reads
+on four processes.
 
 ``make read-images`` reads the project's other images in ``tests/cases/`` at ss_cold and sf_cold in
 both modes, each in a copy of the tree with its own array netlist, and fails unless every run reads every

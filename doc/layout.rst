@@ -376,7 +376,10 @@ The extraction at 727d844 (MP5 at 0.9 by 0.15 um) gives amplifier 0 10.11 fF of 
 capacitors. The sense_amp schematic, which the coupling bench and the replica simulate, carries these as
 its estimated wire loads: ENSAI to VS (2.05 fF), ENSAI to ENSAII (1.61 fF) and DL to DLB (4.41 fF) as
 coupling capacitors, and the rest of each net to VSS (5.70 fF on DL, 5.71 fF on DLB, 5.77 fF on VS,
-15.96 fF on ENSAI and 3.41 fF on ENSAII). Its finger counts are those of the drawing. ENSAIB (3.8 fF)
+15.96 fF on ENSAI and 3.41 fF on ENSAII). Its finger counts are those of the drawing. The narrower MP5 of
+2927ccf (0.7 by 0.13 um) leaves ENSAI with 19.52 fF, ENSAII with 4.96 fF and 1.57 fF between them, and
+every other figure above as it was; the schematic keeps the loads of 727d844, which are within 0.1 fF of
+these. ENSAIB (3.8 fF)
 and the row's share of BL and BLB (2.5 fF each) have no load in the schematic.
 
 Ties and rails
@@ -480,7 +483,10 @@ than efff5d5. Its offset_sigma_short read 3.81 mV on the ten seeds against 5.77 
 5.77 mV again with the same netlist's devices put back in efff5d5's order (a copy of the offset bench
 on the reordered netlist, not kept). On 50 seeds offset_sigma read 4.04 mV at -40 C and at 125 C
 (tt, 0.9 V), against 4.67 and 4.57 mV in the CI run on 55ea502. A sigma over ten or 50 seeds can move
-that far with the draws alone, so such a change says nothing about the amplifier.
+that far with the draws alone, so such a change says nothing about the amplifier. A new size of MP5
+reorders the devices too: on the same 50 seeds the offset sigma at -40 C read 4.04, 4.92, 6.12 and
+4.94 mV with MP5 at 0.9 by 0.13, 0.9 by 0.14, 0.9 by 0.15 and 0.7 by 0.13 um (failure notes, "Order lead
+short at the cold end of the fast corner").
 
 Planted fault
 -------------
@@ -498,6 +504,7 @@ offset_sigma_short, the ten-seed offset row. At f81bef2 the patched row read 35.
 -40 C, no sample beyond the bisection's 64 mV), against 25.9 mV on the first drawing. At 5d025b1 it
 reads only 10.01 mV, so the fault fails its row by 0.01 mV. The devices are in another order there
 (see Sign-off): with them put back in the order of the patched efff5d5 the same seeds read 35.77 mV,
-and 50 seeds in their own order read 23.9 mV (copies of the offset bench, not kept). The patched row
+and 50 seeds in their own order read 23.9 mV (copies of the offset bench, not kept). On the present tree
+(2927ccf, MP5 at 0.7 by 0.13 um) the sign-off run's fault reads 26.6 mV there. The patched row
 passes the kit's DRC and LVS, and its resolve row misses at ss_cold (1.18 ns against 1 ns at 5d025b1,
 1.25 ns at f81bef2).

@@ -70,14 +70,15 @@ CLK to wordline taken in a smaller deck rather than a prediction from a separate
      - transistor access and split, and ``t_dec_full``
      - 44 to 67 s
 
-The CPU column gives the range over the eleven runs of `Results`_, in CI with eight processes on eight
-cores. A whole corner run took 199 to 247 s of ngspice CPU, against 5 minutes of CPU in the CI budget. In
+The CPU column gives the range over the eleven runs of the CI run on 1192d97, with eight processes on
+eight cores. A whole corner run took 214 to 290 s of ngspice CPU in the run of `Results`_, against
+5 minutes of CPU in the CI budget. In
 earlier runs the CPU of the same run moved by up to 27% with the load of the machine.
 
 The two reads after the reset release the synchroniser with two 4 ns clock cycles and then run at the
 benches' period (10 ns in fast mode, 20 ns in low-voltage mode). That cuts the idle reset time of the read
-bench, and the four-word read gives the access of the full read bench within 0.8% (2.094 against
-2.091 ns at tt in fast mode, 6.323 against 6.375 ns at ss_cold in low-voltage mode, in the CI run of
+bench, and the four-word read gives the access of the full read bench within 0.8% (2.090 against
+2.088 ns at tt in fast mode, 6.314 against 6.363 ns at ss_cold in low-voltage mode, in the run of
 `Results`_). The four-word read steps at most 50 ps: with 100 ps it stopped on "timestep too small" at
 ss_cold in low-voltage mode.
 
@@ -150,11 +151,13 @@ is 4.76% off.
    * - ``access_less_dec_error_pct``
      - the same error on the access less the decoder delay, the model's ``t_dec_ns`` against the read's
        ``t_dec_full_ns``, which shows how well the blocks after the wordline are predicted
-     - none
+     - model_agreement_less_dec (at most 10%, every corner, both modes) and
+       model_agreement_less_dec_fast_ss_hot
    * - ``offset_margin_mv``
      - \|offset_mean_mv\| + 3 offset_sigma_mv
-     - offset_margin (at most 20 mV, every corner, both modes), which keeps the 25 mV input of the
-       decisions bench 5 mV clear of the amplifiers' spread and lean
+     - offset_margin (at most 20 mV, every corner, both modes) and offset_margin_high_cold (fast and
+       skewed process at 1.32 V and -40 C), which keep the 25 mV input of the decisions bench 5 mV clear
+       of the amplifiers' spread and lean
    * - ``wrong_expected``, ``wrong_decisions``
      - the model's 800 decisions at 25 mV of alternating sign (``+decisions=800``): the expected count,
        800 ``p_wrong``, and the count of seeded decisions, each with an offset drawn from the run's mean
@@ -177,12 +180,14 @@ file, offset log or model output must fail it.
 Results
 -------
 
-The eleven runs are those of the ``signoff run`` of CI on a clean clone of main (1192d97), on
-2026-12-25. The CI runs on bf09f31 and 55ea502 gave the same figures. sa_row is the extracted row, rom_ctrl is routed with its extracted wire loads, and every other
-block is its schematic. The offsets come from the offset deck on the extracted row, and the model's access,
-split and ``p_wrong`` from the model with the parameters of that run. The access, split, both errors,
-offsets, ``p_wrong`` and ngspice CPU of each run stand in the datasheet, section Model. The table below
-gives the rest.
+The thirteen runs are those of the sign-off run named in the datasheet (``make check`` on the tree of
+2927ccf, section Sign-off run): eleven at the corners and two of offset_margin_high_cold at 1.32 V and
+-40 C. sa_row is the extracted row, rom_ctrl is routed with its extracted wire loads, and every other
+block is its schematic. The offsets come from the offset deck on the extracted row, and the model's
+access, split and ``p_wrong`` from the model with the parameters of that run. The access, split, both
+errors, offsets, ``p_wrong`` and ngspice CPU of each run stand in the datasheet, section Model. The table
+below gives the rest. The CPU figures come from a run that shared the eight cores with recorded runs, up
+to 20 processes at a time.
 
 .. list-table::
    :header-rows: 1
@@ -195,67 +200,77 @@ gives the rest.
    * - tt
      - fast, 1.2 V
      - 1.085 ns, 1.084 ns
-     - 16.6 mV
-     - 48 s
+     - 17.7 mV
+     - 50 s
    * - tt
      - low-voltage, 1.2 V
      - 1.086 ns, 1.085 ns
-     - 16.6 mV
-     - 53 s
+     - 17.7 mV
+     - 57 s
    * - ss_cold
      - fast, 1.08 V
      - 1.782 ns, 1.786 ns
-     - 16.2 mV
-     - 47 s
+     - 17.0 mV
+     - 49 s
    * - ss_cold
      - low-voltage, 0.9 V
      - 3.493 ns, 3.459 ns
-     - 16.0 mV
-     - 45 s
+     - 16.4 mV
+     - 48 s
    * - sf_cold
      - fast, 1.08 V
      - 1.386 ns, 1.385 ns
-     - 16.3 mV
-     - 48 s
+     - 17.0 mV
+     - 50 s
    * - sf_cold
      - low-voltage, 0.9 V
      - 2.486 ns, 2.477 ns
-     - 16.1 mV
-     - 50 s
+     - 16.9 mV
+     - 53 s
    * - fs_hot
      - fast, 1.08 V
-     - 1.387 ns, 1.388 ns
-     - 16.4 mV
-     - 41 s
+     - 1.387 ns, 1.389 ns
+     - 17.6 mV
+     - 46 s
    * - fs_hot
      - low-voltage, 0.9 V
      - 2.126 ns, 2.131 ns
-     - 15.8 mV
-     - 43 s
+     - 17.0 mV
+     - 50 s
    * - ff_hot
      - fast, 1.32 V
      - 0.769 ns, 0.769 ns
-     - 17.2 mV
+     - 18.8 mV
      - 48 s
    * - ff_hot
      - low-voltage, 1.32 V
      - 0.770 ns, 0.770 ns
-     - 17.2 mV
+     - 18.8 mV
      - 54 s
    * - ss at 125 C
      - fast, 1.08 V
      - 1.740 ns, 1.742 ns
-     - 16.1 mV
-     - 40 s
+     - 17.2 mV
+     - 47 s
+   * - ff at -40 C
+     - low-voltage, 1.32 V
+     - 0.710 ns, 0.710 ns
+     - 18.1 mV
+     - 64 s
+   * - sf at 1.32 V, -40 C
+     - low-voltage, 1.32 V
+     - 0.850 ns, 0.851 ns
+     - 17.6 mV
+     - 65 s
 
-The worst error is 2.53% at ss_cold in low-voltage mode, and 0.95% at ss, 125 C in fast mode. The model
-runs from 1 ps short to 160 ps long, and its split is 0.7 to 1.7 mV larger than the read's. The decoder
-deck's ``t_dec`` and the read's CLK to wordline agree within 5 ps in every run but two in low-voltage
-mode, where the read's is 9.5 ps (sf_cold) and 34 ps (ss_cold) shorter. The four-word read steps at most
-50 ps and the decoder deck 100 ps. We take that to be the cause, because with 100 ps in both the two
-agreed within 0.4 ps at every point on the first drawing of the row. The error on the access
-less ``t_dec`` is about twice the access error, 0.08 to 4.42%, since the same difference is taken over the
-shorter time after the wordline.
+The worst error is 2.56% at ss_cold in low-voltage mode, and 0.94% at ss, 125 C in fast mode. The model
+runs from 0 to 161 ps long, and its split is 0.5 to 1.6 mV larger than the read's. The decoder deck's
+``t_dec`` and the read's CLK to wordline agree within 5 ps in every run but two in low-voltage mode, where
+the read's is 9.5 ps (sf_cold) and 34 ps (ss_cold) shorter. The four-word read steps at most 50 ps and
+the decoder deck 100 ps. We take that to be the cause, because with 100 ps in both the two agreed within
+0.4 ps at every point on the first drawing of the row. The error on the access less ``t_dec`` is about
+twice the access error, 0.06 to 4.48%, since the same difference is taken over the shorter time after the
+wordline.
 
 On the synthesised rom_ctrl of an earlier run we split the read's access into its stages at ss_cold in
 low-voltage mode. CLK to wordline and wordline to SAE_N agreed with the decoder and replica decks within
@@ -263,15 +278,15 @@ low-voltage mode. CLK to wordline and wordline to SAE_N agreed with the decoder 
 deck's fit). The sense deck takes SAE_N from a kit buffer and has estimated wire for bitlines rather than
 a column.
 
-A run took 199 to 247 s of ngspice CPU in CI, with eight processes on eight cores. At tt and ff_hot both
-modes run at one supply, so their offsets are the same draws.
+A run took 214 to 290 s of ngspice CPU in that run. At tt and ff_hot both modes run at one supply, so
+their offsets are the same draws.
 
-The offset mean is within 0.25 mV of zero at every corner and three sigma is 15.8 to 17.0 mV, so the
-offset margin is at most 17.2 mV (ff_hot) against its 20 mV. Before each out_latch input moved to the foot
-of its stack, the mean was 2.6 to 8.3 mV and the margin missed at tt, fs_hot in fast mode and ff_hot
-(21.1 to 24.6 mV, runs on the model branch before the balanced row). The model takes the mean into
-``p_wrong``, which is now largest at ff_hot (5.1e-6 at 25 mV, or 0.004 wrong decisions expected in the 800
-that the decisions bench makes in 100 samples).
+The offset mean is within 0.6 mV of zero at every point and three sigma is 16.3 to 18.3 mV, so the offset
+margin is at most 18.8 mV (ff_hot) against its 20 mV. Before each out_latch input moved to the foot of
+its stack, the mean was 2.6 to 8.3 mV and the margin missed at tt, fs_hot in fast mode and ff_hot (21.1 to
+24.6 mV, runs on the model branch before the balanced row). The model takes the mean into ``p_wrong``,
+which is largest at ff_hot (2.2e-5 at 25 mV, or 0.018 wrong decisions expected in the 800 that the
+decisions bench makes in 100 samples).
 
 Planted fault
 -------------
@@ -284,16 +299,15 @@ be wrong on the copy. A run that prints no whole count, or more than one run fol
 Both runs simulate the extracted row of their own layout.
 
 The bar of 50 needs a probability of 0.0625 per decision, which at a mean of zero is a sigma of at least
-16.3 mV, three times the clone's 5.3 mV. The target judged ``wrong_expected`` before, and its hundredfold
-rise was met by a sigma only 29% above the clone's. The count is a sample: at the copy's sigma it is
-137 +- 11 in 800, so 50 lies 8 standard deviations below, and at the clone's sigma a single wrong
-decision in 800 has a chance of about 0.1% for a seed taken at random. The seed is fixed (the model's
-20261225), so the same parameters give the same count.
+16.3 mV, about three times the clone's 5.6 mV. The target judged ``wrong_expected`` before, and its
+hundredfold rise was met by a sigma only 29% above the clone's. The count is a sample: at the copy's
+sigma it is 138 +- 11 in 800, so 50 lies 8 standard deviations below, and at the clone's sigma a single
+wrong decision in 800 has a chance of about 0.3% for a seed taken at random. The seed is fixed (the
+model's 20261225), so the same parameters give the same count.
 
-It ran on the tree of 8530a56 (sense_amp with MP5 at 0.9 um; a later change of MP5 on main needs the run
-again), two ngspice decks at a time, with 302 s of ngspice CPU on the clone and 288 s on the copy. The
-whole target, with the netlists, the flow of rom_ctrl and the layout of both trees, took 448 s of wall
-time and 770 s of CPU. Every figure but the count equals that of the run on 5b9e34d.
+It ran on the tree of 2927ccf, two ngspice decks at a time, with 227 s of ngspice CPU on the clone and
+225 s on the copy. The whole target, with the netlists, the flow of rom_ctrl and the layout of the copy,
+took 515 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -303,29 +317,29 @@ time and 770 s of CPU. Every figure but the count equals that of the run on 5b9e
      - Latch pair at minimum size
    * - ``wrong_decisions`` of 800
      - 0
-     - 127
+     - 143
    * - ``wrong_expected`` in 800 decisions
-     - 0.0011
-     - 137.1
+     - 0.0029
+     - 138.1
    * - ``p_wrong`` at 25 mV
-     - 1.3e-6
-     - 0.171
+     - 3.6e-6
+     - 0.173
    * - ``offset_sigma_mv``
-     - 5.32
-     - 26.29
+     - 5.57
+     - 26.31
    * - ``offset_mean_mv``
-     - -0.17
-     - 1.87
+     - 0.15
+     - -3.00
    * - ``offset_clipped`` of 64
      - 0
      - 1
    * - ``tau_ns``
-     - 0.054
+     - 0.053
      - 0.107
    * - ``access_error_pct``
-     - 1.27
-     - 1.49
+     - 1.28
+     - 1.51
 
-The expected wrong decisions rise about 130,000-fold. The smaller latch also loads the bitlines less, so
-the patched read develops 226.3 mV against 182.6 mV and reads faster (4.387 ns against 4.470 ns). The
-model still follows it within 1.5%.
+The expected wrong decisions rise about 50,000-fold. The smaller latch also loads the bitlines less, so
+the patched read develops 230.0 mV against 184.7 mV and reads faster (4.377 ns against 4.463 ns). The
+model still follows it within 1.6%.

@@ -105,9 +105,8 @@ C {lab_pin.sym} -20 500 0 0 {name=l97 lab=VSS}
 C {lab_pin.sym} 20 530 0 0 {name=l98 lab=ENSAII}
 C {lab_pin.sym} 20 500 2 0 {name=l99 lab=VDD}
 T {charges the pass-gate gates. Narrow, so the pass-gates turn off at least 56 ps after VS falls
-below 10% of VDD at ff, 1.32 V, -40 C, where MP5 is fastest against the tail. Narrow, not long: a
-longer gate slows it most at 0.9 V, keeps the latch on the bitlines longer there and raises the offset.
-Any narrower keeps the latch on the bitlines and drops them further} 60 480 0 0 0.2 0.2 {}
+below 10% of VDD at ff, 1.32 V, -40 C, where MP5 is fastest against the tail, on every one of 16
+mismatch samples. Any weaker keeps the latch on the bitlines longer and drops them further} 60 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MN6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 470 0 0 {name=l102 lab=ENSAII}
 C {lab_pin.sym} 380 500 0 0 {name=l103 lab=ENSAIB}

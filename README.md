@@ -36,54 +36,67 @@ simulates the sense_amp schematic, as the specification sets it, with the drawn 
 estimates, coupling capacitors included. The drawn row passes the kit's DRC and LVS in `signoff run
 signoff/sense_row.toml`, and in every amplifier each net couples to DL as its mirror couples to DLB
 within 0.02 fF (`make balance`, `doc/layout.rst`). The figures below come from the `signoff run` of
-`.ci/run` on a clean clone of main (see Runtime).
+`make check` on the tree of 2927ccf (see Runtime).
 
 | Row | Limit | Typical (tt) | Worst corner | Level | Run |
 |---|---|---|---|---|---|
 | function_typical, function_corners | 0 wrong bits | 0 in both modes | 0 at all five corners in both modes | extracted row | read |
-| access_fast | at most 4 ns | 2.09 ns | 3.23 ns at ss_cold, 1.08 V | extracted row | read |
-| access_lv | at most 15 ns | 2.33 ns | 6.37 ns at ss_cold, 0.9 V | extracted row | read |
-| split | at least 80 mV | 152 mV fast, 225 mV low-voltage | 139 mV at sf_cold, fast mode | extracted row | read |
-| offset_sigma | at most 10 mV | 4.67 mV at -40 C, 4.57 mV at 125 C (0.9 V, 50 samples) | only typical process | extracted row | offset |
-| coupling_fraction | at least 90% | 650% (0.9 V, -40 C) | 541% at sf (0.9 V, -40 C) | schematic | coupling |
-| energy | at most 3 pJ | 2.86 pJ per access (1.2 V, fast mode) | only typical | extracted row | read |
-| model_agreement | at most 10% | 0.93% fast, 0.68% low-voltage | 2.53% at ss_cold, low-voltage mode | model against extracted row | model |
+| access_fast | at most 4 ns | 2.09 ns | 3.22 ns at ss_cold, 1.08 V | extracted row | read |
+| access_lv | at most 15 ns | 2.32 ns | 6.36 ns at ss_cold, 0.9 V | extracted row | read |
+| split | at least 80 mV | 153 mV fast, 228 mV low-voltage | 141 mV at sf_cold, fast mode | extracted row | read |
+| offset_sigma | at most 10 mV | 4.94 mV at -40 C, 4.87 mV at 125 C (0.9 V, 50 samples) | only typical process | extracted row | offset |
+| coupling_fraction | at least 90% | 805% (0.9 V, -40 C) | 676% at sf (0.9 V, -40 C) | schematic | coupling |
+| energy | at most 3 pJ | 2.85 pJ per access (1.2 V, fast mode) | only typical | extracted row | read |
+| model_agreement | at most 10% | 0.97% fast, 0.72% low-voltage | 2.56% at ss_cold, low-voltage mode | model against extracted row | model |
 | logic_bench, logic_reset | 0 | 0 failed checks, 0 unknown outputs | no corner | RTL in Icarus | logic |
 | flow_setup, flow_hold, flow_violations | at least 0 ns, 0 | | 0.177 ns setup (slow), 0.132 ns hold (fast), 0 violations | routed rom_ctrl | flow |
 | standby_leakage (stretch) | at most 2 uA | | 6.49 uA at ff_hot, 1.32 V, 125 C, unmet | extracted row | standby |
 | wrong_decisions (stretch) | reported | 0 wrong in 100 samples of eight decisions at -40 C and at 125 C (0.9 V, 25 mV) | only typical process | extracted row | decisions |
 | access_fast_ss_hot (own) | at most 4 ns | | 3.49 ns at ss, 1.08 V, 125 C | extracted row | read |
-| split_fast_ss_hot (own) | at least 80 mV | | 131 mV at ss, 1.08 V, 125 C | extracted row | read |
-| model_agreement_fast_ss_hot (own) | at most 10% | | 0.95% at ss, 1.08 V, 125 C | model against extracted row | model |
-| offset_margin (own) | at most 20 mV | 16.6 mV | 17.2 mV at ff_hot (mean 0.17 mV, sigma 5.66 mV) | extracted row | model |
-| order_vs_lead (own) | at least 50 ps | 74 ps | 62 ps at ff_hot | extracted row | order |
-| offset_sigma_short (own) | at most 10 mV | 5.77 mV (0.9 V, -40 C, 10 samples) | only typical process | extracted row | offset |
+| split_fast_ss_hot (own) | at least 80 mV | | 132 mV at ss, 1.08 V, 125 C | extracted row | read |
+| model_agreement_fast_ss_hot (own) | at most 10% | | 0.94% at ss, 1.08 V, 125 C | model against extracted row | model |
+| model_agreement_less_dec (own) | at most 10% | 1.91% fast, 1.31% low-voltage | 4.48% at ss_cold, low-voltage mode | model against extracted row | model |
+| model_agreement_less_dec_fast_ss_hot (own) | at most 10% | | 1.97% at ss, 1.08 V, 125 C | model against extracted row | model |
+| offset_margin (own) | at most 20 mV | 17.7 mV | 18.8 mV at ff_hot (mean 0.57 mV, sigma 6.09 mV) | extracted row | model |
+| offset_margin_high_cold (own) | at most 20 mV | | 18.1 mV at ff, 1.32 V, -40 C (mean 0.29 mV, sigma 5.93 mV); 17.6 mV at sf | extracted row | model |
+| order_vs_lead (own) | at least 50 ps | 86.4 ps | 71.9 ps at ff_hot | extracted row | order |
+| order_vs_lead_ff_cold (own) | at least 50 ps | | 56.7 ps at ff, 1.32 V, -40 C (16 samples, 56.7 to 60.8 ps) | extracted row | order |
+| dout_held (own) | at most 10% of VDD | 0.0028% | 0.0081% at ff_hot | extracted row | order |
+| dout_held_ff_cold (own) | at most 10% of VDD | | 0.0054% at ff, 1.32 V, -40 C (16 samples) | extracted row | order |
+| offset_sigma_short (own) | at most 10 mV | 4.37 mV (0.9 V, -40 C, 10 samples) | only typical process | extracted row | offset |
 | function_walking (own) | 0 wrong bits | 0 in both modes (walking-bit image) | only typical | extracted row | read_walking |
-| power_up (own) | 0 wrong bits | | 0 at ss_cold, 0.9 V, words 0, 5 and 10 after a supply ramp with RST_N low (first access 6.25 ns) | extracted row | power_up |
+| power_up (own) | 0 wrong bits | | 0 at ss_cold, 0.9 V, words 0, 5 and 10 after a supply ramp with RST_N low (first access 6.24 ns) | extracted row | power_up |
 
-The energy has 4.7% of margin. rom_ctrl is routed without the stock flow's clock tree and port buffers,
+The energy has 5.0% of margin. rom_ctrl is routed without the stock flow's clock tree and port buffers,
 which would take the read past the 3 pJ limit (`doc/flow.rst`).
 
-The order row times the technique on the drawing: on amplifier 0 of the extracted row at 25 mV, VS falls
-below 10% of VDD 62 to 132 ps before the pass-gates turn off, over the five corners in both modes.
+The order rows time the technique on the drawing: on amplifier 0 of the extracted row at 25 mV, VS falls
+below 10% of VDD 71.9 to 152.5 ps before the earlier of the two pass-gates turns off, over the five
+corners in both modes, and 56.7 to 60.8 ps over 16 mismatch samples at ff, 1.32 V, -40 C, the cold end of
+the fast corner, where MP5 charges ENSAII fastest against the tail. There the bitlines have dropped by
+about 0.33 V together when the pass-gates let go (table in the datasheet, section Sense amplifier).
 The coupling fraction reads far above 100% because the latch already regenerates while VS
 falls and keeps regenerating into the bitlines until the pass-gates turn off. With the pass-gate gates
 wired to ENSAI (the planted fault) the pass-gates turn off before VS falls and the coupling bench reads 0
 (see the design review, R3-1 and R4-3).
 
-The offset mean of the 64 amplifiers of the model bench is within 0.25 mV of zero at every corner. Each
+The offset margin (mean's magnitude plus three sigma of the 64 amplifiers of the model bench) is 18.8 mV
+at ff_hot and 17.6 to 18.1 mV at 1.32 V and -40 C, against 20 mV, and the offset mean is within 0.6 mV of
+zero at every corner. The offset rows use fixed seeds, and the extraction lists the devices in another
+order whenever the drawing changes, so the same seeds then land on other devices: four sizes of MP5 read
+4.0 to 6.1 mV of offset sigma at tt, 0.9 V, -40 C, in no order of their window, which moved by 23 ps at
+most (`doc/failures.rst`). Each
 out_latch input sits at the foot of its stack, so its gate load on DL and DLB does not depend on the bit
 it holds (R4-2). With out_row holding 0 or 1 instead of reset, the
-offset mean is 0.17 to 0.38 mV and the sigma 4.57 to 4.68 mV (`make offset-states`).
+offset mean is -0.35 to -0.07 mV and the sigma 4.83 to 4.94 mV (`make offset-states`, tree of 2927ccf).
 
 Inside the read, CLK to WLEN is 1.30 ns and CLK to the selected wordline 1.78 ns at ss_cold in fast mode.
 The WLEN delay keeps the 30% margin over the address path of the routed rom_ctrl with 0.33 ns to spare
 in the transistor bench and 0.177 ns of setup slack in the flow's derated timing (R2-1).
 
-A long mismatch run outside CI (`make long-decisions`) made 20,000 decisions at 25 mV on the extracted row,
-10,000 each at -40 and 125 C (tt, 0.9 V), with no wrong decision. The model predicted 0.09 from the model
-bench's offsets at the same points. Both were run before the row was balanced and the output latch
-changed, and were not run again.
+A long mismatch run outside CI (`make long-decisions`, tree of 2927ccf) made 20,000 decisions at 25 mV on
+the extracted row, 10,000 each at -40 and 125 C (tt, 0.9 V), with no wrong decision. The model predicted
+0.07 from the model bench's offsets at the same points.
 
 ## Use
 
@@ -115,26 +128,29 @@ The datasheet is `doc/datasheet.rst`.
 
 The recorded runs stay outside CI and run the benches through `bench/records.toml`:
 
-| Target | Runs | CPU |
-|---|---|---|
-| `make min-period` | least clock period at ss_cold and sf_cold in both modes and at ss 125 C in fast mode; `MIN_PERIOD_CASES="--case ss_cold,1,125"` runs one case | 103 min, 22 min for one case |
-| `make crossings` | each block's shortest bench at ss 125 C, ff -40 C, ff 0.9 V 125 C and the passive corners on tt | 44 min |
-| `make slew-ratio` | replica and real bitline slews against N, tt, ss_cold and sf_cold, both modes | 3 min |
-| `make latch-restore` | out_latch threshold and the higher latch node after SAE_N rises, sf_cold, both modes | 9 min |
-| `make reset-release` | reads with RST_N released 0 ps to 1 ns before the first falling CLK edge, ss_cold | 22 min |
-| `make offset-passgate` | offset sigma, extracted as in CI, and on a copied schematic with mismatch on every device and on the pass-gates only | 57 min |
-| `make long-decisions` | 20,000 decisions at 25 mV on the extracted row (decisions bench, 1250 seeds at -40 and at 125 C, tt, 0.9 V) and the model's prediction beside them | 176 min |
-| `make standby-blocks` | standby current of each block at ff_hot, operating point with RST_N low | under 1 min |
-| `make wlen-margin` | WLEN margin over the address path of the replica's kit flop and of the routed rom_ctrl, ss in fast mode at -40 and 125 C | 7 min |
-| `make offset-states` | offset of amplifier 0 with out_row holding 0 and holding 1, tt, 0.9 V, -40 and 125 C, 50 samples each | 67 min, with the offset bench as it was before it set its levels by alter (about 2.4 times slower) |
-| `make lean-offset` | offset of amplifier 0 without mismatch, with 0.1 fF more from DL to each net that `make balance` weighs in turn, tt, 0.9 V, -40 C | 4 min |
-| `make suppression` | order bench and offset on the extracted row and on a copy with the pass-gates on ENSAI, tt and ss_cold at 0.9 V, offsets at -40 and 125 C | 140 min, as for offset-states |
+| Target | Runs | CPU | Last run on |
+|---|---|---|---|
+| `make min-period` | least clock period at ss_cold and sf_cold in both modes and at ss 125 C in fast mode; `MIN_PERIOD_CASES="--case ss_cold,1,125"` runs one case | 103 min, 22 min for one case | the case at ss 125 C on c2f3aa6, the rest on the first drawing of the row |
+| `make crossings` | each block's shortest bench, the order bench among them, at ss 125 C, ff -40 C, sf 1.32 V -40 C, ff 0.9 V 125 C and the passive corners on tt | 32 min | 2927ccf |
+| `make slew-ratio` | replica and real bitline slews against N, tt, ss_cold and sf_cold, both modes | 2 min | 2927ccf |
+| `make latch-restore` | out_latch threshold and the higher latch node after SAE_N rises, sf_cold, both modes | 8 min | 2927ccf |
+| `make reset-release` | reads with RST_N released 0 ps to 1 ns before the first falling CLK edge, ss_cold | 22 min | the first drawing of the row |
+| `make offset-passgate` | offset sigma, extracted as in CI, and on a copied schematic with mismatch on every device and on the pass-gates only | 57 min | the first drawing of the row |
+| `make long-decisions` | 20,000 decisions at 25 mV on the extracted row (decisions bench, 1250 seeds at -40 and at 125 C, tt, 0.9 V) and the model's prediction beside them | 102 min | 2927ccf |
+| `make standby-blocks` | standby current of each block at ff_hot, operating point with RST_N low | under 1 min | 2927ccf |
+| `make wlen-margin` | WLEN margin over the address path of the replica's kit flop and of the routed rom_ctrl, ss in fast mode at -40 and 125 C | 4 min | 2927ccf |
+| `make offset-states` | offset of amplifier 0 with out_row holding 0 and holding 1, tt, 0.9 V, -40 and 125 C, 50 samples each | 29 min | 2927ccf |
+| `make lean-offset` | offset of amplifier 0 without mismatch, with 0.1 fF more from DL to each net that `make balance` weighs in turn, tt, 0.9 V, -40 C | 4 min | 5d025b1 |
+| `make suppression` | order bench and offset on the extracted row and on a copy with the pass-gates on ENSAI, tt and ss_cold at 0.9 V, offsets at -40 and 125 C | 57 min | 2927ccf |
+| `make fault-predecode` | the read at tt in fast mode on a copy with the ADDR[3:2] predecode lines swapped; fails unless the read counts wrong bits | 5 min | 2927ccf |
+| `make crossed-lines` | the specification's and the walking-bit read at tt in both modes on a copy with the data lines of bits 1 and 3 crossed | 19 min | 2927ccf |
+| `make fault-latch-model` | the model bench at tt, 0.9 V on the clone and on a copy with the latch pair at minimum size (below) | 9 min | 2927ccf |
 
 `make fault-latch-model` runs the model bench at tt, 0.9 V, 27 C in low-voltage mode, on the clone and on
 a copy with the latch pair at minimum size, and fails unless the model's 800 seeded decisions at 25 mV,
 each with an offset drawn from the run's mean and sigma, give no wrong one on the clone and at least 50
-on the copy (0 and 127 on 8530a56, with MP5 at 0.9 um, offset sigma 5.32 and 26.29 mV, 9.8 min of
-ngspice CPU, `doc/model_bench.rst`).
+on the copy (0 and 143 on 2927ccf, offset sigma 5.57 and 26.31 mV, 7.5 min of ngspice CPU,
+`doc/model_bench.rst`).
 
 ## Pins
 
@@ -171,37 +187,38 @@ period notes record; the fast and skewed corners were not run there.
 
 ## Runtime
 
-The whole of `.ci/run` on a clean clone of main (55ea502) with an empty HOME took 1437 s (24 minutes) of
-wall time on 8 cores and 7,427 s (124 minutes) of CPU, and ended in `SIGNOFF PASS` for both `kousa.toml`
-and `sense_row.toml`. The build (netlists, the flow of rom_ctrl and the layout) took 47 s, `make read`
-218 s, the tests and the project's layout checks 10 s, the benches of `kousa.toml` 916 s, its four
-planted faults 233 s, and `sense_row.toml` 11 s. Its figures equal those of the earlier runs on bf09f31
-(1379 s) and 1192d97 (1494 s), whose code differs only in how the model bench and the recorded runs' script
-read a simulator's log. The commits after 55ea502 up to efff5d5 change only documents. 5d025b1 redraws
-the routing of sa_row and checks its balance net by net (`doc/layout.rst`), and `.ci/run` has not run
-on it, so the figures of the extracted row above are those of the previous drawing.
+The figures above come from `make check` on the tree of 2927ccf, built from an empty `build/`, which
+ended in `SIGNOFF PASS` for both `kousa.toml` (28 of 28 rows, four planted faults caught) and
+`sense_row.toml`. That run shared the eight cores with recorded runs, so its times are not given. The
+times below come from `make check` on 14ce010, built from an empty `build/` on an otherwise idle machine
+with 8 cores: 1376 s (23 minutes) of wall time, of which the benches of `kousa.toml` took 1038 s, its
+four planted faults 241 s, `sense_row.toml` about 15 s and the build, tests and layout checks the rest. 2927ccf
+differs from 14ce010 in MP5's size and in the two runs of offset_margin_high_cold, which add about 570 s of
+CPU, or about 70 s of wall time on 8 cores. `.ci/run` runs `make read` ahead of `make check`, about
+4 minutes of wall time because its two reads run alone, so the whole of CI comes to about 28 minutes on
+8 cores.
 
-Each bench's time below is the sum of its runs' wall times in that run, with eight processes sharing the
-eight cores, so it is close to the bench's CPU. The model bench runs two ngspice processes at a time and
-its ngspice CPU is given instead.
+Each bench's time below is the sum of its runs' wall times in the run on 14ce010, with eight processes
+sharing the eight cores, so it is close to the bench's CPU. The model bench runs two ngspice processes at
+a time and its ngspice CPU is given instead.
 
 | Bench or fault | Runs | Time |
 |---|---|---|
-| read | 11 (five corners in both modes, and ss at 125 C in fast mode) | 2092 s, 167 to 215 s a run |
-| read_walking | 2 (tt, both modes) | 484 s |
-| model | 11 | 2464 s of ngspice CPU, 205 to 254 s a run |
-| offset | 100 (50 samples at -40 and at 125 C; offset_sigma_short takes the first ten at -40 C) | 754 s |
-| decisions | 200 | 401 s |
-| order | 10 | 116 s |
-| coupling | 5 | 52 s |
+| read | 11 (five corners in both modes, and ss at 125 C in fast mode) | 2388 s, 186 to 250 s a run |
+| read_walking | 2 (tt, both modes) | 513 s |
+| model | 13 (11 at the corners, and 2 of offset_margin_high_cold at 1.32 V and -40 C) | 2571 s of ngspice CPU for the 11, 215 to 263 s a run; the 2 new runs took 283 and 290 s on 2927ccf, on a loaded machine |
+| offset | 100 (50 samples at -40 and at 125 C; offset_sigma_short takes the first ten at -40 C) | 815 s |
+| decisions | 200 | 455 s |
+| order | 26 (five corners in both modes, and 16 samples at ff, 1.32 V, -40 C) | 287 s, 9 to 15 s a run |
+| coupling | 5 | 56 s |
 | power_up | 1 | 62 s |
 | standby | 1 | 20 s |
 | logic, flow | 1 each | under 1 s each |
-| fault `data_lines_crossed` (function_walking) | 2 reads | 232 s |
-| fault `latch_minimum_size` (offset_sigma_short) | 10 offset runs | 42 s |
-| fault `pass_gates_on_ensai` (coupling_fraction) | 5 coupling runs | 35 s |
+| fault `data_lines_crossed` (function_walking) | 2 reads | 453 s |
+| fault `latch_minimum_size` (offset_sigma_short) | 10 offset runs | 82 s |
+| fault `pass_gates_on_ensai` (coupling_fraction) | 5 coupling runs | 57 s |
 | fault `reset_rising` (logic_bench) | 2 Icarus runs | 1 s |
 | fault `no_substrate_ties` (`make rules`, in `sense_row.toml`) | 1 | 4 s |
 
-`make read` in `.ci/run` costs about 4 minutes of wall time ahead of the sign-off, because its two reads
-run alone. On a 2-core machine the same CPU is about 62 minutes, within the 120 allowed.
+The whole of CI is about 150 minutes of CPU, so on a 2-core machine it takes about 75 minutes, within the
+120 allowed.
