@@ -116,8 +116,8 @@ The project needs `signoff`, the sign-off command installed on the design machin
 xschem, Yosys, Icarus Verilog, Magic, KLayout, OpenROAD with its flow scripts under `$FLOW_HOME`, and the
 IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Until then
 the items that are still open are listed in `signoff/pending`, which CI prints. `.ci/run` installs what
-the checks use, then runs `make read` and `make check` on its clean checkout, so the first command stays
-tested. `make rules` measures LU.b and the wide-metal spacing on the drawn sense-amplifier row with our
+the checks use, builds the netlists, the layout and the model on its clean checkout, then runs `make read`
+beside `make check`, so the first command stays tested, and prints the read's log after the sign-off. `make rules` measures LU.b and the wide-metal spacing on the drawn sense-amplifier row with our
 own script, and `make balance` extracts the row and checks that every amplifier's DL and DLB carry the
 same wiring within 0.05 fF, and that each net's coupling to DL matches its mirror's coupling to DLB
 within 0.02 fF. `make read-images` reads the other ROM images in `tests/cases/` at ss_cold and sf_cold
@@ -194,9 +194,11 @@ times below come from `make check` on 14ce010, built from an empty `build/` on a
 with 8 cores: 1376 s (23 minutes) of wall time, of which the benches of `kousa.toml` took 1038 s, its
 four planted faults 241 s, `sense_row.toml` about 15 s and the build, tests and layout checks the rest. 2927ccf
 differs from 14ce010 in MP5's size and in the two runs of offset_margin_high_cold, which add about 570 s of
-CPU, or about 70 s of wall time on 8 cores. `.ci/run` runs `make read` ahead of `make check`, about
-4 minutes of wall time because its two reads run alone, so the whole of CI comes to about 28 minutes on
-8 cores.
+CPU, or about 70 s of wall time on 8 cores. `.ci/run` on a clean clone of ea260a3 (the documents of
+2927ccf's runs) with an empty HOME ended in `SIGNOFF PASS` for both configurations in 1753 s (29 minutes)
+of wall time and 153 minutes of CPU on 8 cores, of which `make read` took 237 s alone ahead of the
+sign-off, with six cores idle. `.ci/run` now runs `make read` beside `make check`, so those reads share
+the cores with the sign-off.
 
 Each bench's time below is the sum of its runs' wall times in the run on 14ce010, with eight processes
 sharing the eight cores, so it is close to the bench's CPU. The model bench runs two ngspice processes at
