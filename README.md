@@ -193,12 +193,14 @@ ended in `SIGNOFF PASS` for both `kousa.toml` (28 of 28 rows, four planted fault
 times below come from `make check` on 14ce010, built from an empty `build/` on an otherwise idle machine
 with 8 cores: 1376 s (23 minutes) of wall time, of which the benches of `kousa.toml` took 1038 s, its
 four planted faults 241 s, `sense_row.toml` about 15 s and the build, tests and layout checks the rest. 2927ccf
-differs from 14ce010 in MP5's size and in the two runs of offset_margin_high_cold, which add about 570 s of
-CPU, or about 70 s of wall time on 8 cores. `.ci/run` on a clean clone of ea260a3 (the documents of
-2927ccf's runs) with an empty HOME ended in `SIGNOFF PASS` for both configurations in 1753 s (29 minutes)
-of wall time and 153 minutes of CPU on 8 cores, of which `make read` took 237 s alone ahead of the
-sign-off, with six cores idle. `.ci/run` now runs `make read` beside `make check`, so those reads share
-the cores with the sign-off.
+differs from 14ce010 in MP5's size and in the two runs of offset_margin_high_cold, about 570 s of CPU.
+
+The whole of `.ci/run` on a clean clone of main (141166b) with an empty HOME took 1494 s (25 minutes) of
+wall time and 143 minutes of CPU on 8 cores, and ended in `SIGNOFF PASS` for both configurations, with
+every figure equal to those of the run on 2927ccf above. The benches of `kousa.toml` took 1140 s there and
+its planted faults 264 s. The run before it, on ea260a3, ran `make read`
+alone ahead of the sign-off (237 s with six cores idle) and took 1753 s; `.ci/run` now runs it beside
+`make check`.
 
 Each bench's time below is the sum of its runs' wall times in the run on 14ce010, with eight processes
 sharing the eight cores, so it is close to the bench's CPU. The model bench runs two ngspice processes at
@@ -222,5 +224,5 @@ a time and its ngspice CPU is given instead.
 | fault `reset_rising` (logic_bench) | 2 Icarus runs | 1 s |
 | fault `no_substrate_ties` (`make rules`, in `sense_row.toml`) | 1 | 4 s |
 
-The whole of CI is about 150 minutes of CPU, so on a 2-core machine it takes about 75 minutes, within the
+The whole of CI is about 143 minutes of CPU, so on a 2-core machine it takes about 72 minutes, within the
 120 allowed.
