@@ -257,7 +257,7 @@ RECORDS := build/records/read_reset.spice build/records/read_latch.spice build/r
 records: $(RECORDS)
 
 # a line each copy must hold, so a read bench that no longer matches its script fails here
-sign_reset := T-lead
+sign_reset := T-ahead
 sign_latch := latch_least_mv
 build/records/read_%.spice: bench/read.spice bench/records/read_%.sed
 	@mkdir -p $(@D)
@@ -354,11 +354,15 @@ suppression: build/requirements.stamp netlists layout
 # recorded runs outside CI (DR-3, DR-4, DR-7, DR-10 of the design review)
 slew-ratio: netlists layout
 	signoff sim bench/records.toml slew_ratio --corner tt,ss_cold,sf_cold --at speed=0,1 -j 3 --out build/records/slew_ratio
+# The output latch's trip points at every corner in both modes and at ff, 1.32 V, -40 C, then the latch
+# nodes of the read at sf_cold.
 latch-restore: netlists layout build/records/read_latch.spice
-	signoff sim bench/records.toml latch_threshold --corner sf_cold --at speed=0,1 -j 2 --out build/records/latch_threshold
+	signoff sim bench/records.toml latch_threshold --at speed=0,1 -j 2 --out build/records/latch_threshold
+	signoff sim bench/records.toml latch_threshold --corner ff_hot --at temp=-40 --at speed=1 \
+	  --out build/records/latch_threshold_ff_cold
 	signoff sim bench/records.toml read_latch --corner sf_cold --at speed=0,1 -j 2 --out build/records/read_latch
 reset-release: netlists layout build/records/read_reset.spice
-	signoff sim bench/records.toml read_reset --corner ss_cold --at speed=0 --at lead=0,50p,100p,300p,1n -j 3 --out build/records/read_reset
+	signoff sim bench/records.toml read_reset --corner ss_cold --at speed=0 --at ahead=0,50p,100p,300p,1n -j 3 --out build/records/read_reset
 	@for run in build/records/read_reset/spec/read_reset/*/; do echo "== $$run"; head -3 $$run/post.log; done
 offset-passgate: netlists layout build/records/offset_copy.spice build/records/offset_passgate.spice
 	signoff sim signoff/kousa.toml offset --corner tt --at temp=-40 -j 3 --out build/records/offset_all

@@ -18,7 +18,7 @@ Xbpch pch_n pch_in vdd 0 sg13g2_buf_2
 Vrst rst_in 0 dc 0 pwl(0 {vsup} 1n {vsup})
 Xbrst rst_n rst_in vdd 0 sg13g2_buf_1
 * The buffer's SAE_N edge into the row is within 10 ps of the read's at ff, 1.32 V, -40 C (0.19 ns,
-* 90 to 10%), where the lead is least, and slower than the read's at ss_cold.
+* 90 to 10%), where the order gap is least, and slower than the read's at ss_cold.
 Xbsae sae_n sae_in vdd 0 sg13g2_buf_2
 
 * Stored bits before the read. Bits 0 and 1 flip, as after reset for bit 0, so amplifier 0 sees the

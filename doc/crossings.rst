@@ -223,36 +223,36 @@ of the specification and the project's own.
      - tt_rc_bcs/offset
    * - order
      - ss at 125 C
-     - Lead 168 / 128 ps (at least 50 ps), latch differential at turn-off 184 / 197 mV, bitline drop
+     - Order gap 168 / 128 ps (at least 50 ps), latch differential at turn-off 184 / 197 mV, bitline drop
        184 / 235 mV, held DOUT 0.0018%.
      - yes
      - ss_hot/order
    * - order
      - ff at -40 C
-     - Lead 58.1 ps, latch differential 284 mV, bitline drop 331 mV, held DOUT 0.0049% (both modes
-       at 1.32 V). The shortest lead of the crossings, held over 16 samples in CI.
+     - Order gap 58.1 ps, latch differential 284 mV, bitline drop 331 mV, held DOUT 0.0049% (both modes
+       at 1.32 V). The shortest order gap of the crossings, held over 16 samples in CI.
      - yes
      - ff_cold/order
    * - order
      - sf, 1.32 V, -40 C
-     - Lead 64.1 ps, latch differential 258 mV, bitline drop 297 mV, held DOUT 0.0028% (both modes
+     - Order gap 64.1 ps, latch differential 258 mV, bitline drop 297 mV, held DOUT 0.0028% (both modes
        at 1.32 V).
      - yes
      - sf_high_cold/order
    * - order
      - ff, low supply, 125 C
-     - Lead 110 / 88.9 ps, latch differential 160 / 171 mV, bitline drop 198 / 250 mV, held DOUT
+     - Order gap 110 / 88.9 ps, latch differential 160 / 171 mV, bitline drop 198 / 250 mV, held DOUT
        0.0068%.
      - yes
      - ff_low_hot/order
    * - order
      - passives wcs
-     - Lead 86.9 ps, latch differential 255 mV, bitline drop 275 mV, held DOUT 0.0026%.
+     - Order gap 86.9 ps, latch differential 255 mV, bitline drop 275 mV, held DOUT 0.0026%.
      - yes
      - tt_rc_wcs/order
    * - order
      - passives bcs
-     - Lead 85.8 ps, latch differential 246 mV, bitline drop 290 mV, held DOUT 0.0029%.
+     - Order gap 85.8 ps, latch differential 246 mV, bitline drop 290 mV, held DOUT 0.0029%.
      - yes
      - tt_rc_bcs/order
    * - read, fast mode
@@ -261,7 +261,7 @@ of the specification and the project's own.
      - yes
      - ss_hot/read
 
-Every block works at every crossing and every row holds. The order lead is shortest at ff and -40 C
+Every block works at every crossing and every row holds. The order gap is shortest at ff and -40 C
 (58.1 ps without mismatch), which CI holds over 16 samples (order_vs_lead_ff_cold), and next at sf,
 1.32 V, -40 C (64.1 ps). The offset sigmas rest on 10 seeds only, and read 4.3 to 4.9 mV where the same
 seeds give 4.37 mV at tt, 0.9 V, -40 C in CI (offset_sigma_short), so the crossings move the offset little.

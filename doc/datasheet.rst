@@ -340,7 +340,7 @@ input less 5 mV. It is the thinnest row besides the energy, with 1.2 mV to spare
 and -40 C, on the fast and skewed process, it comes within 1.9 and 2.4 mV of its limit, and that point
 lies inside the range but at none of the five corners, so it is a row of its own. The order rows hold the technique on the
 drawing, and the held-output rows hold a DOUT that keeps its bit while an amplifier resolves (see
-`Sense amplifier`_). The fast process at 1.32 V and -40 C gives the shortest order lead, and mismatch
+`Sense amplifier`_). The fast process at 1.32 V and -40 C gives the shortest order gap, and mismatch
 moves it, so that point is held over 16 fixed-seed samples. The short offset row is the one that the
 planted latch fault reruns.
 
@@ -405,7 +405,7 @@ take the enable kick and the latch keeps the split. The pass-gates let go only o
 VDD. The order rows of the project's own hold that on amplifier 0 of the extracted row at every corner
 in both modes and at ff, 1.32 V, -40 C over 16 samples (see `Electrical characteristics`_). The bench
 times the turn-off of both pass-gates and takes the earlier. MP5, the always-on PMOS that charges
-ENSAII, sets that delay: at 0.7 by 0.13 um it keeps the lead above 56 ps on every sample where MP5 is
+ENSAII, sets that delay: at 0.7 by 0.13 um it keeps the order gap above 56 ps on every sample where MP5 is
 fastest against the tail, at the cold end of the fast corner.
 
 The pass-gates should not stay on much longer than that, or the latch spends its drive on the bitlines.
@@ -418,7 +418,7 @@ has built up, and how far the bitlines' common mode has dropped since SAE_N fell
 
    * - Corner
      - Mode, supply
-     - Lead of VS
+     - Order gap
      - Latch differential at turn-off
      - Bitline drop at turn-off
    * - tt

@@ -107,8 +107,8 @@ DR-4, R2-1, R3-5, R4-8 and R4-11 were run again on the present tree (R5-9).
      - Now: every read run releases RST_N and checks the first read. Recorded reads at ss_cold in
        low-voltage mode (``make reset-release``, a copy of the read bench, extracted sa_row) with RST_N released
        0, 50, 100, 300 ps and 1 ns before the first falling CLK edge, which is the rising edge at the
-       synchroniser flops' clock pin (rom_ctrl clocks them through an inverter). At the pins the leads
-       were 87, 137, 191, 387 and 1087 ps. With 191 ps or less the first flop did not take the release on
+       synchroniser flops' clock pin (rom_ctrl clocks them through an inverter). At the pins the releases came
+       87, 137, 191, 387 and 1087 ps before it. With 191 ps or less the first flop did not take the release on
        that edge, and RESET_N rose one period later (61.4 ns instead of 41.4 ns), so the read at the first
        rising edge was not made and the post counts its 8 bits as wrong. The address flops and the start
        flop left reset together on the later edge, and the first read after it (word 1) and every later
@@ -181,7 +181,7 @@ DR-4, R2-1, R3-5, R4-8 and R4-11 were run again on the present tree (R5-9).
        ``signoff run`` (``doc/flow.rst``). The stock tree and port buffers first added 0.38 ns and left 17%
        of margin, so the flow builds no tree (``doc/failures.rst``). Recorded runs of the replica_ctrl
        bench (``signoff sim bench/records.toml replica_ctrl --corner ss_cold --at speed=1 --at
-       temp=-40,125``, ``make wlen-margin``, tree of 2927ccf) put rom_ctrl ahead of replica_timing: WLEN leads the address
+       temp=-40,125``, ``make wlen-margin``, tree of 2927ccf) put rom_ctrl ahead of replica_timing: WLEN is ahead of the address
        path by 80.1% at ss_cold and 81.0% at 125 C, 0.33 ns over 30%. The three buffer delays stay,
        because the flow's derated timing needs them.
    * - R2-2
@@ -397,7 +397,7 @@ DR-4, R2-1, R3-5, R4-8 and R4-11 were run again on the present tree (R5-9).
        -40 C, inside the fast mode's range, VS led the turn-off by 50.1 ps on BL's pass-gate and 48.6 ps
        on BLB's, which lets go first, and 45.7 to 50.6 ps over 16 mismatch samples, against 50 ps.
      - The bench times both pass-gates and takes the earlier. MP5 is 0.7 by 0.13 um instead of 0.9 by
-       0.13 um, so ENSAII rises later (five sizes tried, failure notes). An own row holds the lead at that
+       0.13 um, so ENSAII rises later (five sizes tried, failure notes). An own row holds the order gap at that
        point over 16 fixed-seed samples.
      - Now: order_vs_lead (five corners, both modes) and order_vs_lead_ff_cold (ff_hot at -40 C, fast
        mode, 16 samples) in CI: 71.9 ps at ff_hot (least of the five corners), 56.7 to 60.8 ps over
@@ -470,7 +470,7 @@ DR-4, R2-1, R3-5, R4-8 and R4-11 were run again on the present tree (R5-9).
      - The edge was measured in the read: 0.61 to 0.69 ns from 90 to 10% at ss_cold, 0.9 V, and 0.19 ns
        at ff, 1.32 V, -40 C. A 4 um MN4 took 2% off the access at ss_cold and added 0.01 pJ a read, and
        the replica times the edge in, so MN4 stays 2 um and its comment gives that reason. The order
-       bench's SAE_N edge is within 10 ps of the read's where its lead is least.
+       bench's SAE_N edge is within 10 ps of the read's where its order gap is least.
      - Read bench on a copy with MN4 at 4 um, ss_cold in both modes, sf_cold and tt in fast mode (tree of
        5b3d10d, before the row was rebalanced).
    * - R5-9
@@ -499,7 +499,7 @@ DR-4, R2-1, R3-5, R4-8 and R4-11 were run again on the present tree (R5-9).
        inside the range and at none of the corners, against 20 mV. Its offset sigma had risen from 5.8
        to 6.6 mV at ff_hot, but the extraction lists the devices in another order for each MP5 size, so
        the fixed seeds land on other devices and the rise is not a property of the size.
-     - MP5 is 0.7 by 0.13 um for the lead (R5-1), and the offset margin at 1.32 V and -40 C is an own
+     - MP5 is 0.7 by 0.13 um for the order gap (R5-1), and the offset margin at 1.32 V and -40 C is an own
        row on the fast and skewed process.
      - Now: offset_margin_high_cold in CI: 18.1 mV on the fast and 17.6 mV on the skewed process
        (sign-off run). The model bench at the other crossings, low-voltage mode (``signoff sim

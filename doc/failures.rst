@@ -393,18 +393,18 @@ point by source stepping, but the model bench failed the run on any line holding
 operating point was thrown away. The bench now passes those two warnings, and still fails when source
 stepping fails or ngspice falls back to a transient operating point, with tests of both logs.
 
-Order lead short at the cold end of the fast corner
----------------------------------------------------
+Order gap short at the cold end of the fast corner
+--------------------------------------------------
 
 The order bench timed only the pass-gate on BL, and only at the five corners. At ff, 1.32 V, -40 C,
 which lies inside the fast mode's range, VS led the turn-off by 50.1 ps on BL's pass-gate and 48.6 ps on
 BLB's, which lets go about 1.5 ps earlier because its bitline is the lower one. Over 16 fixed-seed
-mismatch samples the lead on the earlier pass-gate read 45.7 to 50.6 ps against 50 ps (order bench,
+mismatch samples the order gap on the earlier pass-gate read 45.7 to 50.6 ps against 50 ps (order bench,
 extracted row, MP5 at 0.9 by 0.13 um). MP5 is the device that sets the delay, and at the cold fast end
 it charges ENSAII fastest against the tail. We tried it at five sizes at that point, timing both
 pass-gates (order bench, extracted row; the 16 samples are seeds 1 to 16). The window columns are the
 nominal order bench at tt, 0.9 V, -40 C, the offset row's point: SAE_N to the turn-off, and the drop of
-the bitlines' common mode by then. The samples of 0.9 by 0.13 um and the leads of 0.9 by 0.16 um come
+the bitlines' common mode by then. The samples of 0.9 by 0.13 um and the gaps of 0.9 by 0.16 um come
 from runs before the row was rebalanced; every other figure from copies of 14ce010 with MP5 changed and
 from the sign-off runs of 14ce010 and 2927ccf.
 
@@ -412,8 +412,8 @@ from the sign-off runs of 14ce010 and 2927ccf.
    :header-rows: 1
 
    * - MP5 (um)
-     - Lead, nominal
-     - Lead, 16 samples
+     - Gap, nominal
+     - Gap, 16 samples
      - Window at tt, 0.9 V
      - Bitline drop at tt, 0.9 V
    * - 0.9 by 0.13
@@ -453,6 +453,6 @@ property of MP5's size. On the circuit's own criteria 0.9 by 0.15 and 0.7 by 0.1
 narrower one gives 1.5 ps more on the worst sample (56.7 ps) at the kit's least length, as the other
 enable devices have, keeps the pass-gates on 9 ps longer at tt, 0.9 V, and drops the bitlines about the
 same at ff, 1.32 V, -40 C (331 against 327 mV). MP5 is now 0.7 by 0.13 um. The bench now times both pass-gates and takes the earlier, and an own row
-holds the lead at ff, 1.32 V, -40 C over 16 samples. The offset margin at 1.32 V and -40 C, between the
+holds the order gap at ff, 1.32 V, -40 C over 16 samples. The offset margin at 1.32 V and -40 C, between the
 corners, came within 0.5 mV of its limit with MP5 at 0.15 um (model bench, fast and skewed process), so
 that point is an own row too.

@@ -485,7 +485,7 @@ on the reordered netlist, not kept). On 50 seeds offset_sigma read 4.04 mV at -4
 (tt, 0.9 V), against 4.67 and 4.57 mV in the CI run on 55ea502. A sigma over ten or 50 seeds can move
 that far with the draws alone, so such a change says nothing about the amplifier. A new size of MP5
 reorders the devices too: on the same 50 seeds the offset sigma at -40 C read 4.04, 4.92, 6.12 and
-4.94 mV with MP5 at 0.9 by 0.13, 0.9 by 0.14, 0.9 by 0.15 and 0.7 by 0.13 um (failure notes, "Order lead
+4.94 mV with MP5 at 0.9 by 0.13, 0.9 by 0.14, 0.9 by 0.15 and 0.7 by 0.13 um (failure notes, "Order gap
 short at the cold end of the fast corner").
 
 Planted fault

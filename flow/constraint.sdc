@@ -37,7 +37,7 @@ set_input_delay -min 0.0 -clock CLK [get_ports {A[*] SPEED}]
 set_input_delay [expr {0.2 * $clk_period}] -clock CLK -clock_fall [get_ports RST_N]
 
 # ADDR, ADDR_N and FAST race WLEN into the decoder and the replica rows
-# WLEN must lead the address path (CLK to a predecoded line) by 30%. In the replica_ctrl bench at ss,
+# WLEN must come ahead of the address path (CLK to a predecoded line) by 30%. In the replica_ctrl bench at ss,
 # 1.08 V and 125 C, the slow Liberty's point, WLEN rose 1.178 ns after CLK and a predecode gate took
 # 0.255 ns behind its address line (signoff sim bench/records.toml replica_ctrl --corner ss_cold
 # --at speed=1 --at temp=125, on the routed rom_ctrl). That leaves 1.178 / 1.3 - 0.255 = 0.651 ns from
