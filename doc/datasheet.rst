@@ -476,9 +476,9 @@ in the output latches of bits 2 to 7, which the read gives the same bits again (
 low for the operating point only), and the rows dout_held and dout_held_ff_cold hold their largest move
 into 20 fF to 10% of VDD. It is 0.0081% at ff_hot, and at most 0.0054% at ff, 1.32 V, -40 C over 16
 samples. Inside the latch the move is larger. The winning latch node falls to 458 to 638 mV over the
-corners before it recovers, which stays 49 to 138 mV above the output latch's trip point (380 to 573 mV,
-``signoff sim bench/records.toml latch_threshold`` at the five corners in both modes, tree of 14ce010,
-whose out_row is the present one), least at ff_hot. At ff, 1.32 V, -40 C it falls to 640 mV at least over
+corners before it recovers, which stays 49 to 138 mV above the output latch's trip point (379 to 573 mV,
+latch_threshold bench at the five corners in both modes in ``make latch-restore``, schematic out_row,
+tree of e5ab898), least at ff_hot. At ff, 1.32 V, -40 C it falls to 640 mV at least over
 the 16 samples, 40 mV above the trip points of 598 and 600 mV there. The held Q moves by up to 8.2% of VDD
 (108 mV at ff_hot), and its output buffer does not pass that on.
 

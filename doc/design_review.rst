@@ -424,10 +424,9 @@ DR-4, R2-1, R3-5, R4-8 and R4-11 were run again on the present tree (R5-9).
        the trip points of the present stack.
      - Now: own rows dout_held (five corners, both modes) and dout_held_ff_cold (16 samples) in CI:
        at most 0.0081% of VDD (ff_hot) and 0.0054% over the 16 samples, with the held Q moving by up to
-       8.2% of VDD inside the latch. latch_threshold on the present stack: 380 to 573 mV over the
-       corners, 42 to 52% of VDD (``signoff sim bench/records.toml latch_threshold`` at the five corners
-       in both modes, tree of 14ce010, whose out_row is the present one), and 470 and 546 mV at sf_cold
-       (``make latch-restore``, tree of 2927ccf).
+       8.2% of VDD inside the latch. latch_threshold on the present stack: 379 to 573 mV over the
+       corners in both modes, 42 to 52% of VDD, and 598 to 600 mV at ff, 1.32 V, -40 C (``make
+       latch-restore``, tree of e5ab898).
    * - R5-4
      - medium
      - The model's t_dec is the read's own CLK to wordline (the decoder deck runs the same path and words),

@@ -15,7 +15,7 @@ C {lab_pin.sym} 20 -430 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} -20 -400 0 0 {name=l14 lab=DLB}
 C {lab_pin.sym} 20 -370 0 0 {name=l15 lab=Q}
 C {lab_pin.sym} 20 -400 2 0 {name=l16 lab=VDD}
-T {weak pull-up against a strong stack keeps the trip point at 42 to 52% of VDD (380 to 573 mV over
+T {weak pull-up against a strong stack keeps the trip point at 42 to 52% of VDD (379 to 573 mV over
 the corners, 598 to 600 mV at ff, 1.32 V, -40 C). Both inputs dip while the amplifier resolves, to
 622 mV at ff_hot, 49 mV above the trip, and a held Q moves by at most 8.2% of VDD} 60 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MPS2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

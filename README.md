@@ -133,7 +133,7 @@ The recorded runs stay outside CI and run the benches through `bench/records.tom
 | `make min-period` | least clock period at ss_cold and sf_cold in both modes and at ss 125 C in fast mode; `MIN_PERIOD_CASES="--case ss_cold,1,125"` runs one case | 103 min, 22 min for one case | the case at ss 125 C on c2f3aa6, the rest on the first drawing of the row |
 | `make crossings` | each block's shortest bench, the order bench among them, at ss 125 C, ff -40 C, sf 1.32 V -40 C, ff 0.9 V 125 C and the passive corners on tt | 32 min | 2927ccf |
 | `make slew-ratio` | replica and real bitline slews against N, tt, ss_cold and sf_cold, both modes | 2 min | 2927ccf |
-| `make latch-restore` | out_latch threshold and the higher latch node after SAE_N rises, sf_cold, both modes | 8 min | 2927ccf |
+| `make latch-restore` | out_latch trip points at every corner in both modes and at ff, 1.32 V, -40 C, and the higher latch node after SAE_N rises in the read at sf_cold, both modes | 8 min | e5ab898 |
 | `make reset-release` | reads with RST_N released 0 ps to 1 ns before the first falling CLK edge, ss_cold | 22 min | the first drawing of the row |
 | `make offset-passgate` | offset sigma, extracted as in CI, and on a copied schematic with mismatch on every device and on the pass-gates only | 57 min | the first drawing of the row |
 | `make long-decisions` | 20,000 decisions at 25 mV on the extracted row (decisions bench, 1250 seeds at -40 and at 125 C, tt, 0.9 V) and the model's prediction beside them | 102 min | 2927ccf |
