@@ -195,10 +195,11 @@ with 8 cores: 1376 s (23 minutes) of wall time, of which the benches of `kousa.t
 four planted faults 241 s, `sense_row.toml` about 15 s and the build, tests and layout checks the rest. 2927ccf
 differs from 14ce010 in MP5's size and in the two runs of offset_margin_high_cold, about 570 s of CPU.
 
-The whole of `.ci/run` on a clean clone of main (141166b) with an empty HOME took 1494 s (25 minutes) of
-wall time and 143 minutes of CPU on 8 cores, and ended in `SIGNOFF PASS` for both configurations, with
-every figure equal to those of the run on 2927ccf above. The benches of `kousa.toml` took 1140 s there and
-its planted faults 264 s. The run before it, on ea260a3, ran `make read`
+The whole of `.ci/run` on a clean clone of main (da12ac9) with an empty HOME took 1626 s (27 minutes) of
+wall time and 159 minutes of CPU on 8 cores, and ended in `SIGNOFF PASS` for both configurations, with
+every figure equal to those of the run on 2927ccf above. The benches of `kousa.toml` took 1278 s there and
+its planted faults 254 s. The same CI on 141166b, which differs only in comments, names and documents,
+took 1494 s (benches 1140 s, faults 264 s), so the time of one tree moves by about 9% from run to run. The run before it, on ea260a3, ran `make read`
 alone ahead of the sign-off (237 s with six cores idle) and took 1753 s; `.ci/run` now runs it beside
 `make check`.
 
@@ -224,5 +225,5 @@ a time and its ngspice CPU is given instead.
 | fault `reset_rising` (logic_bench) | 2 Icarus runs | 1 s |
 | fault `no_substrate_ties` (`make rules`, in `sense_row.toml`) | 1 | 4 s |
 
-The whole of CI is about 143 minutes of CPU, so on a 2-core machine it takes about 72 minutes, within the
+The whole of CI is 143 to 159 minutes of CPU, so on a 2-core machine it takes about 80 minutes, within the
 120 allowed.
