@@ -13,7 +13,7 @@ export TMPDIR ?= /tmp
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 LEAF_NETLISTS := $(patsubst xschem/%.sch,build/sch/%.spice,$(SCHEMATICS))
-CELLS := rom_ctrl row_decoder rom_array replica_timing sense_amp sa_row out_row
+CELLS := rom_ctrl row_decoder rom_array replica_timing sense_amp sa_row out_row rt_column
 CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 WALKING := build/walking
 WALKING_FILES := build/cells/rom_array_walking.spice $(WALKING)/row_map.csv $(WALKING)/kousa_walking.spice \
@@ -94,8 +94,10 @@ build/cells/sense_amp.spice: $(call leaves,sense_amp sa_*)
 build/cells/sa_row.spice: build/lvs/sense_amp.spice spice/sa_row.spice
 build/cells/out_row.spice: $(call leaves,out_latch ol_*) spice/out_row.spice
 build/cells/rom_array_walking.spice: $(call leaves,rom_cell arr_*) $(WALKING)/rom_array_walking.spice
+build/cells/rt_column.spice: $(call leaves,rom_cell) spice/rt_column.spice
 build/cells/row_decoder.spice build/cells/rom_array.spice build/cells/replica_timing.spice \
-build/cells/sense_amp.spice build/cells/sa_row.spice build/cells/out_row.spice build/cells/rom_array_walking.spice:
+build/cells/sense_amp.spice build/cells/sa_row.spice build/cells/out_row.spice build/cells/rom_array_walking.spice \
+build/cells/rt_column.spice:
 	@mkdir -p $(@D)
 	cat $^ | grep -v '^\.end$$' > $@
 
@@ -128,16 +130,28 @@ logic-build: build/logic/logic_tb.vvp build/logic/reset_tb.vvp
 logic:
 	$(PYTHON) scripts/logic_bench.py
 
-# sa_row layout, drawn by Magic with the kit's device generators
+# Layouts drawn by Magic: sa_row with the kit's device generators, the arrays and the replica column
+# painted by hand. The array script takes its image and cell name from ROM_IMAGE and ROM_CELL.
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/sa_row.gds
+DRAWN := sa_row rom_array rom_array_walking rt_column
+layout: $(patsubst %,build/layout/%.gds,$(DRAWN))
 
-build/layout/sa_row.gds: layout/sa_row.tcl
+define magic_run
 	@mkdir -p $(@D)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/sa_row.log 2>&1 || { tail -20 build/layout/sa_row.log; exit 1; }
-	@! grep -q -i -E '^error|error parsing' build/layout/sa_row.log || { grep -i error build/layout/sa_row.log; exit 1; }
+	$(1) magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@:.gds=.log) 2>&1 || { tail -20 $(@:.gds=.log); exit 1; }
+	@! grep -q -i -E '^error|error parsing' $(@:.gds=.log) || { grep -i error $(@:.gds=.log); exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+endef
+
+build/layout/sa_row.gds: layout/sa_row.tcl
+	$(call magic_run)
+build/layout/rom_array.gds: layout/rom_array.tcl layout/rom_cells.tcl rom/image.hex
+	$(call magic_run,ROM_IMAGE=rom/image.hex ROM_CELL=rom_array)
+build/layout/rom_array_walking.gds: layout/rom_array.tcl layout/rom_cells.tcl tests/cases/image_walking.hex
+	$(call magic_run,ROM_IMAGE=tests/cases/image_walking.hex ROM_CELL=rom_array_walking)
+build/layout/rt_column.gds: layout/rt_column.tcl layout/rom_cells.tcl
+	$(call magic_run)
 
 # Python packages the scripts import, installed once per change of requirements.txt
 build/requirements.stamp: requirements.txt
@@ -408,7 +422,7 @@ crossings: netlists layout
 	@grep -h "^[a-z_]* [a-z_]*.*:\|^row " build/crossings/*.log
 	@test ! -e build/crossings/failed || { echo "runs that failed:"; cat build/crossings/failed; exit 1; }
 
-test: build/requirements.stamp
+test: build/requirements.stamp layout
 	$(PYTHON) -m pytest -q tests
 
 # recorded run, outside CI: standby leakage of each block at ff_hot, at the operating point with RST_N low
@@ -436,9 +450,10 @@ PLOT_RUN ?= build/signoff/kousa
 plots: build/requirements.stamp layout
 	$(PYTHON) scripts/plots.py --run $(PLOT_RUN) --gds build/layout/sa_row.gds --out doc
 
-# LU.b and wide-metal spacing by our own script; the layout target's rule writes the GDS
-rules: build/layout/sa_row.gds scripts/layout_rules.py
-	$(PYTHON) scripts/layout_rules.py $< --top sa_row
+# LU.b and wide-metal spacing by our own script on each drawn cell; the layout target's rules write the GDS
+rules: $(patsubst %,build/layout/%.gds,$(DRAWN)) scripts/layout_rules.py
+	@status=0; for cell in $(DRAWN); do echo "== $$cell"; \
+	  $(PYTHON) scripts/layout_rules.py build/layout/$$cell.gds --top $$cell || status=1; done; exit $$status
 
 build/extracted/sa_row.spice: build/layout/sa_row.gds build/cells/sa_row.spice
 	signoff extract signoff/sense_row.toml sa_row

@@ -1,9 +1,9 @@
 Layout rules measured by our own script
 =======================================
 
-Two of the kit's rules are measured on the drawn sense-amplifier row by ``scripts/layout_rules.py`` as well
-as by the kit's KLayout deck: the latch-up rule LU.b and the wide-metal spacing rules. ``make rules`` runs it
-on ``build/layout/sa_row.gds`` with top cell ``sa_row``. The script reads the GDS with the klayout Python
+Two of the kit's rules are measured on each drawn cell by ``scripts/layout_rules.py`` as well as by the
+kit's KLayout deck: the latch-up rule LU.b and the wide-metal spacing rules. ``make rules`` runs it on
+``build/layout/CELL.gds`` with top cell CELL for sa_row, rom_array, rom_array_walking and rt_column. The script reads the GDS with the klayout Python
 module, flattens the top cell, prints one ``name = number`` line per figure and exits non-zero on any
 violation. The row is not drawn yet, so ``make rules`` has not been run on it.
 

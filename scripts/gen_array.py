@@ -6,7 +6,6 @@ import sys
 
 WORDS = 16
 BITS = 8
-BITLINE_WIRE = "6f"
 
 
 class ImageError(ValueError):
@@ -62,12 +61,6 @@ def netlist(words, image="rom/image.hex", name="rom_array"):
     out.append("")
     for bit in range(BITS):
         out.append(f"XPRE{bit} BL{bit} BLB{bit} PCH_N VDD arr_pre")
-
-    # bitline wire
-    out.append("")
-    for bit in range(BITS):
-        for line in ("BL", "BLB"):
-            out.append(f"XC{line}{bit} {line}{bit} VSS cparasitic C={BITLINE_WIRE}")
     out += [".ends", ""]
     return "\n".join(out)
 

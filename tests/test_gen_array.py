@@ -53,6 +53,16 @@ def test_every_wordline_sees_sixteen_gates(tmp_path):
     assert len(floating) == len(set(floating)) == 128
 
 
+def test_no_estimated_wire_loads(tmp_path):
+    # the drawn array carries its own bitline wiring
+    result, netlist, _ = run("55\nAA\n" * 8, tmp_path)
+    assert result.returncode == 0, result.stderr
+    text = netlist.read_text()
+    assert "cparasitic" not in text
+    lines = [line.split() for line in text.splitlines() if line and not line.startswith(("*", "."))]
+    assert {fields[-1] for fields in lines} == {"rom_cell", "arr_pre"}
+
+
 def test_row_map_consistent(tmp_path):
     result, netlist, row_map = run("55\nAA\n" * 8, tmp_path)
     assert result.returncode == 0, result.stderr

@@ -117,8 +117,8 @@ xschem, Yosys, Icarus Verilog, Magic, KLayout, OpenROAD with its flow scripts un
 IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Until then
 the items that are still open are listed in `signoff/pending`, which CI prints. `.ci/run` installs what
 the checks use, builds the netlists, the layout and the model on its clean checkout, then runs `make read`
-beside `make check`, so the first command stays tested, and prints the read's log after the sign-off. `make rules` measures LU.b and the wide-metal spacing on the drawn sense-amplifier row with our
-own script, and `make balance` extracts the row and checks that every amplifier's DL and DLB carry the
+beside `make check`, so the first command stays tested, and prints the read's log after the sign-off. `make rules` measures LU.b and the wide-metal spacing on each drawn cell (the sense-amplifier row, both
+arrays and the replica column) with our own script, and `make balance` extracts the row and checks that every amplifier's DL and DLB carry the
 same wiring within 0.05 fF, and that each net's coupling to DL matches its mirror's coupling to DLB
 within 0.02 fF. `make read-images` reads the other ROM images in `tests/cases/` at ss_cold and sf_cold
 in both modes, one image after another, outside CI (`doc/images.rst`). `make plots` draws the datasheet's
