@@ -39,7 +39,7 @@ Xr14_c1 OPEN_R14_C1 RWL2 VSS rom_cell
 Xr15_c1 OPEN_R15_C1 RWL2 VSS rom_cell
 Xr15_c2 OPEN_R15_C2 RWL2 VSS rom_cell
 
-* precharge, the same device as the column precharge in arr_pre
+* precharge, sized as MP1 of arr_pre so RBL is restored as a bitline is
 XMP1 RBL PCH_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 
 .ends rt_column
