@@ -24,7 +24,7 @@ leaves = $(patsubst xschem/%.sch,build/sch/%.spice,$(wildcard $(patsubst %,xsche
 .PHONY: all netlists layout read read-images check test clean fault-predecode rules min-period records \
   slew-ratio latch-restore reset-release offset-passgate crossings long-decisions standby-blocks plots \
   model-run logic-build logic fault-latch-model wlen-margin balance offset-states suppression crossed-lines \
-  lean-offset
+  lean-offset energy-split
 all: netlists layout
 
 netlists: $(CELL_NETLISTS) $(WALKING_FILES)
@@ -87,7 +87,7 @@ build/cells/rom_ctrl.spice: build/rom_ctrl/routed.json $(ROUTED)/6_final.spef sc
 # one self-contained netlist per listed cell: its leaves, then its upper level
 build/cells/row_decoder.spice: $(call leaves,dec_*) spice/row_decoder.spice
 build/cells/rom_array.spice: $(call leaves,rom_cell arr_*) spice/rom_array.spice
-build/cells/replica_timing.spice: $(call leaves,rt_* dec_pre3 dec_row rom_cell out_latch ol_*) spice/replica_timing.spice
+build/cells/replica_timing.spice: $(call leaves,rt_* dec_pre3 dec_row out_latch ol_*) spice/replica_timing.spice
 build/cells/sense_amp.spice: $(call leaves,sense_amp sa_*)
 # sa_row is drawn: its netlist carries its own sense_amp without the estimated wire loads,
 # for LVS against the layout. The sense_amp cell keeps them for the benches that use it.
@@ -267,17 +267,25 @@ min-period: netlists layout
 
 # copies of the read and offset benches for the recorded runs, from bench/records/*.sed
 RECORDS := build/records/read_reset.spice build/records/read_latch.spice build/records/offset_copy.spice \
-  build/records/offset_passgate.spice build/records/offset_hold.spice build/records/offset_lean.spice
+  build/records/offset_passgate.spice build/records/offset_hold.spice build/records/offset_lean.spice \
+  build/records/read_energy.spice build/records/kousa_blocks.spice
 records: $(RECORDS)
 
 # a line each copy must hold, so a read bench that no longer matches its script fails here
 sign_reset := T-ahead
 sign_latch := latch_least_mv
+sign_energy := kousa_blocks
 build/records/read_%.spice: bench/read.spice bench/records/read_%.sed
 	@mkdir -p $(@D)
 	sed -f bench/records/read_$*.sed $< > $@
 	@grep -q '^\.include \.\./\.\./spice/kousa.spice' $@ && grep -q '$(sign_$*)' $@ || \
 	  { echo "$@: bench/records/read_$*.sed no longer matches bench/read.spice"; rm -f $@; exit 1; }
+
+build/records/kousa_blocks.spice: spice/kousa.spice bench/records/kousa_blocks.sed
+	@mkdir -p $(@D)
+	sed -f bench/records/kousa_blocks.sed $< > $@
+	@test "$$(grep -c 'VDD_[A-Z]* VSS [a-z_]*$$' $@)" = 7 || \
+	  { echo "$@: bench/records/kousa_blocks.sed no longer gives every block of spice/kousa.spice its own supply"; rm -f $@; exit 1; }
 
 # The offset copies run on the schematic of sense_amp with its wire loads, under names of their own,
 # once with mismatch everywhere and once on the pass-gates only.
@@ -424,6 +432,20 @@ crossings: netlists layout
 
 test: build/requirements.stamp layout
 	$(PYTHON) -m pytest -q tests
+
+# recorded run, outside CI: the energy of a read by block supply, 16 reads in fast mode at tt (1.2 V, 27 C)
+# and at ff, 1.32 V, -40 C, where it is highest in the range
+ENERGY := build/records/energy
+energy-split: netlists layout build/records/read_energy.spice build/records/kousa_blocks.spice
+	rm -rf $(ENERGY) && mkdir -p $(ENERGY)
+	signoff sim bench/records.toml read_energy --corner tt --at speed=1 --at temp=27 --out $(ENERGY)/tt \
+	  > $(ENERGY)/tt.log 2>&1 & \
+	signoff sim bench/records.toml read_energy --corner ff_hot --at speed=1 --at temp=-40 --out $(ENERGY)/ff_cold \
+	  > $(ENERGY)/ff_cold.log 2>&1 & wait
+	@for point in tt ff_cold; do echo "== $$point"; \
+	  grep -h -E '^(rom_ctrl|row_decoder|rom_array|replica_timing|sa_row|out_row|blocks)_pj = |^(energy_pj|bit_errors) = ' \
+	    $(ENERGY)/$$point/spec/read_energy/*/run.log $(ENERGY)/$$point/spec/read_energy/*/post.log || \
+	    { echo "$$point: no energy printed"; exit 1; }; done
 
 # recorded run, outside CI: standby leakage of each block at ff_hot, at the operating point with RST_N low
 standby-blocks: netlists layout

@@ -16,7 +16,8 @@ Xbclk CLK CLK_SRC VDD VSS sg13g2_buf_2
 Xbrst RESET_N RST_SRC VDD VSS sg13g2_buf_1
 Xbfast FAST FAST_SRC VDD VSS sg13g2_buf_1
 
-Xdut CLK RESET_N FAST PCH_N WLEN SAE_N VDD VSS replica_timing
+Xdut CLK RESET_N FAST PCH_N WLEN SAE_N RWL1 RWL2 RBL VDD VSS replica_timing
+Xcol RWL1 RWL2 RBL PCH_N VDD VSS rt_column
 
 * PCH_N wire; the array below carries its precharge devices
 Xw_pch PCH_N VSS cparasitic C=10f
@@ -92,7 +93,7 @@ Xbuf3 T3 T2 VDD VSS sg13g2_buf_1
 .option method=gear reltol=1e-4
 .tran 5p {4n + 2 * period} 0 20p uic
 .save v(clk) v(pch_n) v(wlen) v(sae_n) v(ay) v(wl) v(bl) v(blb) v(dout) v(t1) v(t2) v(vdd) v(xsa.ensaii)
-+ v(xdut.rwl1) v(xdut.rwl2) v(xdut.rbl) v(xdut.rst_b) v(xdut.start)
++ v(rwl1) v(rwl2) v(rbl) v(xdut.rst_b) v(xdut.start)
 
 .control
 set num_threads=1
@@ -107,7 +108,7 @@ meas tran t_pch when v(pch_n)=$&half rise=1 td=$&t_clk1
 meas tran t_wlen when v(wlen)=$&half rise=1 td=$&t_clk1
 meas tran t_ay1 when v(ay)=$&half rise=1 td=$&t_clk1
 meas tran t_ay2 when v(ay)=$&half fall=1 td=$&t_clk2
-meas tran t_rwl when v(xdut.rwl1)=$&half rise=1 td=$&t_clk1
+meas tran t_rwl when v(rwl1)=$&half rise=1 td=$&t_clk1
 meas tran t_wl when v(wl)=$&half rise=1 td=$&t_clk1
 meas tran t_sae when v(sae_n)=$&half fall=1 td=$&t_clk1
 meas tran t_saer when v(sae_n)=$&half rise=1 td=$&t_clk1
@@ -119,10 +120,10 @@ meas tran t_b1r when v(t1)=$&half rise=1 td=$&t_clk1
 meas tran t_b2r when v(t2)=$&half rise=1 td=$&t_clk1
 meas tran t_b1f when v(t1)=$&half fall=1 td=$&t_clk1
 meas tran t_b2f when v(t2)=$&half fall=1 td=$&t_clk1
-meas tran v_rbl find v(xdut.rbl) at=$&t_sae
+meas tran v_rbl find v(rbl) at=$&t_sae
 meas tran v_bl find v(bl) at=$&t_sae
 meas tran v_blb find v(blb) at=$&t_sae
-meas tran v_restore find v(xdut.rbl) at=$&t_saer
+meas tran v_restore find v(rbl) at=$&t_saer
 let t_hold = t_clk2 - 0.1e-9
 meas tran v_dout find v(dout) at=$&t_hold
 

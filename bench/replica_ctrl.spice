@@ -28,7 +28,8 @@ Xba A A_SRC VDD VSS sg13g2_buf_2
 
 Xctrl CLK RST_N A A A A SPEED ADDR0 ADDR1 ADDR2 ADDR3 ADDR_N0 ADDR_N1 ADDR_N2 ADDR_N3 FAST RESET_N
 + VDD VSS rom_ctrl
-Xdut CLK RESET_N FAST PCH_N WLEN SAE_N VDD VSS replica_timing
+Xdut CLK RESET_N FAST PCH_N WLEN SAE_N RWL1 RWL2 RBL VDD VSS replica_timing
+Xcol RWL1 RWL2 RBL PCH_N VDD VSS rt_column
 
 * RESET_N and FAST wires as in the top level. RESET_N reaches one output latch here instead of eight.
 Xw_rst RESET_N VSS cparasitic C=10f

@@ -21,7 +21,8 @@ Xbfast FAST FAST_SRC VDD VSS sg13g2_buf_1
 * N as a level, so the measures can read it
 Vn n_level 0 {n_pull}
 
-Xdut CLK RESET_N FAST PCH_N WLEN SAE_N VDD VSS replica_timing
+Xdut CLK RESET_N FAST PCH_N WLEN SAE_N RWL1 RWL2 RBL VDD VSS replica_timing
+Xcol RWL1 RWL2 RBL PCH_N VDD VSS rt_column
 
 * PCH_N wire; the array below carries its precharge devices
 Xw_pch PCH_N VSS cparasitic C=10f
@@ -55,7 +56,7 @@ Xw_sae SAE_N VSS cparasitic C=15f
 
 .option method=gear reltol=1e-4
 .tran 5p {6n + period} 0 20p uic
-.save v(n_level) v(clk) v(wl) v(bl) v(blb) v(sae_n) v(vdd) v(xdut.rwl1) v(xdut.rbl)
+.save v(n_level) v(clk) v(wl) v(bl) v(blb) v(sae_n) v(vdd) v(rwl1) v(rbl)
 
 .control
 set num_threads=1
@@ -64,17 +65,17 @@ let half = vecmax(v(vdd)) / 2
 
 * Each slew is the mean over the development, from its own wordline at VDD/2 to SAE_N at VDD/2.
 meas tran t_wl when v(wl)=$&half rise=1 td=5n
-meas tran t_rwl when v(xdut.rwl1)=$&half rise=1 td=5n
+meas tran t_rwl when v(rwl1)=$&half rise=1 td=5n
 meas tran t_sae when v(sae_n)=$&half fall=1 td=5n
 meas tran blb_at_wl find v(blb) at=$&t_wl
 meas tran blb_at_sae find v(blb) at=$&t_sae
 meas tran bl_at_sae find v(bl) at=$&t_sae
-meas tran rbl_at_rwl find v(xdut.rbl) at=$&t_rwl
-meas tran rbl_at_sae find v(xdut.rbl) at=$&t_sae
+meas tran rbl_at_rwl find v(rbl) at=$&t_rwl
+meas tran rbl_at_sae find v(rbl) at=$&t_sae
 meas tran pull_downs find v(n_level) at=1n
 
 * The same up to the replica's VDD/2 crossing, before its cells leave saturation.
-meas tran t_rbl_half when v(xdut.rbl)=$&half fall=1 td=5n
+meas tran t_rbl_half when v(rbl)=$&half fall=1 td=5n
 meas tran blb_at_half find v(blb) at=$&t_rbl_half
 
 let bitline_slew_mv_per_ns = (blb_at_wl - blb_at_sae) / (t_sae - t_wl) * 1e-6

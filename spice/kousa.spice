@@ -14,7 +14,8 @@ Xarr WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 VDD VSS rom_array
 
 * self-timing
-Xrt CLK RESET_N FAST PCH_N WLEN SAE_N VDD VSS replica_timing
+Xrt CLK RESET_N FAST PCH_N WLEN SAE_N RWL1 RWL2 RBL VDD VSS replica_timing
+Xrc RWL1 RWL2 RBL PCH_N VDD VSS rt_column
 
 * sense amplifiers and outputs
 Xsa BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 SAE_N

@@ -1,6 +1,6 @@
 * kousa replica timing
 
-.subckt replica_timing CLK RESET_N FAST PCH_N WLEN SAE_N VDD VSS
+.subckt replica_timing CLK RESET_N FAST PCH_N WLEN SAE_N RWL1 RWL2 RBL VDD VSS
 
 * start flop, the same kit flop as the address registers so clock to Q tracks
 * Unused inputs go straight to the rails. The kit tie cells bias themselves only from leakage and
@@ -36,47 +36,8 @@ Xw_rwl1 RWL1 VSS cparasitic C=5f
 Xw_rwl2 RWL2 VSS cparasitic C=5f
 
 * N_LV = 4 and N_FAST = 7 keep the split at enable between 140 and 260 mV at tt, ss_cold, sf_cold
-* and ff_hot in both modes. Fewer pull-downs in low-voltage mode give a longer development.
-
-* first replica wordline, always on, N_LV = 4 pull-downs
-Xc1_0 RBL RWL1 VSS rom_cell
-Xc1_1 RBL RWL1 VSS rom_cell
-Xc1_2 RBL RWL1 VSS rom_cell
-Xc1_3 RBL RWL1 VSS rom_cell
-Xc1_4 OPEN1_4 RWL1 VSS rom_cell
-Xc1_5 OPEN1_5 RWL1 VSS rom_cell
-Xc1_6 OPEN1_6 RWL1 VSS rom_cell
-Xc1_7 OPEN1_7 RWL1 VSS rom_cell
-Xc1_8 OPEN1_8 RWL1 VSS rom_cell
-Xc1_9 OPEN1_9 RWL1 VSS rom_cell
-Xc1_10 OPEN1_10 RWL1 VSS rom_cell
-Xc1_11 OPEN1_11 RWL1 VSS rom_cell
-Xc1_12 OPEN1_12 RWL1 VSS rom_cell
-Xc1_13 OPEN1_13 RWL1 VSS rom_cell
-Xc1_14 OPEN1_14 RWL1 VSS rom_cell
-Xc1_15 OPEN1_15 RWL1 VSS rom_cell
-
-* second replica wordline, fast mode only, N_FAST - N_LV = 3 more
-Xc2_0 RBL RWL2 VSS rom_cell
-Xc2_1 RBL RWL2 VSS rom_cell
-Xc2_2 RBL RWL2 VSS rom_cell
-Xc2_3 OPEN2_3 RWL2 VSS rom_cell
-Xc2_4 OPEN2_4 RWL2 VSS rom_cell
-Xc2_5 OPEN2_5 RWL2 VSS rom_cell
-Xc2_6 OPEN2_6 RWL2 VSS rom_cell
-Xc2_7 OPEN2_7 RWL2 VSS rom_cell
-Xc2_8 OPEN2_8 RWL2 VSS rom_cell
-Xc2_9 OPEN2_9 RWL2 VSS rom_cell
-Xc2_10 OPEN2_10 RWL2 VSS rom_cell
-Xc2_11 OPEN2_11 RWL2 VSS rom_cell
-Xc2_12 OPEN2_12 RWL2 VSS rom_cell
-Xc2_13 OPEN2_13 RWL2 VSS rom_cell
-Xc2_14 OPEN2_14 RWL2 VSS rom_cell
-Xc2_15 OPEN2_15 RWL2 VSS rom_cell
-
-* replica bitline, eight contacted cells as in a column
-Xoff0 RBL VSS VSS rom_cell
-Xbl PCH_N RBL VDD VSS rt_bitline
+* and ff_hot in both modes. The pull-downs, the replica bitline and the wordlines' cell loads are drawn
+* in rt_column.
 
 * idle amplifier input and output latch, as a column sees them during a read
 Xsa RBL VDD VDD SA_DL SA_DLB VDD VSS sense_amp

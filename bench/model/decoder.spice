@@ -46,7 +46,8 @@ Xb_a3 A3 a3_s VDRV 0 sg13g2_buf_1
 * rom_ctrl, replica_timing, the decoder and the array, wired as in the top level
 Xctrl CLK RST_N A0 A1 A2 A3 SPEED ADDR0 ADDR1 ADDR2 ADDR3 ADDR_N0 ADDR_N1 ADDR_N2 ADDR_N3
 + FAST RESET_N VDD 0 rom_ctrl
-Xrt CLK RESET_N FAST PCH_N WLEN SAE_N VDD 0 replica_timing
+Xrt CLK RESET_N FAST PCH_N WLEN SAE_N RWL1 RWL2 RBL VDD 0 replica_timing
+Xrc RWL1 RWL2 RBL PCH_N VDD 0 rt_column
 Xdec ADDR0 ADDR1 ADDR2 ADDR3 ADDR_N0 ADDR_N1 ADDR_N2 ADDR_N3 WLEN
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 row_decoder
 Xarr WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N

@@ -19,7 +19,8 @@ Xbclk CLK CLK_SRC VDD VSS sg13g2_buf_1
 Xbrst RESET_N RST_SRC VDD VSS sg13g2_buf_1
 Xbfast FAST FAST_SRC VDD VSS sg13g2_buf_1
 
-Xdut CLK RESET_N FAST PCH_N WLEN SAE_N VDD VSS replica_timing
+Xdut CLK RESET_N FAST PCH_N WLEN SAE_N RWL1 RWL2 RBL VDD VSS replica_timing
+Xcol RWL1 RWL2 RBL PCH_N VDD VSS rt_column
 
 * clock load: rom_ctrl itself, with its outputs on nodes of their own
 Xctrl CLK RESET_N VSS VSS VSS VSS FAST CA0 CA1 CA2 CA3 CAN0 CAN1 CAN2 CAN3 CFAST CRESET_N VDD VSS rom_ctrl
