@@ -41,11 +41,43 @@ neighbour's. The cell is 0.15 um wide under the gate and 0.3 um at its contacts,
 0.07 um from the gate. A contacted drain has a contact, a Metal1 pad and a Via1 stacked on it; an
 uncontacted one is bare active. Every column is drawn alike, and BL and BLB are the same column 4 um apart.
 
-The wordlines are 1.5 um poly lines across the array, with their pins on Metal1 at the left edge, where the
-row drivers will sit. A wordline carries about 18.5 fF of wiring besides its 16 gates, and its poly
-resistance (about 43 squares) is small beside the driver, so it has no strap. Each pair's sources share a
-0.3 um Metal1 VSS line with substrate ties midway between the columns, and the lines meet on Metal2 straps
-at both ends. Every N+ area lies within 2.7 um of a tie (LU.b).
+Each cell's gate is 1.5 um of poly over its channel and runs 0.18 um past the active on either side
+(Gat.c). Between the cells the wordline narrows to 0.3 um of poly on the gates' centre line, from its pin
+on Metal1 at the left edge, where the row drivers will sit, to the last column. At 0.3 um a poly contact
+still fits in the line (0.16 um with 0.07 um of poly round it), and fringe is already about three
+quarters of the line's capacitance, so a narrower line would save little and add resistance fast:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Poly between cells (um)
+     - 1.5
+     - 0.8
+     - 0.5
+     - 0.3
+     - 0.2
+     - 0.16
+   * - WL0 wiring (fF)
+     - 18.2
+     - 13.7
+     - 12.0
+     - 10.9
+     - 10.4
+     - 10.2
+   * - End-to-end poly (squares)
+     - 42
+     - 75
+     - 116
+     - 190
+     - 283
+     - 352
+
+A wordline carries about 10.9 fF of wiring besides its 16 gates. From the pin's contact to the last cell
+it is about 190 squares, 1.3 kOhm at the kit's 7 Ohm per square (1.1 to 1.5 kOhm over its resistor
+corners), against about 29 fF of gates at tt, 1.2 V. Spread along the line, that puts the last cell's
+gate about 25 ps behind the first one's, small beside the driver's own rise, so the wordline has no
+strap. Each pair's sources share a 0.3 um Metal1 VSS line with substrate ties midway between the columns,
+and the lines meet on Metal2 straps at both ends. Every N+ area lies within 2.7 um of a tie (LU.b).
 
 MP1 and MP2 sit at the top of their bitlines with their drains on the bitline vias and their sources
 on the VDD rail. MP3 lies across the middle of the pair, one contact towards each bitline on mirrored
@@ -59,18 +91,23 @@ rt_column sits to the right of the array, its origin on the array's lower right 
 grid. It is 14 um wide and as tall as the array. Its VSS lines, PCH_N line and VDD rail continue the
 array's when the two abut.
 
-- RBL is a bitline like the array's, at x = 2, with a drain contact on every odd row as in a column of
-  the checkerboard and its Metal4 pin at the bottom edge. Rows 1, 3, 5 and 7 are on RWL1, rows 9, 11 and
-  13 on RWL2, and row 15 is the off cell, gated by VSS.
-- Rows 0 to 7 are RWL1 and rows 8 to 15 RWL2. Each row's poly runs from the replica column through a
-  second column of cells (x = 6) to a tap at x = 11.9, and the taps of one wordline meet on a Metal2 strap
-  at x = 12.6 that holds its pin. The off cell has a poly stub of its own, tapped to the VSS strap, and
-  row 15's load runs on into a third column (x = 10). That gives each wordline 16 gates: eight in the
-  replica column (RWL1) or seven (RWL2), and the rest with open drains.
+The two replica wordlines are exclusive: RWL1 alone rises in low-voltage mode and pulls RBL down through
+N_LV = 4 cells, RWL2 alone in fast mode through N_FAST = 7.
+
+- Even rows are RWL1 and odd rows RWL2. Each row's poly, drawn as the array's, runs from the replica
+  column through a second column of cells (x = 6) to a tap at x = 11.6. The tap's Metal1 reaches its
+  wordline's Metal2 strap, RWL1's at x = 10.6 and RWL2's at x = 12.6, which hold the pins. With the
+  straps on either side of the taps no pad passes under the other wordline's strap. Each wordline has
+  16 gates, eight in each column.
+- RBL is a bitline like the array's, at x = 2, with its Metal4 pin at the bottom edge and drain contacts
+  on 11 of the 16 rows: rows 2, 6, 10 and 14 of RWL1 and rows 1, 3, 5, 7, 9, 11 and 15 of RWL2. The two
+  groups are interleaved over the whole column, so each mode sees the same RBL wire between its cells
+  and the precharge: their mean distances to it differ by 0.1 um. Rows 0, 4, 8, 12 and 13 and the whole
+  second column keep open drains.
 - The precharge PMOS (0.6/0.13 um) sits where a column's does, with the BL half of a bit's gate line and
   tap, and the same Metal1 run towards the equaliser, which the replica has none of.
 
-``spice/rt_column.spice`` holds the same 33 cells and the precharge device.
+``spice/rt_column.spice`` holds the same 32 cells and the precharge device.
 
 Checks and wiring
 -----------------
@@ -89,18 +126,21 @@ capacitors:
    * - Net
      - Wiring (fF)
    * - BL and BLB, inner columns
-     - 4.01 to 4.03
+     - 3.83 to 3.84
    * - BL0 and BLB7, next to the VSS straps
-     - 4.12 and 4.07
+     - 3.93 and 3.91
    * - BL to BLB of the same bit
      - 0.48
    * - WL0, WL7, WL15
-     - 18.4, 18.5, 19.0
+     - 10.9, 10.9, 11.0
    * - PCH_N (array)
      - 15.2
+   * - PCH_N (replica)
+     - 2.3
    * - RBL
-     - 4.66
+     - 4.62
    * - RWL1, RWL2
-     - 21.7, 20.9
+     - 15.7, 16.1
 
-The junctions are not in these figures; the extracted devices carry them as areas and perimeters.
+RWL1 and RWL2 each count 2.1 fF to the other, which the idle one's driver holds low. The junctions are not
+in these figures; the extracted devices carry them as areas and perimeters.

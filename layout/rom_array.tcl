@@ -61,8 +61,9 @@ for {set bit 0} {$bit < $bits} {incr bit} {
 
 # Wordlines in poly across the array, each with its pin on Metal1 at the left edge
 set x_wordline_tap [expr {$row_left + 0.6}]
+set x_last_column [expr {($bits - 1) * $bit_pitch + 2.0 + $column_pitch}]
 for {set row 0} {$row < $words} {incr row} {
-    gate_line $row [expr {$x_wordline_tap - 0.2}] [expr {$row_right - 3.0}]
+    gate_line $row $x_wordline_tap $x_last_column
     gate_tap $row $x_wordline_tap $row_left [expr {$x_wordline_tap + 0.3}]
     label_on WL$row m1 [expr {$row_left + 0.15}] [gate_centre $row]
 }

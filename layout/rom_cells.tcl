@@ -16,6 +16,8 @@ set column_pitch 4.0
 set first_pair 1.0  ;# bottom of the first pair's active, clear of the bitline via stacks
 set pairs 8
 set line 0.3        ;# bitline width, Metal2 over the cells and Metal4 at the pin
+set wordline_width 0.3 ;# wordline poly between cells: holds a poly contact, and fringe dominates below it
+set endcap 0.18         ;# gate poly past the active at each side of a cell (Gat.c)
 
 # Heights within a pair, from the bottom of its active: the wide contact parts of the active keep
 # 0.07 um from the gate (Gat.d), which puts the contacts 0.14 um from it.
@@ -95,10 +97,11 @@ proc source_centre {pair} {
     return [expr {[pair_base $pair] + $::source_contact}]
 }
 
-# One cell: its half of the active, its channel and, when contacted, a drain contact stacked
-# under a Via1 to the bitline. The poly comes from the row's gate line.
+# One cell: its half of the active, its gate with the full length over the channel and its end
+# caps, and, when contacted, a drain contact stacked under a Via1 to the bitline. The row's narrow
+# gate line joins the gates.
 proc rom_cell {x row contacted} {
-    global cell_w
+    global cell_w endcap
     set half [expr {$cell_w / 2.0}]
     set base [pair_base [expr {$row / 2}]]
     set mid [expr {$base + $::pair_top / 2.0}]
@@ -108,6 +111,7 @@ proc rom_cell {x row contacted} {
         [expr {max($drain_y, $mid) + 0.15}]
     rect ndiff [expr {$x - 0.15}] [expr {$drain_y - 0.15}] [expr {$x + 0.15}] [expr {$drain_y + 0.15}]
     rect nmos [expr {$x - $half}] $gate_low [expr {$x + $half}] $gate_high
+    rect poly [expr {$x - $half - $endcap}] $gate_low [expr {$x + $half + $endcap}] $gate_high
     if {$contacted} {
         contact ndiffc $x $drain_y
         rect m1 [expr {$x - 0.17}] [expr {$drain_y - 0.15}] [expr {$x + 0.17}] [expr {$drain_y + 0.15}]
@@ -128,15 +132,17 @@ proc substrate_tie {x y} {
     contact psc $x $y
 }
 
-# Gate line of a row: poly over the row's channels, from x1 to x2
+# Gate line of a row: narrow poly on the gates' centre line, from x1 to x2
 proc gate_line {row x1 x2} {
-    lassign [gate_span $row] low high
-    rect poly $x1 $low $x2 $high
+    set y [gate_centre $row]
+    set half [expr {$::wordline_width / 2.0}]
+    rect poly $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
-# Poly contact with a Metal1 pad reaching from x1 to x2
+# Poly contact in its own poly square, with a Metal1 pad reaching from x1 to x2
 proc gate_tap {row x x1 x2} {
     set y [gate_centre $row]
+    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     contact polycont $x $y
     rect m1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
 }
