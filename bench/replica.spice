@@ -19,8 +19,8 @@ Xbfast FAST FAST_SRC VDD VSS sg13g2_buf_1
 Xdut CLK RESET_N FAST PCH_N WLEN SAE_N RWL1 RWL2 RBL VDD VSS replica_timing
 Xcol RWL1 RWL2 RBL PCH_N VDD VSS rt_column
 
-* PCH_N wire; the array below carries its precharge devices
-Xw_pch PCH_N VSS cparasitic C=10f
+* PCH_N from the replica logic past rt_column to the array, whose drawn line carries the rest
+Xw_pch PCH_N VSS cparasitic C=3f
 
 * WLEN: the four ADDR[3:2] predecode gates and wire; line 0 is selected
 Xphi0 VDD VDD WLEN PHI0 VDD VSS dec_pre3
@@ -35,7 +35,6 @@ Xrow0 VDD PHI0 WL VDD VSS dec_row
 Xrow1 VSS PHI0 WLX1 VDD VSS dec_row
 Xrow2 VSS PHI0 WLX2 VDD VSS dec_row
 Xrow3 VSS PHI0 WLX3 VDD VSS dec_row
-Xw_wl WL VSS cparasitic C=5f
 
 * the array with row 0 selected; column pair 0 is measured, and word 0 holds a 1 in bit 0, so BLB falls
 Xarr WL VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS PCH_N
@@ -108,7 +107,9 @@ meas tran t_pch when v(pch_n)=$&half rise=1 td=$&t_clk1
 meas tran t_wlen when v(wlen)=$&half rise=1 td=$&t_clk1
 meas tran t_ay1 when v(ay)=$&half rise=1 td=$&t_clk1
 meas tran t_ay2 when v(ay)=$&half fall=1 td=$&t_clk2
-meas tran t_rwl when v(rwl1)=$&half rise=1 td=$&t_clk1
+* only the mode's replica wordline rises
+let rwl = v(rwl1) + v(rwl2)
+meas tran t_rwl when rwl=$&half rise=1 td=$&t_clk1
 meas tran t_wl when v(wl)=$&half rise=1 td=$&t_clk1
 meas tran t_sae when v(sae_n)=$&half fall=1 td=$&t_clk1
 meas tran t_saer when v(sae_n)=$&half rise=1 td=$&t_clk1

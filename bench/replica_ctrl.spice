@@ -34,7 +34,7 @@ Xcol RWL1 RWL2 RBL PCH_N VDD VSS rt_column
 * RESET_N and FAST wires as in the top level. RESET_N reaches one output latch here instead of eight.
 Xw_rst RESET_N VSS cparasitic C=10f
 Xw_fast FAST VSS cparasitic C=3f
-Xw_pch PCH_N VSS cparasitic C=10f
+Xw_pch PCH_N VSS cparasitic C=3f
 
 * address lines: each drives a predecode probe and a second predecode input, as in the decoder, and wire
 Xp0 ADDR0 VDD VDD P0 VDD VSS dec_pre3
@@ -117,7 +117,6 @@ Xrow0 VDD PHI0 WL VDD VSS dec_row
 Xrow1 VSS PHI0 WLX1 VDD VSS dec_row
 Xrow2 VSS PHI0 WLX2 VDD VSS dec_row
 Xrow3 VSS PHI0 WLX3 VDD VSS dec_row
-Xw_wl WL VSS cparasitic C=5f
 
 * the array with row 0 selected; column pair 0 is measured, and word 0 holds a 1 in bit 0, so BLB falls
 Xarr WL VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS PCH_N

@@ -24,8 +24,8 @@ Vn n_level 0 {n_pull}
 Xdut CLK RESET_N FAST PCH_N WLEN SAE_N RWL1 RWL2 RBL VDD VSS replica_timing
 Xcol RWL1 RWL2 RBL PCH_N VDD VSS rt_column
 
-* PCH_N wire; the array below carries its precharge devices
-Xw_pch PCH_N VSS cparasitic C=10f
+* PCH_N from the replica logic past rt_column to the array, whose drawn line carries the rest
+Xw_pch PCH_N VSS cparasitic C=3f
 
 * WLEN: the four ADDR[3:2] predecode gates and wire; line 0 is selected
 Xphi0 VDD VDD WLEN PHI0 VDD VSS dec_pre3
@@ -40,7 +40,6 @@ Xrow0 VDD PHI0 WL VDD VSS dec_row
 Xrow1 VSS PHI0 WLX1 VDD VSS dec_row
 Xrow2 VSS PHI0 WLX2 VDD VSS dec_row
 Xrow3 VSS PHI0 WLX3 VDD VSS dec_row
-Xw_wl WL VSS cparasitic C=5f
 
 * the array with row 0 selected; column pair 0 is measured, and word 0 holds a 1 in bit 0, so BLB falls
 Xarr WL VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS PCH_N
@@ -56,7 +55,7 @@ Xw_sae SAE_N VSS cparasitic C=15f
 
 .option method=gear reltol=1e-4
 .tran 5p {6n + period} 0 20p uic
-.save v(n_level) v(clk) v(wl) v(bl) v(blb) v(sae_n) v(vdd) v(rwl1) v(rbl)
+.save v(n_level) v(clk) v(wl) v(bl) v(blb) v(sae_n) v(vdd) v(rwl1) v(rwl2) v(rbl)
 
 .control
 set num_threads=1
@@ -65,7 +64,9 @@ let half = vecmax(v(vdd)) / 2
 
 * Each slew is the mean over the development, from its own wordline at VDD/2 to SAE_N at VDD/2.
 meas tran t_wl when v(wl)=$&half rise=1 td=5n
-meas tran t_rwl when v(rwl1)=$&half rise=1 td=5n
+* only the mode's replica wordline rises
+let rwl = v(rwl1) + v(rwl2)
+meas tran t_rwl when rwl=$&half rise=1 td=5n
 meas tran t_sae when v(sae_n)=$&half fall=1 td=5n
 meas tran blb_at_wl find v(blb) at=$&t_wl
 meas tran blb_at_sae find v(blb) at=$&t_sae

@@ -24,10 +24,11 @@ Xout DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DLB0 DLB1 DLB2 DLB3 DLB4 DLB5 DLB6 DLB7 RES
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 VDD VSS out_row
 
 * routing between blocks, estimated
-* PCH_N runs the width of the eight column pairs; the address lines cross the decoder. SAE_N across
-* the amplifiers is in the extraction of sa_row (25 fF), so only its run from the replica is here.
+* PCH_N runs from the replica logic past rt_column to the drawn array, and the address lines cross the
+* decoder. SAE_N across the amplifiers is in the extraction of sa_row (25 fF), so only its run from the
+* replica is here.
 Xw_sae SAE_N VSS cparasitic C=5f
-Xw_pch PCH_N VSS cparasitic C=10f
+Xw_pch PCH_N VSS cparasitic C=3f
 Xw_wlen WLEN VSS cparasitic C=5f
 Xw_rst RESET_N VSS cparasitic C=10f
 Xw_fast FAST VSS cparasitic C=3f

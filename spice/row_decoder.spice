@@ -44,21 +44,4 @@ XCPHI1 PHI1 VSS cparasitic C=4f
 XCPHI2 PHI2 VSS cparasitic C=4f
 XCPHI3 PHI3 VSS cparasitic C=4f
 
-* wordline wire; the replica wordlines copy this value
-XCWL0 WL0 VSS cparasitic C=5f
-XCWL1 WL1 VSS cparasitic C=5f
-XCWL2 WL2 VSS cparasitic C=5f
-XCWL3 WL3 VSS cparasitic C=5f
-XCWL4 WL4 VSS cparasitic C=5f
-XCWL5 WL5 VSS cparasitic C=5f
-XCWL6 WL6 VSS cparasitic C=5f
-XCWL7 WL7 VSS cparasitic C=5f
-XCWL8 WL8 VSS cparasitic C=5f
-XCWL9 WL9 VSS cparasitic C=5f
-XCWL10 WL10 VSS cparasitic C=5f
-XCWL11 WL11 VSS cparasitic C=5f
-XCWL12 WL12 VSS cparasitic C=5f
-XCWL13 WL13 VSS cparasitic C=5f
-XCWL14 WL14 VSS cparasitic C=5f
-XCWL15 WL15 VSS cparasitic C=5f
 .ends

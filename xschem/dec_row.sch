@@ -57,7 +57,7 @@ C {lab_pin.sym} 1220 -130 2 0 {name=l_MP5_20_-30 lab=VDD}
 C {lab_pin.sym} 1180 -100 0 0 {name=l_MP5_-20_0 lab=N3}
 C {lab_pin.sym} 1220 -70 2 0 {name=l_MP5_20_30 lab=WL}
 C {lab_pin.sym} 1220 -100 2 0 {name=l_MP5_20_0 lab=VDD}
-T {wordline driver: 16 cell gates of 0.15 x 1.5 um and 5 fF of wire} 1270 -110 0 0 0.2 0.2 {}
+T {wordline driver: 16 cell gates of 0.15 x 1.5 um and about 11 fF of drawn poly} 1270 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MN5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 2 0 {name=l_MN5_20_-30 lab=WL}
 C {lab_pin.sym} 1180 0 0 0 {name=l_MN5_-20_0 lab=N3}

@@ -55,7 +55,7 @@ Xarr WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N
 
 * routing between blocks, as in the top level
 Xw_sae SAE_N 0 cparasitic C=5f
-Xw_pch PCH_N 0 cparasitic C=10f
+Xw_pch PCH_N 0 cparasitic C=3f
 Xw_wlen WLEN 0 cparasitic C=5f
 Xw_rst RESET_N 0 cparasitic C=10f
 Xw_fast FAST 0 cparasitic C=3f

@@ -27,7 +27,7 @@ Xctrl CLK RESET_N VSS VSS VSS VSS FAST CA0 CA1 CA2 CA3 CAN0 CAN1 CAN2 CAN3 CFAST
 
 * routing as in the top level
 Xw_sae SAE_N VSS cparasitic C=5f
-Xw_pch PCH_N VSS cparasitic C=10f
+Xw_pch PCH_N VSS cparasitic C=3f
 Xw_wlen WLEN VSS cparasitic C=5f
 Xw_rst RESET_N VSS cparasitic C=10f
 
@@ -43,7 +43,6 @@ Xrow0 VDD PHI0 WL VDD VSS dec_row
 Xrow1 VSS PHI0 WLX1 VDD VSS dec_row
 Xrow2 VSS PHI0 WLX2 VDD VSS dec_row
 Xrow3 VSS PHI0 WLX3 VDD VSS dec_row
-Xw_wl WL VSS cparasitic C=5f
 
 * the array with row 0 selected; word 0 (0x55) discharges BLB in even bits and BL in odd bits
 Xarr WL VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS PCH_N
