@@ -467,10 +467,12 @@ long-decisions: build/requirements.stamp netlists layout model-run
 	$(PYTHON) scripts/long_decisions.py build/long/temp_-40 build/long/temp_125 \
 	  --model build/long/model_-40 build/long/model_125 | tee build/long/summary.txt
 
-# datasheet plots from the run folders of a whole sign-off run (make check leaves them in build/signoff/kousa)
+# datasheet plots from the run folders of a whole sign-off run (make check leaves them in build/signoff/kousa),
+# and the layout of sa_row and of the column stack from the built GDS
 PLOT_RUN ?= build/signoff/kousa
 plots: build/requirements.stamp layout
-	$(PYTHON) scripts/plots.py --run $(PLOT_RUN) --gds build/layout/sa_row.gds --out doc
+	$(PYTHON) scripts/plots.py --run $(PLOT_RUN) --gds build/layout/sa_row.gds --layouts build/layout --work build/plots \
+	  --out doc
 
 # LU.b and wide-metal spacing by our own script on each drawn cell; the layout target's rules write the GDS
 rules: $(patsubst %,build/layout/%.gds,$(DRAWN)) scripts/layout_rules.py

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the run folders of a sign-off run (signoff run or signoff sim)."""
+"""Datasheet plots from the run folders of a sign-off run (signoff run or signoff sim), and layout plots of the built GDS."""
 import argparse
 import re
 import subprocess
@@ -9,6 +9,7 @@ from pathlib import Path
 import matplotlib
 
 matplotlib.use("Agg")
+import klayout.db as db  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
@@ -173,18 +174,53 @@ def plot_model(spec, out):
     plt.close(fig)
 
 
-def plot_layout(gds, out):
+def plot_layout(gds, out, width=1200):
     script = Path(__file__).with_name("plot_layout.py")
-    result = subprocess.run(["klayout", "-zz", "-rd", f"gds={gds}", "-rd", f"png={out}", "-r", str(script)],
-                            capture_output=True, text=True)
+    result = subprocess.run(["klayout", "-zz", "-rd", f"gds={gds}", "-rd", f"png={out}", "-rd", f"width={width}",
+                             "-r", str(script)], capture_output=True, text=True)
     if result.returncode != 0 or not Path(out).is_file():
         raise PlotError(f"klayout could not plot {gds}: {result.stderr.strip()}")
+
+
+def read_cell(layout, gds, name):
+    if not Path(gds).is_file():
+        raise PlotError(f"missing {gds}")
+    layout.read(str(gds))
+    if not layout.has_cell(name):
+        raise PlotError(f"{gds} has no cell {name}")
+    return layout.cell(name)
+
+
+# sa_row, rom_array abutted above it and rt_column beside the array
+def stack_column(layouts, gds):
+    layout = db.Layout()
+    row = read_cell(layout, layouts / "sa_row.gds", "sa_row")
+    array = read_cell(layout, layouts / "rom_array.gds", "rom_array")
+    replica = read_cell(layout, layouts / "rt_column.gds", "rt_column")
+    row_box, array_box = row.dbbox(), array.dbbox()
+    array_at = db.DVector(0, row_box.top - array_box.bottom)
+    replica_at = array_at + db.DVector(array_box.right, array_box.bottom)
+
+    top = layout.create_cell("column_stack")
+    top.insert(db.DCellInstArray(row.cell_index(), db.DTrans()))
+    top.insert(db.DCellInstArray(array.cell_index(), db.DTrans(array_at)))
+    top.insert(db.DCellInstArray(replica.cell_index(), db.DTrans(replica_at)))
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(gds))
+
+
+def plot_column_stack(layouts, work, out):
+    gds = work / "column_stack.gds"
+    stack_column(layouts, gds)
+    plot_layout(gds, out, width=800)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", required=True, help="output folder of signoff run signoff/kousa.toml")
     parser.add_argument("--gds", default="build/layout/sa_row.gds")
+    parser.add_argument("--layouts", default="build/layout", help="folder of sa_row, rom_array and rt_column GDS")
+    parser.add_argument("--work", default="build/plots", help="folder for the assembled column stack GDS")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
     spec = Path(args.run) / "spec"
@@ -196,6 +232,7 @@ def main(argv=None):
         plot_offset(spec, out / "offset_histogram.png")
         plot_model(spec, out / "model_agreement.png")
         plot_layout(args.gds, out / "sa_row_layout.png")
+        plot_column_stack(Path(args.layouts), Path(args.work), out / "column_stack_layout.png")
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
