@@ -3,9 +3,9 @@
 .param speed = 1
 .param supply = {speed == 1 ? vdd_fast : vdd}
 
-* Budget of the enable delay: the replica's delay with seven pull-downs in fast mode and four in
-* low-voltage mode plus the read's access margin at ss_cold, rounded down: 0.74 + (4 - 3.22) = 1.52 ns
-* and 1.51 + (15 - 6.36) = 10.15 ns (doc/array_layout.rst).
+* Budget of the enable delay: the replica's delay at the mode's slowest point plus the read's access
+* margin there, rounded down. Fast mode at ss, 1.08 V, 125 C: 1.00 + (4 - 3.49) = 1.51 ns. Low-voltage
+* mode at ss_cold, 0.9 V: 1.50 + (15 - 6.36) = 10.14 ns.
 .param budget = {speed == 1 ? 1.5 : 10.1}
 
 .include ../build/sch/dec_row.spice
@@ -32,8 +32,6 @@ Vlow_voltage select1 0 {(1 - speed) * supply}
 Vfast select2 0 {speed * supply}
 Xrow1 select1 pre rwl1 vdd 0 dec_row
 Xrow2 select2 pre rwl2 vdd 0 dec_row
-Xw_rwl1 rwl1 0 cparasitic C=5f
-Xw_rwl2 rwl2 0 cparasitic C=5f
 
 Xcol rwl1 rwl2 rbl pch_n vdd 0 rt_column
 
