@@ -5,8 +5,8 @@
 
 * Budget of the enable delay: the replica's delay at the mode's slowest point plus the read's access
 * margin there, rounded down. Fast mode at ss, 1.08 V, 125 C: 1.00 + (4 - 3.49) = 1.51 ns. Low-voltage
-* mode at ss_cold, 0.9 V: 1.50 + (15 - 6.36) = 10.14 ns.
-.param budget = {speed == 1 ? 1.5 : 10.1}
+* mode at ss_cold, 0.9 V: 1.50 + (15 - 6.41) = 10.09 ns.
+.param budget = {speed == 1 ? 1.5 : 10.0}
 
 .include ../build/sch/dec_row.spice
 .include ../build/sch/sense_amp.spice

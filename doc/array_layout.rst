@@ -153,70 +153,54 @@ in these figures; the extracted devices carry them as areas and perimeters.
 Benches
 -------
 
-Both benches simulate the extracted cell (``parasitics = "c"``) with the schematic leaves of
-``build/sch`` around it, at the configuration's three corners. The figures below come from
-``signoff run signoff/column.toml -j 3`` on the tree of d3f7227, which ended in ``SIGNOFF PASS``.
+Both benches simulate the extracted cell (``parasitics = "c"``) with schematic leaves of ``build/sch``
+around it, at the configuration's three corners. The figures below come from ``signoff sim
+signoff/column.toml`` on the tree of 5906fc5, and the same runs of ``make check`` there.
 
-``bench/column.spice`` precharges rom_array, raises row 0 through the decoder's ``dec_row`` driver and
-5 fF of wire, and times each discharged bitline from 50 to 150 mV below its level at the wordline's
-VDD/2 crossing, as the cell was sized. Word 0 (0x55) discharges BLB of the even bits and BL of the odd
-ones. Two copies of the array run side by side: one into 10 fF a line, the decoder bench's estimate of
-the amplifier behind its open pass-gates, which the cell was sized into, and one into the idle
-amplifiers and output latches themselves. The row ``column_discharge`` holds all eight bits of the first
-copy at every corner between 300 and 1000 mV/ns, the cell's criterion of about 340 mV/ns at ss, 0.9 V,
--40 C and under 1 V/ns at ff, 1.32 V, 125 C.
+``bench/column.spice`` precharges rom_array, raises row 0 through the decoder's ``dec_row`` driver, and
+times each discharged bitline from 50 to 150 mV below its level at the wordline's VDD/2 crossing. Word 0
+(0x55) discharges BLB of the even bits and BL of the odd ones. The idle amplifiers (sense_amp schematic,
+SAE_N high) and the output latches hang on the bitlines as in the read, so the latch nodes follow the
+bitlines through the open pass-gates and the amplifiers' floating tail nodes take charge from both lines.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Slew into 10 fF (row)
-     - Slew into the idle amplifiers
-     - Drop of the other line, 10 fF / amplifiers
+     - Slew of the discharged lines
+     - Drop of the other line
    * - tt (1.2 V, 27 C)
-     - 831.4 to 831.5 mV/ns
-     - 407.2 to 407.8 mV/ns
-     - 2.3 / 34.8 mV
+     - 410.2 to 410.9 mV/ns
+     - 35.1 mV
    * - ss_cold (0.9 V, -40 C)
-     - 362.6 mV/ns
-     - 185.0 to 185.3 mV/ns
-     - 2.5 / 37.4 mV
+     - 186.4 to 186.7 mV/ns
+     - 37.9 mV
    * - ff_hot (1.32 V, 125 C)
-     - 949.0 to 949.1 mV/ns
-     - 437.2 to 437.9 mV/ns
-     - 4.2 / 35.8 mV
+     - 439.7 to 440.5 mV/ns
+     - 35.9 mV
+   * - ss, 1.08 V, 125 C
+     - 194.2 to 194.9 mV/ns
+     - not run
 
-The drawn array meets the criterion with 21% over the floor at ss_cold and 5.1% under the ceiling at
-ff_hot. The drop of the other line is its fall over the same time, worst of the eight pairs. Into the
-idle amplifiers the discharged line falls at about half the rate, and the other line falls by 35 to
-37 mV with it, against 2 to 4 mV on 10 fF. The amplifier's latch nodes follow the bitlines through the
-open pass-gates, and its tail node floats while SAE_N is high and falls with the lower side, so both
-lines give up charge to it. The criterion was set on the estimate, so the row holds it there. The read,
-which carries the extracted amplifiers, holds the access and the split on the real load, and the replica
-carries the same idle amplifier on RBL.
+A weaker cell slows the replica as much as the bitline, since both are the same cell, so the slew floor
+follows from the access. At ss, 1.08 V, 125 C, the slowest point of fast mode, the replica takes 1.00 ns
+from its wordline to SAE_N and the read leaves 0.51 ns of access margin (3.49 ns against 4 ns), so the
+cell may become 1.00 / 1.51 = 0.66 times as strong, and the slew at ss_cold may fall from 186 to about
+123 mV/ns. The row ``column_discharge`` holds every discharged line at least 120 mV/ns at all three
+corners.
 
-``bench/replica_column.spice`` drives one replica wordline through ``dec_row`` and 5 fF of wire, RWL1 in
-low-voltage mode and RWL2 in fast mode, with the other held low by its own driver, so the two replica
-wordlines are exclusive. RBL carries the idle amplifier input and output latch that
-replica_timing hangs on it, and the enable detector ``rt_enable``, the restore detector ``rt_restore``
-and ``rt_done``. SAE_N drives eight amplifiers, 25 fF of wire across them (sa_row's extraction) and 5 fF
-from the replica (``spice/kousa.spice``). The enable delay is from the driven wordline at VDD/2 to SAE_N
-at VDD/2.
+``bench/replica_column.spice`` drives one replica wordline through ``dec_row``, RWL1 in low-voltage mode
+and RWL2 in fast mode, while the other row driver holds its line low. RBL carries the idle amplifier input
+and output latch that replica_timing hangs on it, and the enable detector ``rt_enable``, the restore
+detector ``rt_restore`` and ``rt_done``. SAE_N drives eight amplifiers, 25 fF of wire across them (sa_row's
+extraction) and 5 fF from the replica (``spice/kousa.spice``). The enable delay runs from the driven
+wordline at VDD/2 to SAE_N at VDD/2.
 
-The replica may take its present delay plus the read's access margin at the slowest corner of its mode:
-
-- Fast mode, ss_cold at 1.08 V: the read's access is 3.22 ns and CLK to wordline 1.78 ns
-  (``doc/datasheet.rst``, sign-off run on 2927ccf). This bench with both wordlines driven, the seven
-  pull-downs that replica_timing gives fast mode today, reads 0.74 ns, which leaves 0.70 ns from SAE_N to
-  DOUT. The replica may then take 4 - 1.78 - 0.70 = 1.52 ns. At ss, 1.08 V, 125 C the same sum is
-  1.03 + (4 - 3.49) = 1.54 ns.
-- Low-voltage mode, ss_cold at 0.9 V: access 6.36 ns, and RWL1 alone reads 1.51 ns here, so the replica
-  may take 1.51 + (15 - 6.36) = 10.15 ns. The read in low-voltage mode at 125 C was not run.
-
-The budgets are 1.5 and 10.1 ns, rounded down. They differ by mode, so the bench prints the slack of its
-mode, the budget less the delay, and the row ``enable_delay`` holds it at least 0 in both modes at every
-corner. The bench models the read's SAE_N load with schematic amplifiers rather than the extracted row,
-so the 0.74 ns is this bench's figure and not the read's own.
+The replica may take its delay at the slowest point of its mode plus the read's access margin there.
+In fast mode that is 1.00 + (4 - 3.49) = 1.51 ns at ss, 1.08 V, 125 C, and in low-voltage mode
+1.50 + (15 - 6.41) = 10.09 ns at ss_cold, 0.9 V. The budgets are 1.5 and 10.0 ns. The bench prints the
+slack of its mode, the budget less the delay, and the row ``enable_delay`` holds it at least 0 in both
+modes at every corner, and ``enable_delay_fast_ss_hot`` at ss, 1.08 V, 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -225,19 +209,14 @@ so the 0.74 ns is this bench's figure and not the read's own.
      - Fast mode, RWL2 alone
      - Low-voltage mode, RWL1 alone
    * - tt (1.2 V, 27 C)
-     - 1.021 ns (slack 0.48 ns)
-     - 0.821 ns (slack 9.28 ns)
+     - 0.567 ns (slack 0.93 ns)
+     - 0.815 ns (slack 9.19 ns)
    * - ss_cold (1.08 / 0.9 V, -40 C)
-     - 1.236 ns (slack 0.26 ns)
-     - 1.511 ns (slack 8.59 ns)
+     - 0.722 ns (slack 0.78 ns)
+     - 1.497 ns (slack 8.50 ns)
    * - ff_hot (1.32 V, 125 C)
-     - 1.134 ns (slack 0.37 ns)
-     - 0.887 ns (slack 9.21 ns)
-
-The present rt_column has three pull-downs on RWL2 (rows 9, 11 and 13), so fast mode reads slower than
-low-voltage mode here until the column with seven pull-downs on RWL2 is drawn. With both wordlines driven,
-seven pull-downs, fast mode reads 0.58 ns at tt, 0.74 ns at ss_cold and 0.59 ns at ff_hot. At ss,
-1.08 V, 125 C, which is no corner of this configuration, RWL2 alone reads 1.88 ns, over the budget, and
-both wordlines 1.03 ns. These figures come from copies of the sign-off run's decks with both wordlines
-driven, and from ``signoff sim signoff/column.toml replica_column --corner ss_cold --at temp=125 --at
-speed=1`` and its copy, all on d3f7227; the copies are not in the repository.
+     - 0.573 ns (slack 0.93 ns)
+     - 0.881 ns (slack 9.12 ns)
+   * - ss, 1.08 V, 125 C
+     - 1.004 ns (slack 0.50 ns)
+     - not held

@@ -53,9 +53,10 @@ Operation
 A read starts at the rising CLK edge. rom_ctrl registers the address and the mode, and the replica
 timing's start flop raises WLEN and ends the precharge. The row decoder raises the selected wordline,
 and the contacted cell of each column pair discharges one bitline. The replica column, loaded like a real
-one and pulled down by 7 cells in fast mode or 4 in low-voltage mode, crosses its detector threshold after
-the time a real bitline needs to develop its split. SAE_N then falls, the amplifiers resolve, and the
-output latches drive DOUT. When the replica has recharged to 90% of VDD, the cycle ends and the next edge
+one, has a wordline for each mode, and only the mode's own rises: it pulls the replica bitline down
+through 7 cells in fast mode or 4 in low-voltage mode, so the replica crosses its detector threshold
+after the time a real bitline needs to develop its split. SAE_N then falls, the amplifiers resolve, and
+the output latches drive DOUT. When the replica has recharged to 90% of VDD, the cycle ends and the next edge
 can come.
 
 ::
@@ -75,8 +76,9 @@ can come.
              |<- access ->|
              |<------------ least period ------------>|
 
-PCH_N is the active-low precharge. It rises at the start of a read, and falls again once the amplifiers
-have fired, which also ends the wordline. SAE_N stays low until the replica bitline has recharged.
+PCH_N is the active-low precharge. It rises at the start of a read. SAE_N ends the wordline as it falls,
+so the losing bitline stops near the split, and PCH_N falls again once the start flop is reset and the
+replica wordline is low. SAE_N stays low until the replica bitline has recharged.
 
 A and SPEED can change right at the rising edge, so the pins need no hold time. The flow times them
 arriving half a period before the rising edge, as the benches drive them, and meets that with slack to
@@ -89,7 +91,7 @@ read.
 .. image:: read_ss_cold_lv.png
 
 The plot shows the read of word 5 after word 10 at ss_cold, 0.9 V, low-voltage mode, from the read bench
-of the sign-off run (extracted sense-amplifier row).
+of the sign-off run (extracted array, replica column and sense-amplifier row).
 
 Conditions of use
 -----------------
@@ -165,31 +167,31 @@ the distance to the limit as a share of the limit.
      - 0 wrong bits
      - 0 over 21 reads in each mode at tt
      -
-     - extracted row
+     - extracted array, column and row
      - read
    * - function_corners
      - 0 wrong bits
      - 0 over 21 reads at all five corners in both modes
      -
-     - extracted row
+     - extracted array, column and row
      - read
    * - access_fast
      - at most 4 ns
-     - 3.22 ns at ss_cold, 1.08 V (2.09 ns at tt)
+     - 3.24 ns at ss_cold, 1.08 V (2.10 ns at tt)
      - 19%
-     - extracted row
+     - extracted array, column and row
      - read
    * - access_lv
      - at most 15 ns
-     - 6.36 ns at ss_cold, 0.9 V (2.32 ns at tt)
-     - 58%
-     - extracted row
+     - 6.41 ns at ss_cold, 0.9 V (2.34 ns at tt)
+     - 57%
+     - extracted array, column and row
      - read
    * - split
      - at least 80 mV
-     - 141 mV at sf_cold, fast mode (183 mV in low-voltage mode)
-     - 76%
-     - extracted row
+     - 147 mV at sf_cold, fast mode (191 mV in low-voltage mode)
+     - 83%
+     - extracted array, column and row
      - read
    * - offset_sigma
      - at most 10 mV
@@ -205,21 +207,21 @@ the distance to the limit as a share of the limit.
      - coupling
    * - energy
      - at most 3 pJ
-     - 2.85 pJ per access at tt, 1.2 V, fast mode
-     - 5.0%
-     - extracted row
+     - 2.72 pJ per access at tt, 1.2 V, fast mode
+     - 9.5%
+     - extracted array, column and row
      - read
    * - model_agreement
      - at most 10%
-     - 2.56% at ss_cold, low-voltage mode
-     - 74%
-     - model against extracted row
+     - 2.78% at ss_cold, low-voltage mode
+     - 72%
+     - model against extracted blocks
      - model
    * - standby_leakage (stretch)
      - at most 2 uA
-     - 6.49 uA at ff_hot, 1.32 V, 125 C, unmet
-     - -224%
-     - extracted row
+     - 6.55 uA at ff_hot, 1.32 V, 125 C, unmet
+     - -228%
+     - extracted array, column and row
      - standby
    * - wrong_decisions (stretch)
      - reported
@@ -250,31 +252,31 @@ The project holds rows of its own besides, in the same run.
      - at most 4 ns
      - 3.49 ns at ss, 1.08 V, 125 C
      - 13%
-     - extracted row
+     - extracted array, column and row
      - read
    * - split_fast_ss_hot
      - at least 80 mV
-     - 132 mV at ss, 1.08 V, 125 C
-     - 65%
-     - extracted row
+     - 138 mV at ss, 1.08 V, 125 C
+     - 72%
+     - extracted array, column and row
      - read
    * - model_agreement_fast_ss_hot
      - at most 10%
-     - 0.94% at ss, 1.08 V, 125 C
-     - 91%
-     - model against extracted row
+     - 0.81% at ss, 1.08 V, 125 C
+     - 92%
+     - model against extracted blocks
      - model
    * - model_agreement_less_dec
      - at most 10%
-     - 4.48% at ss_cold, low-voltage mode (1.91% at tt, fast mode)
-     - 55%
-     - model against extracted row
+     - 4.09% at ss_cold, low-voltage mode (1.83% at tt, fast mode)
+     - 59%
+     - model against extracted blocks
      - model
    * - model_agreement_less_dec_fast_ss_hot
      - at most 10%
-     - 1.97% at ss, 1.08 V, 125 C
-     - 80%
-     - model against extracted row
+     - 1.63% at ss, 1.08 V, 125 C
+     - 84%
+     - model against extracted blocks
      - model
    * - offset_margin
      - at most 20 mV
@@ -322,27 +324,34 @@ The project holds rows of its own besides, in the same run.
      - 0 wrong bits
      - 0 over 21 reads of the walking-bit image in each mode at tt
      -
-     - extracted row
+     - extracted array, column and row
      - read_walking
    * - power_up
      - 0 wrong bits
      - 0 for words 0, 5 and 10 after a supply ramp from 0 V with RST_N low, ss_cold, 0.9 V (first access
-       6.24 ns)
+       6.28 ns)
      -
-     - extracted row
+     - extracted array, column and row
      - power_up
+   * - energy_target (stretch)
+     - at most 2.25 pJ
+     - 2.72 pJ per access at tt, 1.2 V, fast mode, unmet
+     - -21%
+     - extracted array, column and row
+     - read
 
 In fast mode the slow process is slower at 125 C than at -40 C, so access, split and the model are also
 held there. The model's t_dec is the same simulation of CLK to wordline as the read's, so the rows on the
 access less t_dec hold the part that the model predicts from the replica, sense and output blocks on
 its own. The offset margin is the offset mean's magnitude plus three sigma, against the 25 mV decision
-input less 5 mV. It is the thinnest row besides the energy, with 1.2 mV to spare at ff_hot. At 1.32 V
+input less 5 mV. It is the thinnest row, with 1.2 mV to spare at ff_hot. At 1.32 V
 and -40 C, on the fast and skewed process, it comes within 1.9 and 2.4 mV of its limit, and that point
 lies inside the range but at none of the five corners, so it is a row of its own. The order rows hold the technique on the
 drawing, and the held-output rows hold a DOUT that keeps its bit while an amplifier resolves (see
 `Sense amplifier`_). The fast process at 1.32 V and -40 C gives the shortest order gap, and mismatch
 moves it, so that point is held over 16 fixed-seed samples. The short offset row is the one that the
-planted latch fault reruns.
+planted latch fault reruns. The energy target is the project's aim of 25% under the 3 pJ limit. It is a
+stretch row that gates nothing, and it is unmet (see `Read energy`_).
 
 By corner, the read gives:
 
@@ -356,46 +365,98 @@ By corner, the read gives:
      - Split, low-voltage
      - CLK to wordline, fast
    * - tt (1.2 V, 27 C)
-     - 2.09 ns
-     - 2.32 ns
-     - 153 mV
-     - 228 mV
+     - 2.10 ns
+     - 2.34 ns
+     - 159 mV
+     - 235 mV
      - 1.09 ns
    * - ss_cold (1.08 / 0.9 V, -40 C)
-     - 3.22 ns
-     - 6.36 ns
-     - 146 mV
-     - 193 mV
-     - 1.78 ns
+     - 3.24 ns
+     - 6.41 ns
+     - 153 mV
+     - 203 mV
+     - 1.79 ns
    * - sf_cold (1.08 / 0.9 V, -40 C)
-     - 2.54 ns
-     - 4.65 ns
-     - 141 mV
-     - 183 mV
-     - 1.39 ns
+     - 2.56 ns
+     - 4.69 ns
+     - 147 mV
+     - 191 mV
+     - 1.40 ns
    * - fs_hot (1.08 / 0.9 V, 125 C)
-     - 2.76 ns
-     - 4.45 ns
-     - 142 mV
-     - 186 mV
-     - 1.39 ns
+     - 2.78 ns
+     - 4.47 ns
+     - 148 mV
+     - 194 mV
+     - 1.40 ns
    * - ff_hot (1.32 V, 125 C)
-     - 1.66 ns
-     - 1.94 ns
-     - 164 mV
-     - 255 mV
-     - 0.77 ns
+     - 1.67 ns
+     - 1.96 ns
+     - 168 mV
+     - 264 mV
+     - 0.78 ns
    * - ss at 125 C (1.08 V)
      - 3.49 ns
      - not run
-     - 132 mV
+     - 138 mV
      - not run
-     - 1.74 ns
+     - 1.75 ns
 
 .. image:: access_split_corners.png
 
-The energy per access is 2.22 pJ at ss_cold and 3.90 pJ at ff_hot in fast mode. The specification's row
-is at tt only.
+Read energy
+-----------
+
+A read in fast mode takes 2.72 pJ at tt (1.2 V, 27 C), against the specification's 3 pJ there, 2.11 pJ at
+ss_cold and 3.73 pJ at ff_hot (read bench of the sign-off run), and 3.38 pJ at ff, 1.32 V, -40 C, where
+it is highest in the range. ``make energy-split`` runs a copy of the read bench with an ammeter on each
+block's supply and takes each block's energy over the 16 in-order reads, as the read bench takes the
+total (extracted array, replica column and amplifier row, tree of 127b090, which differs from the
+sign-off tree in benches and documents only):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt, 1.2 V, 27 C
+     - ff, 1.32 V, -40 C
+   * - rom_ctrl (seven kit flops and five hold buffers)
+     - 0.268 pJ
+     - 0.337 pJ
+   * - row_decoder with the wordline
+     - 0.168 pJ
+     - 0.213 pJ
+   * - rom_array with the precharge and equaliser
+     - 0.480 pJ
+     - 0.591 pJ
+   * - replica_timing with rt_column, driving SAE_N and PCH_N
+     - 0.784 pJ
+     - 0.984 pJ
+   * - sa_row
+     - 0.756 pJ
+     - 0.948 pJ
+   * - out_row with its 20 fF loads
+     - 0.260 pJ
+     - 0.305 pJ
+   * - total
+     - 2.716 pJ
+     - 3.379 pJ
+
+Most of the energy is the amplifier row's. Each amplifier charges its ENSAI node (about 20 fF of drawn
+wiring besides the tail's gate and MPI1's drain) and the pass-gate gates on ENSAII, the replica drives
+SAE_N into eight 6 um MPI1 gates, and the latch node that loses is restored from the precharged bitline
+through its pass-gate, which is most of the array's share. Those are set by the offset (the latch area),
+by the order of the tail against MP5 and by the drawing of the row. Only the mode's replica wordline
+rises, and the wordlines end at sense enable, so a fast read switches the selected wordline and one
+replica wordline. The project's target of 2.25 pJ, a quarter under the limit, is a stretch row and is
+unmet; ``doc/failures.rst`` gives the attempts.
+
+Ending the wordline at enable leaves the rest of the cycle as it was. The replica block bench at the
+five corners and the two passive ones, in both modes (extracted array and column, tree of 5906fc5),
+shows the enable latch holding SAE_N low until the restore, with a second read following in every run,
+the restore detector letting SAE_N rise with the replica bitline at 93 to 99% of VDD, and PCH_N falling
+0.57 to 2.02 ns after ENSAII has risen, so the precharge comes back only once the pass-gates are off.
+The amplifier's order rows are on the order bench, which has no wordline, and the read at every corner
+reads 0 wrong bits with DOUT checked again just before the next edge.
 
 Sense amplifier
 ---------------
@@ -551,34 +612,48 @@ copy's pass-gates, so its VS-to-turn-off time is not given for the copy.
 Standby current
 ---------------
 
-With the clock stopped after a read, the whole read path draws 6.49 uA at ff_hot (1.32 V, 125 C), from
+With the clock stopped after a read, the whole read path draws 6.55 uA at ff_hot (1.32 V, 125 C), from
 the transient of the standby bench. The specification's stretch row asks for 2 uA, so that row is unmet.
 It gates nothing and is listed as unmet in ``signoff/pending``. The table splits the current by block,
 from the operating point with RST_N low and one ammeter on each block's supply (``make standby-blocks``,
-ff_hot, extracted amplifier row, tree of 2927ccf). The operating point sums to 6.24 uA, 4% below the
-transient.
+ff_hot, extracted array, replica column and amplifier row, tree of 127b090). The operating point sums to
+6.29 uA, 4% below the transient. The last column says what cutting each block's share would cost.
 
 .. list-table::
    :header-rows: 1
+   :widths: 22 12 66
 
    * - Block
      - Current at ff_hot
+     - Cost of a cut
    * - rom_array (256 cells, precharge and equalise)
      - 2.25 uA
+     - The bitlines stay precharged on 128 contacted cells (the split by device was not run). A weaker
+       cell slows the replica with the bitline and spends the 0.51 ns of fast-mode access margin at ss,
+       125 C. Precharge off while idle would put a bitline restore ahead of every read's wordline.
    * - row_decoder
      - 1.32 uA
-   * - replica_timing
-     - 0.96 uA
+     - The 16 wordline drivers hold their lines low with a 4 um PMOS off in each. A narrower last stage
+       slows the rise of 16 gates and 11 fF of poly, and CLK to wordline with it.
+   * - replica_timing (logic and rt_column)
+     - 1.02 uA
+     - Copies of the predecode gate, the row drivers, the WLEN delay and the start flop, which must match
+       the real path to track it.
    * - sa_row (extracted)
      - 0.65 uA
+     - The tail, MPI1 and the latch, sized for the order and the offset.
    * - rom_ctrl
      - 0.74 uA
+     - Seven kit flops and five hold buffers; the buffers carry the hold margin of A and SPEED.
    * - out_row
      - 0.33 uA
+     - The 2 um output drivers, sized for 20 fF.
    * - total
-     - 6.24 uA
+     - 6.29 uA
+     -
 
-The array and the row decoder draw more than half of it.
+No cut was found that costs no row, so none was taken. The array and the row decoder draw more than
+half of the current.
 
 Logic
 -----
@@ -651,150 +726,150 @@ rate below.
      - ngspice CPU
    * - tt
      - fast, 1.2 V
-     - 2.090 ns
-     - 2.111 ns
-     - 0.97%
-     - 1.91%
-     - 154.8 mV
-     - 155.5 mV
+     - 2.104 ns
+     - 2.125 ns
+     - 1.01%
+     - 1.83%
+     - 160.8 mV
+     - 164.7 mV
      - 0.26, 5.81 mV
      - 8.7e-06
-     - 240 s
+     - 255 s
    * - tt
      - low-voltage, 1.2 V
-     - 2.326 ns
-     - 2.342 ns
-     - 0.72%
-     - 1.31%
-     - 228.4 mV
-     - 229.7 mV
+     - 2.338 ns
+     - 2.354 ns
+     - 0.68%
+     - 1.32%
+     - 237.3 mV
+     - 242.8 mV
      - 0.26, 5.81 mV
      - 8.7e-06
-     - 262 s
+     - 272 s
    * - ss_cold
      - fast, 1.08 V
-     - 3.225 ns
-     - 3.276 ns
-     - 1.58%
-     - 3.79%
-     - 146.8 mV
-     - 147.3 mV
+     - 3.242 ns
+     - 3.287 ns
+     - 1.38%
+     - 3.42%
+     - 153.4 mV
+     - 157.0 mV
      - 0.14, 5.62 mV
      - 4.4e-06
-     - 220 s
+     - 237 s
    * - ss_cold
      - low-voltage, 0.9 V
-     - 6.314 ns
-     - 6.475 ns
-     - 2.56%
-     - 4.48%
-     - 191.6 mV
-     - 193.2 mV
+     - 6.342 ns
+     - 6.518 ns
+     - 2.78%
+     - 4.09%
+     - 202.2 mV
+     - 208.4 mV
      - 0.14, 5.43 mV
      - 2.1e-06
-     - 214 s
+     - 234 s
    * - sf_cold
      - fast, 1.08 V
-     - 2.543 ns
-     - 2.580 ns
-     - 1.44%
-     - 3.16%
-     - 142.0 mV
-     - 142.9 mV
+     - 2.559 ns
+     - 2.594 ns
+     - 1.34%
+     - 2.79%
+     - 148.2 mV
+     - 151.3 mV
      - 0.14, 5.63 mV
      - 4.5e-06
-     - 237 s
+     - 255 s
    * - sf_cold
      - low-voltage, 0.9 V
-     - 4.638 ns
-     - 4.738 ns
-     - 2.15%
-     - 4.19%
-     - 182.1 mV
-     - 183.3 mV
+     - 4.669 ns
+     - 4.763 ns
+     - 2.01%
+     - 3.74%
+     - 190.0 mV
+     - 195.0 mV
      - 0.14, 5.57 mV
      - 3.7e-06
-     - 229 s
+     - 248 s
    * - fs_hot
      - fast, 1.08 V
-     - 2.770 ns
-     - 2.782 ns
-     - 0.46%
-     - 1.02%
-     - 143.1 mV
-     - 143.9 mV
+     - 2.784 ns
+     - 2.795 ns
+     - 0.40%
+     - 0.83%
+     - 148.4 mV
+     - 152.0 mV
      - 0.33, 5.74 mV
      - 6.9e-06
-     - 233 s
+     - 238 s
    * - fs_hot
      - low-voltage, 0.9 V
-     - 4.448 ns
-     - 4.463 ns
-     - 0.32%
-     - 0.82%
-     - 185.5 mV
-     - 186.7 mV
+     - 4.473 ns
+     - 4.485 ns
+     - 0.26%
+     - 0.74%
+     - 192.8 mV
+     - 198.0 mV
      - 0.29, 5.58 mV
      - 3.9e-06
-     - 232 s
+     - 237 s
    * - ff_hot
      - fast, 1.32 V
-     - 1.655 ns
-     - 1.660 ns
-     - 0.26%
-     - 0.49%
-     - 164.3 mV
-     - 165.2 mV
+     - 1.669 ns
+     - 1.670 ns
+     - 0.10%
+     - 0.19%
+     - 169.1 mV
+     - 172.6 mV
      - 0.57, 6.09 mV
      - 2.2e-05
-     - 234 s
+     - 251 s
    * - ff_hot
      - low-voltage, 1.32 V
-     - 1.943 ns
-     - 1.943 ns
+     - 1.958 ns
+     - 1.957 ns
      - 0.04%
      - 0.06%
-     - 257.2 mV
-     - 257.8 mV
+     - 264.9 mV
+     - 269.3 mV
      - 0.57, 6.09 mV
      - 2.2e-05
-     - 253 s
+     - 272 s
    * - ss at 125 C
      - fast, 1.08 V
-     - 3.486 ns
-     - 3.519 ns
-     - 0.94%
-     - 1.97%
-     - 133.0 mV
-     - 133.6 mV
+     - 3.497 ns
+     - 3.526 ns
+     - 0.81%
+     - 1.63%
+     - 138.1 mV
+     - 141.1 mV
      - 0.25, 5.66 mV
      - 5.0e-06
-     - 232 s
+     - 235 s
    * - ff at -40 C
      - low-voltage, 1.32 V
-     - 1.495 ns
-     - 1.506 ns
-     - 0.71%
-     - 1.35%
-     - 256.5 mV
-     - 257.8 mV
+     - 1.509 ns
+     - 1.518 ns
+     - 0.66%
+     - 1.26%
+     - 265.9 mV
+     - 271.5 mV
      - 0.29, 5.93 mV
      - 1.3e-05
-     - 283 s
+     - 280 s
    * - sf at 1.32 V
      - low-voltage, 1.32 V
-     - 1.832 ns
-     - 1.848 ns
-     - 0.87%
-     - 1.75%
-     - 241.6 mV
-     - 243.2 mV
+     - 1.844 ns
+     - 1.855 ns
+     - 0.64%
+     - 1.34%
+     - 250.3 mV
+     - 255.8 mV
      - 0.20, 5.81 mV
      - 8.7e-06
-     - 290 s
+     - 285 s
 
-The last two lines are the runs of offset_margin_high_cold, at -40 C. The error stays below 2.6% against
-the specification's 10%, and below 4.5% on the access less t_dec. The model's t_dec comes from the
+The last two lines are the runs of offset_margin_high_cold, at -40 C. The error stays below 2.8% against
+the specification's 10%, and below 4.1% on the access less t_dec. The model's t_dec comes from the
 decoder deck, which runs rom_ctrl, replica_timing for WLEN, the row decoder and the array, with sa_row
 idle and out_row held in reset, on the read's words: it is the same simulation of CLK to wordline as the
 read's, so it is not a prediction, and the error on the access less t_dec is the error on what the model
@@ -851,20 +926,26 @@ Plots
 
 .. image:: sa_row_layout.png
 
+.. image:: column_stack_layout.png
+
 The plots are made by ``make plots`` (``scripts/plots.py``) from the run folders of the sign-off run
-below, and the layout from the GDS that its build drew.
+below, and the layouts from the GDS that its build drew. The second layout is sa_row with rom_array
+abutted above it and rt_column beside the array.
 
 Sign-off run
 ------------
 
-The figures of this datasheet that name no other run come from ``make check`` on the tree of 2927ccf,
-built from an empty ``build/`` on 2026-12-26. It built every netlist, the layout of sa_row and the routed
-rom_ctrl from source, ran 307 pytest cases and the project's LU.b, wide-metal and wiring-balance checks,
-and then ``signoff run`` on each configuration. The plots were drawn from its run folders, and the layout
-from the GDS that its build drew. ``signoff/kousa.toml`` ended in ``SIGNOFF PASS``: every row of the
-specification was measured, every binding row and every row of the project's own (28 of 28) was met, and
-its four planted faults were caught. The standby stretch row is printed as missed and gates nothing.
-``signoff/sense_row.toml`` ended in ``SIGNOFF PASS`` (0 DRC errors, LVS match, resolve time of the
-extracted row within 1 ns at tt, ss_cold and ff_hot) and caught its layout fault (substrate ties left
-out). ``signoff/pending`` lists what stays open: the standby stretch row and the replica slew ratio of
-DR-3, a design criterion of the project's own. The README gives the time that CI takes.
+The figures of this datasheet that name no other run come from ``make check`` on the tree of 5906fc5.
+It built every netlist, the layouts of sa_row, the two arrays and the replica column, and the routed
+rom_ctrl from source, ran 310 pytest cases and the project's LU.b, wide-metal and wiring-balance checks,
+and then ``signoff run`` on each configuration. The plots were drawn from its run folders, and the
+layouts from the GDS that its build drew. ``signoff/kousa.toml`` ended in ``SIGNOFF PASS``: every row of
+the specification was measured, every binding row and every row of the project's own (28 of 28) was met,
+and its four planted faults were caught. The standby and energy-target stretch rows are printed as missed
+and gate nothing. ``signoff/sense_row.toml`` ended in ``SIGNOFF PASS`` (0 DRC errors, LVS match, resolve
+time of the extracted row within 1 ns at tt, ss_cold and ff_hot) and caught its layout fault (substrate
+ties left out). ``signoff/column.toml`` ended in ``SIGNOFF PASS`` (0 DRC errors and LVS match on both
+arrays and the replica column, the column discharge and the replica's enable delay) and caught its
+layout fault (the array drawn with each word's bits reversed). ``signoff/pending`` lists what stays open:
+the standby and energy-target stretch rows and the replica slew ratio of DR-3, a design criterion of the
+project's own. The README gives the time that CI takes.

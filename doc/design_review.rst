@@ -11,7 +11,9 @@ test or run that covers it. Each figure names its bench or recorded run and its 
 schematic, the extracted amplifier row (with rom_ctrl routed and the other blocks as schematics), or the
 model. The recorded runs quoted in DR-6 (but its case at ss and 125 C), DR-7 and DR-10 were made on the
 first drawing of the row, before R4-1 to R4-3 changed it, and were not run again. Those of DR-1, DR-3,
-DR-4, R2-1, R3-5, R4-8 and R4-11 were run again on the present tree (R5-9).
+DR-4, R2-1, R3-5, R4-8 and R4-11 were run again on the balanced row (R5-9). Once the array and the replica
+column were drawn, with the replica's wordlines made exclusive and the wordlines ended at sense enable,
+DR-3, DR-5, DR-6 and DR-11 were run again on the extracted array, column and row.
 
 .. list-table::
    :header-rows: 1
@@ -58,15 +60,21 @@ DR-4, R2-1, R3-5, R4-8 and R4-11 were run again on the present tree (R5-9).
      - The replica bitline carries a real column's junctions and wire, the column precharge device, an idle
        sense_amp and an out_latch on its latch nodes.
      - Now: the split row in CI at every corner in both modes. Recorded block run (``make slew-ratio``,
-       slew_ratio bench, extracted sa_row, other blocks schematic, tree of 2927ccf) of column pair 0 of
-       rom_array with sa_row and out_row beside replica_timing. From each wordline at VDD/2 to SAE_N at
-       VDD/2 the replica falls 3.10, 3.39 and 3.44 times as fast as the real bitline in low-voltage mode
-       at tt, ss_cold and sf_cold (N_LV = 4), and 5.16, 5.32 and 5.38 times in fast mode (N_FAST = 7),
-       14 to 26% below N. Up to the replica's VDD/2 crossing the ratios are 3.37, 3.92 and 3.72, and
-       6.05, 6.58 and 6.34, within 10% of N at ss_cold and sf_cold in both modes but 14 to 16% low at
-       tt. These are misses against the plan's N within 10%, kept in ``signoff/pending``. The replica is
-       slower than N real columns, so the split is more than the replica swing over N, and the same runs
-       read 145 to 232 mV.
+       slew_ratio bench, extracted array, replica column and sa_row, replica logic schematic, tree of
+       5906fc5) of column pair 0 of rom_array with sa_row and out_row beside replica_timing. From each
+       wordline at VDD/2 to SAE_N at VDD/2 the replica falls 2.87, 3.07 and 3.16 times as fast as the real
+       bitline in low-voltage mode at tt, ss_cold and sf_cold (N_LV = 4), and 4.75, 4.84 and 4.93 times in
+       fast mode (N_FAST = 7), 21 to 32% below N. Up to the replica's VDD/2 crossing the ratios are 3.11,
+       3.57 and 3.41, and 5.53, 5.97 and 5.78, 11 to 22% below N. Before the array and the column were
+       drawn the whole-development ratios were 14 to 26% below N (tree of 2927ccf). These miss the plan's
+       N within 10% and stay in ``signoff/pending``. The miss is on the safe side of the failing case:
+       the replica carries its detectors and four more drains than a column, and by SAE_N it has fallen
+       nearly to VSS (1.06 to 1.10 V of swing in fast mode), where its cells carry less current, so it
+       fires later than N real columns would and the split is larger than the replica's swing over N.
+       The ratio moves by 2% over the three corners in fast mode and 5% in low-voltage mode, so the split
+       tracks, and the same runs read 154 to 246 mV. The split rows hold it at every corner and at ss,
+       1.08 V, 125 C (at least 138 mV in the sign-off run), and ``make crossings`` reads it at the
+       crossings. Matching N would take load off RBL and bring the split down towards the swing over N.
    * - DR-4
      - medium
      - SAE_N returned high at half restore and MN6 on SAE_N reopened the pass-gates before the tail was off,
@@ -87,7 +95,8 @@ DR-4, R2-1, R3-5, R4-8 and R4-11 were run again on the present tree (R5-9).
        made SAE_N high during a read.
      - NAND3 and NAND2 predecode each with an inverter, so every predecoded line is active high. The
        detector gives SAE and an inverting driver gives SAE_N, which falls to fire.
-     - Now: the wordline check of DR-1 and the energy row at tt.
+     - Now: the wordline check of DR-1 and the energy row at tt. ``make energy-split`` splits the read's
+       energy by block supply (datasheet, section Read energy).
    * - DR-6
      - medium
      - A CLK edge before the self-timed cycle ends loads a new address while WLEN is high.
@@ -154,20 +163,23 @@ DR-4, R2-1, R3-5, R4-8 and R4-11 were run again on the present tree (R5-9).
    * - DR-11
      - medium
      - Replica wordlines with two or three gates fire early and shrink the split.
-     - Each replica wordline has a copy of the predecode gate and the row driver, 16 cell gates and the
-       wordline wire.
-     - Now: the replica block bench compares the replica and real wordline edges (within 1.5% at tt and
-       ss_cold).
+     - Each replica wordline has a copy of the predecode gate and the row driver and 16 cell gates, drawn
+       in rt_column with about 16 fF of wiring against a real wordline's 11 fF. Only the mode's replica
+       wordline rises.
+     - Now: the replica block bench prints the replica wordline's lag behind the selected wordline at
+       VDD/2, 2.7 to 13.2 ps at the five corners and the two passive ones in both modes (replica bench,
+       extracted array and column, tree of 5906fc5).
    * - DR-12
      - medium
      - A planted fault caught only by a read row would add 80 CPU minutes.
      - Each planted fault aims at a short row (coupling, offset, the LU.b check, the logic bench).
-     - Now: five faults in CI, each on a short row: ``pass_gates_on_ensai`` (coupling_fraction, five
+     - Now: six faults in CI, each on a short row: ``pass_gates_on_ensai`` (coupling_fraction, five
        coupling runs), ``latch_minimum_size`` (offset_sigma_short, ten offset runs at tt, 0.9 V, -40 C,
        R4-14), ``data_lines_crossed`` (function_walking, two reads at tt, R4-11), ``no_substrate_ties``
-       (the project's LU.b check, seconds) and ``reset_rising`` (the reset synchroniser clocked on the
-       rising edge, logic_bench, two Icarus runs of under a second; 12 failed checks on a patched copy,
-       logic bench notes). Their time is in the CI timing of the README. ``make fault-latch-model`` shows
+       (the project's LU.b check, seconds), ``array_bits_reversed`` (the array script reading each word
+       from its top bit, LVS of rom_array in ``signoff/column.toml``, seconds) and ``reset_rising`` (the
+       reset synchroniser clocked on the rising edge, logic_bench, two Icarus runs of under a second; 12
+       failed checks on a patched copy, logic bench notes). Their time is in the CI timing of the README. ``make fault-latch-model`` shows
        the latch fault moving the model's seeded wrong decisions at 25 mV (R4-8).
    * - R2-1
      - medium

@@ -456,3 +456,68 @@ same at ff, 1.32 V, -40 C (331 against 327 mV). MP5 is now 0.7 by 0.13 um. The b
 holds the order gap at ff, 1.32 V, -40 C over 16 samples. The offset margin at 1.32 V and -40 C, between the
 corners, came within 0.5 mV of its limit with MP5 at 0.15 um (model bench, fast and skewed process), so
 that point is an own row too.
+
+Wordline poly as wide as the gate
+---------------------------------
+
+The first drawing of rom_array ran each wordline across the array in poly 1.5 um wide, the cell's gate
+length. Extracted, WL0 carried 18.4 fF of wiring against the 5 fF that the row decoder's schematic had
+estimated, and each replica wordline about 21 fF, and the read at tt in fast mode took 2.93 pJ, 2.4%
+under the 3 pJ limit (``make energy-split``, tree of d88b8ae). Between the cells the poly is now 0.3 um
+wide, the narrowest line that still takes a contact. WL0 carries 10.9 fF and its 190 squares of
+silicided poly about 1.3 kOhm, which puts the far cell 26 ps behind the near one at tt (an RC ladder with
+the row driver, not kept). The benches extract capacitance only, so they do not see that lag.
+
+Read energy short of its target
+-------------------------------
+
+The project aims the read energy 25% under the 3 pJ limit, at 2.25 pJ at tt, 1.2 V, fast mode. With the
+array and the replica column drawn it read 2.93 pJ. Split by block supply (``make energy-split``), most
+of it lies in the amplifier row and the replica, not in the array:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tree
+     - Change
+     - Energy at tt
+   * - d88b8ae
+     - array and replica column drawn, wordlines 1.5 um wide
+     - 2.93 pJ
+   * - copy of d88b8ae
+     - wordlines ended at sense enable (WLEN gated by SAE_N)
+     - 2.89 pJ
+   * - copy of d88b8ae with the replica logic of 127b090, its column a schematic with the drawn wiring as estimates
+     - and only the mode's replica wordline rises
+     - 2.73 pJ
+   * - 127b090
+     - and the drawn column with exclusive wordlines, wordline poly 0.3 um between cells
+     - 2.72 pJ
+
+Ending the wordline at sense enable saves little at tt, because the wordline fell only a few hundred
+picoseconds after SAE_N there, but the losing bitline now stops near the split at every corner. Raising
+only the mode's replica wordline saves a whole wordline's switching in fast mode (0.16 pJ). A probe deck
+of the replica with one supply for each group of devices (tt, fast mode, before the drawing, not kept)
+showed 0.25 pJ in its two wordlines, 0.20 pJ in driving SAE_N to the eight amplifiers, 0.14 pJ in the
+WLEN delay, 0.10 pJ in the start flop and 0.08 pJ in PCH_N.
+
+The rest is the amplifier row's own: its 0.76 pJ is mostly the ENSAI node of each amplifier (about
+20 fF of drawn wiring, the tail's gate and MPI1's drain), the pass-gate gates on ENSAII, and SAE_N into
+MPI1's 6 um gate, which the replica pays. The latch node that loses is restored through its pass-gate
+from the precharged bitline, about 0.3 pJ of the array's 0.48 pJ. These are set by the offset (the latch
+area), the order of the tail against MP5 and the drawn ENSAI wiring, so the target would need a new
+amplifier row. The read takes 2.72 pJ (9.5% under the limit), and the target stays a stretch row,
+unmet, in ``signoff/pending``.
+
+Column discharge criterion set on an estimate
+---------------------------------------------
+
+The cell was sized for about 340 mV/ns at ss, 0.9 V, -40 C and under 1 V/ns at ff_hot into a bitline
+loaded with 10 fF, the decoder bench's estimate of the amplifier behind its open pass-gates, and the
+cell's schematic gave that figure as the slew into a loaded bitline. The drawn array with the idle
+amplifiers and output latches on its bitlines slews 186 mV/ns at ss_cold and 440 mV/ns at ff_hot
+(column bench, tree of 5906fc5): the latch nodes follow the bitlines through the open pass-gates, and
+the floating tail node takes charge from both lines. The first cut of the column bench held its row on
+the 10 fF copy. The row now holds the drawn array with the amplifiers on it, against a floor taken from
+the access budget, and the cell's schematic gives the drawn column's figures. The read had always
+carried the real load, so no access or split figure changes.

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {narrow and long: about 340 mV/ns into a loaded bitline at ss, 0.9 V, -40 C and under 1 V/ns at ff, 1.32 V, 125 C} 60 -20 0 0 0.2 0.2 {}
+T {narrow and long, so a bitline with its amplifier attached falls at about 186 mV/ns at ss, 0.9 V, -40 C and 440 mV/ns at ff, 1.32 V, 125 C (column bench)} 60 -20 0 0 0.2 0.2 {}
 N 20 -50 20 -30 {lab=BL}
 N 20 30 20 50 {lab=VSS}
 N -40 0 -20 0 {lab=WL}

@@ -28,47 +28,51 @@ levels. A SPEED pin selects fast mode (1.08 to 1.32 V, fewer cells of developmen
 
 ## Results
 
-The datasheet (`doc/datasheet.rst`) gives every row with its corner, margin and run. The read, offset,
-decisions, order, power-up, standby and model benches simulate the drawn sense-amplifier row as extracted
-from its layout (wiring capacitance, `parasitics = "c"`) and rom_ctrl as routed by the OpenROAD flow with
-its extracted wire loads; every other block is a schematic with estimated wire loads. The coupling bench
+The datasheet (`doc/datasheet.rst`) gives every row with its corner, margin and run. The read, power-up,
+standby and model benches simulate the drawn array, replica column and sense-amplifier row as extracted
+from their layouts (wiring capacitance, `parasitics = "c"`), and rom_ctrl as routed by the OpenROAD flow
+with its extracted wire loads. The offset, decisions and order benches simulate the extracted
+sense-amplifier row with out_row. The row decoder, the replica logic and out_row are still schematics
+with estimated wire loads. The coupling bench
 simulates the sense_amp schematic, as the specification sets it, with the drawn row's wiring as its
 estimates, coupling capacitors included. The drawn row passes the kit's DRC and LVS in `signoff run
 signoff/sense_row.toml`, and in every amplifier each net couples to DL as its mirror couples to DLB
 within 0.02 fF (`make balance`, `doc/layout.rst`).
 
 `signoff run signoff/column.toml` checks DRC and LVS of the drawn array, its walking-bit copy and the
-replica column, and holds two rows on the extracted array and column with schematic leaves around them:
-the column discharge, 362.6 to 949.1 mV/ns against 300 to 1000 mV/ns over its three corners, and the
-replica's enable delay, wordline to SAE_N, against its share of the access in each mode, with 0.26 ns to
-spare at ss_cold in fast mode (`doc/array_layout.rst`, run on d3f7227).
+replica column, and holds rows on the extracted array and column with schematic leaves around them: the
+column discharge with the amplifier row on the bitlines, 186 to 441 mV/ns against at least 120 mV/ns over
+its three corners, and the replica's enable delay, wordline to SAE_N, against its share of the access in
+each mode, with 0.50 ns to spare at ss, 1.08 V, 125 C in fast mode (`doc/array_layout.rst`). Its planted
+fault, an array script that reads each word from its top bit, fails LVS of rom_array.
 
 <img src="doc/sa_row_layout.png" alt="sa_row as drawn" width="52%"> <img src="doc/column_stack_layout.png" alt="sa_row with rom_array above it and rt_column beside the array" width="40%">
 
 sa_row as drawn (left) and the column stack (right): sa_row with rom_array abutted above it and rt_column
-beside the array, plotted by `make plots` from the GDS that `make layout` built at 5d025b1 and d3f7227.
+beside the array, plotted by `make plots` from the GDS that `make layout` builds from the layout scripts
+of 5d025b1 (sa_row) and 787a707 (array and column).
 
-The figures below come from the `signoff run` of `make check` on the tree of 2927ccf (see Runtime).
+The figures below come from the `signoff run` of `make check` on the tree of 5906fc5 (see Runtime).
 
 | Row | Limit | Typical (tt) | Worst corner | Level | Run |
 |---|---|---|---|---|---|
-| function_typical, function_corners | 0 wrong bits | 0 in both modes | 0 at all five corners in both modes | extracted row | read |
-| access_fast | at most 4 ns | 2.09 ns | 3.22 ns at ss_cold, 1.08 V | extracted row | read |
-| access_lv | at most 15 ns | 2.32 ns | 6.36 ns at ss_cold, 0.9 V | extracted row | read |
-| split | at least 80 mV | 153 mV fast, 228 mV low-voltage | 141 mV at sf_cold, fast mode | extracted row | read |
+| function_typical, function_corners | 0 wrong bits | 0 in both modes | 0 at all five corners in both modes | extracted array, column and row | read |
+| access_fast | at most 4 ns | 2.10 ns | 3.24 ns at ss_cold, 1.08 V | extracted array, column and row | read |
+| access_lv | at most 15 ns | 2.34 ns | 6.41 ns at ss_cold, 0.9 V | extracted array, column and row | read |
+| split | at least 80 mV | 159 mV fast, 235 mV low-voltage | 147 mV at sf_cold, fast mode | extracted array, column and row | read |
 | offset_sigma | at most 10 mV | 4.94 mV at -40 C, 4.87 mV at 125 C (0.9 V, 50 samples) | only typical process | extracted row | offset |
 | coupling_fraction | at least 90% | 805% (0.9 V, -40 C) | 676% at sf (0.9 V, -40 C) | schematic | coupling |
-| energy | at most 3 pJ | 2.85 pJ per access (1.2 V, fast mode) | only typical | extracted row | read |
-| model_agreement | at most 10% | 0.97% fast, 0.72% low-voltage | 2.56% at ss_cold, low-voltage mode | model against extracted row | model |
+| energy | at most 3 pJ | 2.72 pJ per access (1.2 V, fast mode) | only typical | extracted array, column and row | read |
+| model_agreement | at most 10% | 1.01% fast, 0.68% low-voltage | 2.78% at ss_cold, low-voltage mode | model against extracted blocks | model |
 | logic_bench, logic_reset | 0 | 0 failed checks, 0 unknown outputs | no corner | RTL in Icarus | logic |
 | flow_setup, flow_hold, flow_violations | at least 0 ns, 0 | | 0.177 ns setup (slow), 0.132 ns hold (fast), 0 violations | routed rom_ctrl | flow |
-| standby_leakage (stretch) | at most 2 uA | | 6.49 uA at ff_hot, 1.32 V, 125 C, unmet | extracted row | standby |
+| standby_leakage (stretch) | at most 2 uA | | 6.55 uA at ff_hot, 1.32 V, 125 C, unmet | extracted array, column and row | standby |
 | wrong_decisions (stretch) | reported | 0 wrong in 100 samples of eight decisions at -40 C and at 125 C (0.9 V, 25 mV) | only typical process | extracted row | decisions |
-| access_fast_ss_hot (own) | at most 4 ns | | 3.49 ns at ss, 1.08 V, 125 C | extracted row | read |
-| split_fast_ss_hot (own) | at least 80 mV | | 132 mV at ss, 1.08 V, 125 C | extracted row | read |
-| model_agreement_fast_ss_hot (own) | at most 10% | | 0.94% at ss, 1.08 V, 125 C | model against extracted row | model |
-| model_agreement_less_dec (own) | at most 10% | 1.91% fast, 1.31% low-voltage | 4.48% at ss_cold, low-voltage mode | model against extracted row | model |
-| model_agreement_less_dec_fast_ss_hot (own) | at most 10% | | 1.97% at ss, 1.08 V, 125 C | model against extracted row | model |
+| access_fast_ss_hot (own) | at most 4 ns | | 3.49 ns at ss, 1.08 V, 125 C | extracted array, column and row | read |
+| split_fast_ss_hot (own) | at least 80 mV | | 138 mV at ss, 1.08 V, 125 C | extracted array, column and row | read |
+| model_agreement_fast_ss_hot (own) | at most 10% | | 0.81% at ss, 1.08 V, 125 C | model against extracted blocks | model |
+| model_agreement_less_dec (own) | at most 10% | 1.83% fast, 1.32% low-voltage | 4.09% at ss_cold, low-voltage mode | model against extracted blocks | model |
+| model_agreement_less_dec_fast_ss_hot (own) | at most 10% | | 1.63% at ss, 1.08 V, 125 C | model against extracted blocks | model |
 | offset_margin (own) | at most 20 mV | 17.7 mV | 18.8 mV at ff_hot (mean 0.57 mV, sigma 6.09 mV) | extracted row | model |
 | offset_margin_high_cold (own) | at most 20 mV | | 18.1 mV at ff, 1.32 V, -40 C (mean 0.29 mV, sigma 5.93 mV); 17.6 mV at sf | extracted row | model |
 | order_vs_lead (own) | at least 50 ps | 86.4 ps | 71.9 ps at ff_hot | extracted row | order |
@@ -76,11 +80,14 @@ The figures below come from the `signoff run` of `make check` on the tree of 292
 | dout_held (own) | at most 10% of VDD | 0.0028% | 0.0081% at ff_hot | extracted row | order |
 | dout_held_ff_cold (own) | at most 10% of VDD | | 0.0054% at ff, 1.32 V, -40 C (16 samples) | extracted row | order |
 | offset_sigma_short (own) | at most 10 mV | 4.37 mV (0.9 V, -40 C, 10 samples) | only typical process | extracted row | offset |
-| function_walking (own) | 0 wrong bits | 0 in both modes (walking-bit image) | only typical | extracted row | read_walking |
-| power_up (own) | 0 wrong bits | | 0 at ss_cold, 0.9 V, words 0, 5 and 10 after a supply ramp with RST_N low (first access 6.24 ns) | extracted row | power_up |
+| function_walking (own) | 0 wrong bits | 0 in both modes (walking-bit image) | only typical | extracted array, column and row | read_walking |
+| power_up (own) | 0 wrong bits | | 0 at ss_cold, 0.9 V, words 0, 5 and 10 after a supply ramp with RST_N low (first access 6.28 ns) | extracted array, column and row | power_up |
+| energy_target (own, stretch) | at most 2.25 pJ | 2.72 pJ per access (1.2 V, fast mode), unmet | only typical | extracted array, column and row | read |
 
-The energy has 5.0% of margin. rom_ctrl is routed without the stock flow's clock tree and port buffers,
-which would take the read past the 3 pJ limit (`doc/flow.rst`).
+The energy has 9.5% of margin, short of the project's target of 25% (2.25 pJ), which is a stretch row
+listed in `signoff/pending`. The amplifier row and the replica's drive of SAE_N take most of a read
+(datasheet, section Read energy). rom_ctrl is routed without the stock flow's clock tree and port
+buffers, which added 0.27 pJ to a read in its first routing (`doc/failures.rst`).
 
 The order rows time the technique on the drawing: on amplifier 0 of the extracted row at 25 mV, VS falls
 below 10% of VDD 71.9 to 152.5 ps before the earlier of the two pass-gates turns off, over the five
@@ -144,12 +151,13 @@ The recorded runs stay outside CI and run the benches through `bench/records.tom
 |---|---|---|---|
 | `make min-period` | least clock period at ss_cold and sf_cold in both modes and at ss 125 C in fast mode; `MIN_PERIOD_CASES="--case ss_cold,1,125"` runs one case | 103 min, 22 min for one case | the case at ss 125 C on c2f3aa6, the rest on the first drawing of the row |
 | `make crossings` | each block's shortest bench, the order bench among them, at ss 125 C, ff -40 C, sf 1.32 V -40 C, ff 0.9 V 125 C and the passive corners on tt | 32 min | 2927ccf |
-| `make slew-ratio` | replica and real bitline slews against N, tt, ss_cold and sf_cold, both modes | 2 min | 2927ccf |
+| `make slew-ratio` | replica and real bitline slews against N, tt, ss_cold and sf_cold, both modes | 2 min | 5906fc5 |
 | `make latch-restore` | out_latch trip points at every corner in both modes and at ff, 1.32 V, -40 C, and the higher latch node after SAE_N rises in the read at sf_cold, both modes | 8 min | e5ab898 |
 | `make reset-release` | reads with RST_N released 0 ps to 1 ns before the first falling CLK edge, ss_cold | 22 min | the first drawing of the row |
 | `make offset-passgate` | offset sigma, extracted as in CI, and on a copied schematic with mismatch on every device and on the pass-gates only | 57 min | the first drawing of the row |
 | `make long-decisions` | 20,000 decisions at 25 mV on the extracted row (decisions bench, 1250 seeds at -40 and at 125 C, tt, 0.9 V) and the model's prediction beside them | 102 min | 2927ccf |
-| `make standby-blocks` | standby current of each block at ff_hot, operating point with RST_N low | under 1 min | 2927ccf |
+| `make standby-blocks` | standby current of each block at ff_hot, operating point with RST_N low | under 1 min | 127b090 |
+| `make energy-split` | energy of a read by block supply, 16 reads in fast mode at tt and at ff, 1.32 V, -40 C | 15 min | 127b090 |
 | `make wlen-margin` | WLEN margin over the address path of the replica's kit flop and of the routed rom_ctrl, ss in fast mode at -40 and 125 C | 4 min | 2927ccf |
 | `make offset-states` | offset of amplifier 0 with out_row holding 0 and holding 1, tt, 0.9 V, -40 and 125 C, 50 samples each | 29 min | 2927ccf |
 | `make lean-offset` | offset of amplifier 0 without mismatch, with 0.1 fF more from DL to each net that `make balance` weighs in turn, tt, 0.9 V, -40 C | 4 min | 5d025b1 |
