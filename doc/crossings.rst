@@ -41,10 +41,12 @@ only, since that is slower than ss_cold in fast mode.
 Results
 -------
 
-These runs were made on the tree of 2927ccf (``make crossings``). The offset, order and read benches
-simulate the extracted sense-amplifier row. The decoder bench has no amplifier, and the replica, sense
-path and coupling benches use the sense_amp schematic with the drawn row's wire loads. Every other block
-is a schematic. Where a block bench runs in both modes, the figures are given as low-voltage / fast. The
+These runs were made on the tree of 5906fc5 (``make crossings``), with the array and the replica column
+drawn. The offset, order and read benches simulate the extracted sense-amplifier row, and the decoder,
+replica and read benches the extracted array and replica column. The replica, sense path and coupling
+benches use the sense_amp schematic with the drawn row's wire loads. Every other block is a schematic.
+The sense path, coupling, offset and order benches hold neither the array nor the replica, and read the
+same figures as on the tree of 2927ccf. Where a block bench runs in both modes, the figures are given as low-voltage / fast. The
 decoder bench is judged on its wrong-wordline and wrong-bit counts, the replica bench on both of its
 reads resolving with a positive WLEN slack (the R2-1 margin of three buffer delays beyond 30%), and the
 sense path bench on its DOUT errors. The coupling, offset, order and read benches are judged on the rows
@@ -61,74 +63,74 @@ of the specification and the project's own.
      - Run
    * - decoder
      - ss at 125 C
-     - 0 wrong wordlines, 0 wrong bits. WLEN to wordline 0.72 / 0.45 ns, largest glitch 0.9 / 1.5
-       mV, bitline slew 220 / 342 mV/ns, restore 0.66 / 0.46 ns.
+     - 0 wrong wordlines, 0 wrong bits. WLEN to wordline 0.73 / 0.46 ns, largest glitch 2.1 / 2.4
+       mV, bitline slew 249 / 387 mV/ns, restore 0.65 / 0.44 ns.
      - yes
      - ss_hot/blocks
    * - decoder
      - ff at -40 C
-     - 0 wrong wordlines, 0 wrong bits. WLEN to wordline 0.19 ns, glitch 2.8 mV, slew 1467 mV/ns,
-       restore 0.18 ns (both modes at 1.32 V).
+     - 0 wrong wordlines, 0 wrong bits. WLEN to wordline 0.19 ns, glitch 3.6 mV, slew 1582 mV/ns,
+       restore 0.17 ns (both modes at 1.32 V).
      - yes
      - ff_cold/blocks
    * - decoder
      - sf, 1.32 V, -40 C
-     - 0 wrong wordlines, 0 wrong bits. WLEN to wordline 0.22 ns, glitch 2.3 mV, slew 1018 mV/ns,
-       restore 0.22 ns (both modes at 1.32 V).
+     - 0 wrong wordlines, 0 wrong bits. WLEN to wordline 0.22 ns, glitch 3.2 mV, slew 1128 mV/ns,
+       restore 0.21 ns (both modes at 1.32 V).
      - yes
      - sf_high_cold/blocks
    * - decoder
      - ff, low supply, 125 C
-     - 0 wrong wordlines, 0 wrong bits. WLEN to wordline 0.41 / 0.29 ns, glitch 3.0 / 4.8 mV, slew
-       424 / 608 mV/ns, restore 0.36 / 0.27 ns.
+     - 0 wrong wordlines, 0 wrong bits. WLEN to wordline 0.42 / 0.30 ns, glitch 3.1 / 4.5 mV, slew
+       457 / 655 mV/ns, restore 0.36 / 0.26 ns.
      - yes
      - ff_low_hot/blocks
    * - decoder
      - passives wcs
-     - 0 wrong wordlines, 0 wrong bits. WLEN to wordline 0.28 ns, glitch 1.8 mV, slew 703 mV/ns,
-       restore 0.31 ns.
+     - 0 wrong wordlines, 0 wrong bits. WLEN to wordline 0.29 ns, glitch 2.7 mV, slew 797 mV/ns,
+       restore 0.29 ns.
      - yes
      - tt_rc_wcs/blocks
    * - decoder
      - passives bcs
-     - 0 wrong wordlines, 0 wrong bits. WLEN to wordline 0.28 ns, glitch 2.1 mV, slew 835 mV/ns,
+     - 0 wrong wordlines, 0 wrong bits. WLEN to wordline 0.29 ns, glitch 2.7 mV, slew 898 mV/ns,
        restore 0.27 ns.
      - yes
      - tt_rc_bcs/blocks
    * - replica
      - ss at 125 C
-     - Both reads resolve. Split 133 / 117 mV, WLEN slack 0.19 / 0.11 ns, replica at 97.0 / 95.7% of
-       VDD when SAE_N rises, ENSAII to PCH_N 3.03 / 1.93 ns, cycle 10.1 / 6.22 ns.
+     - Both reads resolve. Split 139 / 129 mV, WLEN slack 0.20 / 0.11 ns, replica at 97.3 / 96.1% of
+       VDD when SAE_N rises, ENSAII to PCH_N 1.81 / 1.15 ns, cycle 8.85 / 5.41 ns.
      - yes
      - ss_hot/blocks
    * - replica
      - ff at -40 C
-     - Both reads resolve. Split 235 / 157 mV, WLEN slack 43 / 43 ps, restore 93.0 / 93.0%, ENSAII
-       to PCH_N 0.80 / 0.79 ns, cycle 2.60 / 2.46 ns.
+     - Both reads resolve. Split 257 / 173 mV, WLEN slack 46 / 46 ps, restore 93.5 / 93.6%, ENSAII
+       to PCH_N 0.49 / 0.48 ns, cycle 2.29 / 2.14 ns.
      - yes
      - ff_cold/blocks
    * - replica
      - sf, 1.32 V, -40 C
-     - Both reads resolve. Split 217 / 143 mV, WLEN slack 48 / 49 ps, restore 95.2 / 95.2%, ENSAII
-       to PCH_N 0.96 / 0.96 ns, cycle 3.16 / 2.98 ns.
+     - Both reads resolve. Split 237 / 159 mV, WLEN slack 52 / 51 ps, restore 95.6 / 95.6%, ENSAII
+       to PCH_N 0.58 / 0.57 ns, cycle 2.78 / 2.59 ns.
      - yes
      - sf_high_cold/blocks
    * - replica
      - ff, low supply, 125 C
-     - Both reads resolve. Split 161 / 123 mV, WLEN slack 103 / 66 ps, restore 94.7 / 93.7%, ENSAII
-       to PCH_N 1.74 / 1.25 ns, cycle 5.78 / 3.97 ns.
+     - Both reads resolve. Split 176 / 135 mV, WLEN slack 107 / 69 ps, restore 95.1 / 94.3%, ENSAII
+       to PCH_N 1.07 / 0.76 ns, cycle 5.12 / 3.48 ns.
      - yes
      - ff_low_hot/blocks
    * - replica
      - passives wcs
-     - Both reads resolve. Split 204 / 136 mV, WLEN slack 68 / 68 ps, restore 93.9 / 93.9%, ENSAII
-       to PCH_N 1.21 / 1.21 ns, cycle 4.05 / 3.82 ns.
+     - Both reads resolve. Split 223 / 150 mV, WLEN slack 71 / 71 ps, restore 94.5 / 94.6%, ENSAII
+       to PCH_N 0.73 / 0.72 ns, cycle 3.55 / 3.31 ns.
      - yes
      - tt_rc_wcs/blocks
    * - replica
      - passives bcs
-     - Both reads resolve. Split 209 / 139 mV, WLEN slack 69 / 69 ps, restore 94.5 / 94.6%, ENSAII
-       to PCH_N 1.21 / 1.20 ns, cycle 3.97 / 3.75 ns.
+     - Both reads resolve. Split 229 / 154 mV, WLEN slack 72 / 72 ps, restore 94.9 / 95.0%, ENSAII
+       to PCH_N 0.74 / 0.72 ns, cycle 3.51 / 3.28 ns.
      - yes
      - tt_rc_bcs/blocks
    * - sense_path
@@ -257,7 +259,7 @@ of the specification and the project's own.
      - tt_rc_bcs/order
    * - read, fast mode
      - ss at 125 C
-     - 0 wrong bits, access 3.49 ns (at most 4 ns), split 132 mV (at least 80 mV), energy 2.28 pJ.
+     - 0 wrong bits, access 3.49 ns (at most 4 ns), split 138 mV (at least 80 mV), energy 2.17 pJ.
      - yes
      - ss_hot/read
 
@@ -270,7 +272,9 @@ The offset margin of the model bench is not among these benches: it came within 
 the model bench in low-voltage mode (``signoff sim signoff/kousa.toml model``, same tree) reads
 17.2 mV at ff, 0.9 V, 125 C, 16.8 mV at ss, 0.9 V, 125 C and 18.0 mV at ss, 1.32 V, 125 C. The coupling fraction at
 ff, 0.9 V and 125 C is 549%, the lowest of all, though far above its 90%. The WLEN slack at ff and -40 C
-is 43 ps, close to the 40 ps that the replica timing leaves at ff_hot.
+is 46 ps, close to the 40 ps that the replica timing leaves at ff_hot. With the wordlines ended at sense
+enable, the precharge comes back sooner after the pass-gates turn off, 0.48 ns at ff and -40 C in fast
+mode against 0.80 ns before, and the cycle is 0.3 to 0.9 ns shorter.
 
 Running it
 ----------
@@ -284,9 +288,8 @@ build/crossings/NAME/GROUP`` for the decoder and replica benches in both modes, 
 coupling benches, the offset bench with ``--samples 10`` and the order bench in both modes at each
 crossing, then the read bench at ss and 125 C in fast mode. The fast mode's supply of a crossing goes
 only to the benches that have a mode. The runs and logs are under ``build/crossings``. The passive
-corners are the corners ``tt_rc_wcs`` and ``tt_rc_bcs`` of ``bench/records.toml``. All of it took
-32 CPU minutes, on three processes that shared the eight cores with other recorded runs (37 minutes of
-wall time).
+corners are the corners ``tt_rc_wcs`` and ``tt_rc_bcs`` of ``bench/records.toml``. On the tree of
+5906fc5 it took 14 minutes of wall time on three processes, beside the minimum-period runs.
 
 A first run of the target, on the schematic of the amplifier before its loads came from the drawn row,
 stopped at once at ff, 0.9 V and 125 C, because the fast mode's supply override reached benches that have

@@ -9,11 +9,14 @@ SPEED pin selects a fast mode for 1.08 V and above, or a low-voltage mode with a
 for 0.9 V and above. The content is set by the contact mask (``rom/image.hex``). It is programmed with
 0x55 in even words and 0xAA in odd words for sign-off.
 
-Figures below come from three levels, named in every table. "Extracted row" means a transistor run with
-the sense-amplifier row extracted from its layout, rom_ctrl routed with its extracted wire loads, and
-every other block a schematic with estimated wire loads. "Schematic" means the sense_amp schematic with
-the drawn row's wiring as its loads and coupling capacitors. "Model" means the real-number model. Unless a row says otherwise, figures
-come from the sign-off run named in `Sign-off run`_.
+Figures below come from four levels, named in every table. "Extracted array, column and row" means a
+transistor run with rom_array, the replica column and the sense-amplifier row extracted from their
+layouts, rom_ctrl routed with its extracted wire loads, and the row decoder, the replica logic and
+out_row as schematics with estimated wire loads. "Extracted row" means the same for a bench that holds
+only the sense-amplifier row and out_row. "Schematic" means the sense_amp schematic with the drawn row's
+wiring as its loads and coupling capacitors. "Model" means the real-number model, whose parameters come
+from block runs of the extracted blocks. Unless a row says otherwise, figures come from the sign-off run
+named in `Sign-off run`_.
 
 Pins
 ----
@@ -108,16 +111,16 @@ Conditions of use
      - 1
      - 1.08 to 1.32 V
      - -40 to 125 C
-     - 7.59 ns (ss, 1.08 V, 125 C)
+     - 6.72 ns (ss, 1.08 V, 125 C)
    * - low-voltage
      - 0
      - 0.9 to 1.32 V
      - -40 to 125 C
-     - 13.00 ns (ss_cold, 0.9 V)
+     - 11.50 ns (ss_cold, 0.9 V)
 
 The least period is the shortest clock period at which every read of the read bench is right and the
-split stays at least 80 mV, found by bisection on the transistor read with the extracted amplifier row
-(``make min-period``). By corner it is:
+split stays at least 80 mV, found by bisection on the transistor read with the extracted array, replica
+column and amplifier row (``make min-period``, tree of 5906fc5). By corner it is:
 
 .. list-table::
    :header-rows: 1
@@ -126,24 +129,17 @@ split stays at least 80 mV, found by bisection on the transistor read with the e
      - Fast mode (1.08 V)
      - Low-voltage mode (0.9 V)
    * - ss, -40 C
-     - 7.05 ns
-     - 13.00 ns
+     - 6.17 ns
+     - 11.50 ns
    * - ss, 125 C
-     - 7.59 ns
+     - 6.72 ns
      - not run
    * - sf, -40 C
-     - 5.52 ns
-     - 9.50 ns
+     - 4.86 ns
+     - 8.25 ns
 
-The tt, fs_hot and ff_hot corners were not run, and are faster than ss. The fast-mode figure at ss and
-125 C, which sets the fast mode's least period, was run again on the routed rom_ctrl, the balanced
-amplifier row and the present out_latch (``make min-period MIN_PERIOD_CASES="--case ss_cold,1,125"``,
-tree of c2f3aa6): 7.59 ns again, with 7.48 ns failing on its split (35 mV, 0 wrong bits). The other
-four figures were made on the synthesised rom_ctrl and the first drawing of the row
-(``doc/min_period.rst``) and were not run again. The routed block moves CLK to WLEN by less than
-0.05 ns at ss_cold in fast mode and adds 0.02 ns to the address path (``doc/flow.rst``), while the least
-period is set by the recovery of the bitlines and the replica, so we expect them to hold within the
-bisection's step. We clock the benches at 10 ns in fast mode and 20 ns in low-voltage mode.
+The tt, fs_hot and ff_hot corners were not run, and are faster than ss. The runs are in
+``doc/min_period.rst``. We clock the benches at 10 ns in fast mode and 20 ns in low-voltage mode.
 
 Electrical characteristics
 --------------------------

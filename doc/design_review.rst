@@ -9,8 +9,8 @@ tests added R4-1 to R4-15, and a review of the balanced row, the model and the t
 R5-10. R5-11 came from the runs at the crossings that followed. The table keeps each finding with the fix that went into the design and the
 test or run that covers it. Each figure names its bench or recorded run and its level: the sense_amp
 schematic, the extracted amplifier row (with rom_ctrl routed and the other blocks as schematics), or the
-model. The recorded runs quoted in DR-6 (but its case at ss and 125 C), DR-7 and DR-10 were made on the
-first drawing of the row, before R4-1 to R4-3 changed it, and were not run again. Those of DR-1, DR-3,
+model. The recorded runs quoted in DR-7 and DR-10 were made on the first drawing of the row, before R4-1
+to R4-3 changed it, and were not run again. Those of DR-1, DR-3,
 DR-4, R2-1, R3-5, R4-8 and R4-11 were run again on the balanced row (R5-9). Once the array and the replica
 column were drawn, with the replica's wordlines made exclusive and the wordlines ended at sense enable,
 DR-3, DR-5, DR-6 and DR-11 were run again on the extracted array, column and row.
@@ -33,10 +33,10 @@ DR-3, DR-5, DR-6 and DR-11 were run again on the extracted array, column and row
        VDD/2, another wordline passes 0.25 VDD, or SAE_N does not pulse exactly once. The read order ends
        with 15, 0, 10, 5 and 7. The array generator writes the word-to-row map the post checks.
      - Now: pytest cases of the read post with a wrong wordline, an extra wordline and swapped ADDR[3:2]
-       lines. A recorded read (``make fault-predecode``, tt, fast mode, extracted row) on a copy with the
-       PHI1 and PHI2 predecode lines swapped reported 88 wrong bits (eleven accesses of words 4 to 11, each
-       counted as eight) with every other figure equal to the clean read (2.09 ns, 153 mV, 2.85 pJ, tree
-       of 2927ccf, 323 s of CPU). The first run of this target made only the netlists in its copy, so sa_row fell back
+       lines. A recorded read (``make fault-predecode``, tt, fast mode, extracted array, column and row) on
+       a copy with the PHI1 and PHI2 predecode lines swapped reported 88 wrong bits (eleven accesses of
+       words 4 to 11, each counted as eight) with every other figure equal to the clean read (2.10 ns,
+       159 mV, 2.72 pJ, tree of 5906fc5, 230 s of CPU). The first run of this target made only the netlists in its copy, so sa_row fell back
        to its LVS netlist with no wiring; the copy now builds the layout (R4-12).
    * - DR-2
      - high
@@ -68,10 +68,10 @@ DR-3, DR-5, DR-6 and DR-11 were run again on the extracted array, column and row
        3.57 and 3.41, and 5.53, 5.97 and 5.78, 11 to 22% below N. Before the array and the column were
        drawn the whole-development ratios were 14 to 26% below N (tree of 2927ccf). These miss the plan's
        N within 10% and stay in ``signoff/pending``. The miss is on the safe side of the failing case:
-       the replica carries its detectors and four more drains than a column, and by SAE_N it has fallen
+       the replica carries its detectors and three more drains than a column, and by SAE_N it has fallen
        nearly to VSS (1.06 to 1.10 V of swing in fast mode), where its cells carry less current, so it
        fires later than N real columns would and the split is larger than the replica's swing over N.
-       The ratio moves by 2% over the three corners in fast mode and 5% in low-voltage mode, so the split
+       The ratio moves by 4% over the three corners in fast mode and 10% in low-voltage mode, so the split
        tracks, and the same runs read 154 to 246 mV. The split rows hold it at every corner and at ss,
        1.08 V, 125 C (at least 138 mV in the sign-off run), and ``make crossings`` reads it at the
        crossings. Matching N would take load off RBL and bring the split down towards the swing over N.
@@ -84,8 +84,9 @@ DR-3, DR-5, DR-6 and DR-11 were run again on the extracted array, column and row
      - Now: the read post checks DOUT again 50 ps before the next edge. The replica block bench prints the
        replica level when SAE_N rises (95 to 99% of VDD at tt, ss_cold, sf_cold and ff_hot). Recorded read
        at sf_cold (``make latch-restore``, a copy of the read bench with the latch nodes saved, extracted
-       sa_row, tree of 2927ccf): from each SAE_N rise to the next wordline, the higher of DL and DLB stays
-       at or above 883 mV in low-voltage mode (0.9 V) and 1054 mV in fast mode (1.08 V), over the eight
+       sa_row, drawn array and replica column, tree of 5906fc5): from each SAE_N rise to the next wordline,
+       the higher of DL and DLB stays at or above 883 mV in low-voltage mode (0.9 V) and 1055 mV in fast
+       mode (1.08 V), over the eight
        bits and 21 reads, which all read 0 wrong bits. The out_latch trips at 470 mV (DL) and 469 mV (DLB)
        at 0.9 V and at 546 mV (DL) and 545 mV (DLB) at 1.08 V (latch_threshold bench, schematic, DC sweep
        of one input with the other low, sf_cold), which leaves 413 and 508 mV.
@@ -102,11 +103,12 @@ DR-3, DR-5, DR-6 and DR-11 were run again on the extracted array, column and row
      - A CLK edge before the self-timed cycle ends loads a new address while WLEN is high.
      - The minimum period of each mode is a condition of use in the datasheet. The restore detector ends
        the cycle.
-     - Recorded (``make min-period``, read bench, extracted sa_row, six-step bisection over the period):
-       the least passing period is 7.05 ns at ss_cold, 5.52 ns at sf_cold and 7.59 ns at ss and 125 C in
-       fast mode, and 13.00 ns at ss_cold and 9.50 ns at sf_cold in low-voltage mode. The failing runs
-       next to them read 0 wrong bits with splits of 75, 74 and 51 mV in fast mode, and 88 wrong bits at
-       both corners in low-voltage mode. The runs are listed in the minimum clock period notes.
+     - Recorded (``make min-period``, read bench, extracted array, replica column and sa_row, six-step
+       bisection over the period, tree of 5906fc5): the least passing period is 6.17 ns at ss_cold,
+       4.86 ns at sf_cold and 6.72 ns at ss and 125 C in fast mode, and 11.50 ns at ss_cold and 8.25 ns at
+       sf_cold in low-voltage mode. The failing runs next to them read 0 wrong bits with splits of 33, 39
+       and 42 mV in fast mode, a read with its split of the wrong sign at ss_cold and 80 wrong bits at
+       sf_cold in low-voltage mode. The runs are listed in the minimum clock period notes.
    * - DR-7
      - medium
      - RST_N released inside the flops' recovery window lets the address flops and the start flop leave
@@ -193,8 +195,8 @@ DR-3, DR-5, DR-6 and DR-11 were run again on the extracted array, column and row
        ``signoff run`` (``doc/flow.rst``). The stock tree and port buffers first added 0.38 ns and left 17%
        of margin, so the flow builds no tree (``doc/failures.rst``). Recorded runs of the replica_ctrl
        bench (``signoff sim bench/records.toml replica_ctrl --corner ss_cold --at speed=1 --at
-       temp=-40,125``, ``make wlen-margin``, tree of 2927ccf) put rom_ctrl ahead of replica_timing: WLEN is ahead of the address
-       path by 80.1% at ss_cold and 81.0% at 125 C, 0.33 ns over 30%. The three buffer delays stay,
+       temp=-40,125``, ``make wlen-margin``, tree of 5906fc5) put rom_ctrl ahead of replica_timing: WLEN is
+       behind the address path by 87.6% at ss_cold and 86.7% at 125 C, 0.36 ns over 30%. The three buffer delays stay,
        because the flow's derated timing needs them.
    * - R2-2
      - medium

@@ -12,10 +12,10 @@ wordline above VDD/2 or without exactly one SAE_N pulse, so a period that drops 
 Results
 -------
 
-The read runs the extracted sense-amplifier row and the schematic of every other block (read bench, the
-read post). The bisection runs six steps between 3 and 10 ns in fast mode and between 4 and 20 ns in
-low-voltage mode, so the period found is within 0.11 ns (fast) or 0.25 ns (low-voltage) of the true limit
-of the bench.
+The read runs the extracted array, replica column and sense-amplifier row, the routed rom_ctrl and the
+schematic of every other block (read bench, the read post), on the tree of 5906fc5. The bisection runs
+six steps in each case, so the period found is within 0.11 ns (fast) or 0.25 ns (low-voltage) of the
+true limit of the bench.
 
 .. list-table::
    :header-rows: 1
@@ -27,53 +27,46 @@ of the bench.
      - Failing run next to it
    * - ss_cold (-40 C)
      - fast, 1.08 V
-     - 7.05 ns
-     - 7.05 ns: 0 wrong bits, split 110 mV, access 3.16 ns
-     - 6.94 ns: 0 wrong bits, split 75 mV
+     - 6.17 ns
+     - 6.17 ns: 0 wrong bits, split 100 mV, access 3.26 ns
+     - 6.06 ns: 0 wrong bits, split 33 mV
    * - sf_cold (-40 C)
      - fast, 1.08 V
-     - 5.52 ns
-     - 5.52 ns: 0 wrong bits, split 113 mV, access 2.51 ns
-     - 5.41 ns: 0 wrong bits, split 74 mV
+     - 4.86 ns
+     - 4.86 ns: 0 wrong bits, split 108 mV, access 2.57 ns
+     - 4.75 ns: 0 wrong bits, split 39 mV
    * - ss at 125 C
      - fast, 1.08 V
-     - 7.59 ns
-     - 7.59 ns: 0 wrong bits, split 85 mV, access 3.45 ns
-     - 7.48 ns: 0 wrong bits, split 51 mV
+     - 6.72 ns
+     - 6.72 ns: 0 wrong bits, split 84 mV, access 3.52 ns
+     - 6.61 ns: 0 wrong bits, split 42 mV
    * - ss_cold (-40 C)
      - low-voltage, 0.9 V
-     - 13.00 ns
-     - 13.00 ns: 0 wrong bits, split 123 mV, access 6.25 ns
-     - 12.75 ns: 88 wrong bits
+     - 11.50 ns
+     - 11.50 ns: 0 wrong bits, split 124 mV, access 6.45 ns
+     - 11.25 ns: 0 wrong bits, split of -16 mV on one read
    * - sf_cold (-40 C)
      - low-voltage, 0.9 V
-     - 9.50 ns
-     - 9.50 ns: 0 wrong bits, split 151 mV, access 4.58 ns
-     - 9.25 ns: 88 wrong bits
+     - 8.25 ns
+     - 8.25 ns: 0 wrong bits, split 85 mV, access 4.75 ns
+     - 8.00 ns: 80 wrong bits
 
-So the least period is 7.59 ns in fast mode, set by the slow corner at 125 C, and 13.00 ns in
-low-voltage mode, set by ss_cold. The benches run at 10 ns and 20 ns, which leaves 32% and 54% over those
+So the least period is 6.72 ns in fast mode, set by the slow corner at 125 C, and 11.50 ns in
+low-voltage mode, set by ss_cold. The benches run at 10 ns and 20 ns, which leaves 49% and 74% over those
 figures. The tt, ff_hot and fs_hot corners were not run.
 
 The split shrinks before any bit goes wrong. In fast mode each failing run next to the limit still read
-every word, and failed only on the split (51 to 75 mV). There a read whose data differ from the read
-before starts from bitlines that have not recovered, and keeps 51 to 86 mV against 132 to 147 mV for the
-first read, while a read with the same data as the one before gains and reaches about 200 mV. The words
-still read right because the schematic has no mismatch, so the split criterion sets the limit,
-and a datasheet period should keep some margin above these figures. In low-voltage mode the split
-falls from about 190 mV (ss_cold) and 180 mV (sf_cold) at long periods to 123 and 151 mV at the least
-passing period, and the next step down loses whole reads.
+every word, and failed only on the split (33 to 42 mV): a read whose data differ from the read before
+starts from bitlines that have not recovered. The words still read right because the read has no
+mismatch, so the split criterion sets the limit, and a datasheet period should keep some margin above
+these figures. In low-voltage mode at ss_cold the step below the limit read one access with the split of
+the wrong sign, and at sf_cold the step below lost whole reads.
 
-The case that sets the fast mode's least period, ss at 125 C, was run again on the routed rom_ctrl,
-the balanced amplifier row and the out_latch with its inputs at the foot of their stacks (``make
-min-period MIN_PERIOD_CASES="--case ss_cold,1,125"``, tree of c2f3aa6). It found 7.59 ns again: 7.59 ns
-passed with a split of 81 mV and an access of 3.52 ns, 7.48 ns read every word but kept only 35 mV, and
-7.38 ns lost whole reads (88 wrong bits). The other four cases above were run on the synthesised rom_ctrl
-and the first drawing of the row, and were not run again.
-
-An earlier run of the same target, on the sense amplifier before its wiring loads came from the drawn
-row (schematic, 2 fF on each latch node), found 6.61, 5.19 and 7.16 ns in fast mode and 12.75 and 9.25 ns
-in low-voltage mode. The drawn row adds 0.2 to 0.4 ns.
+Each figure is 0.66 to 1.50 ns shorter than on the tree of c2f3aa6 and the first drawing of the row
+(7.05, 5.52 and 7.59 ns in fast mode, 13.00 and 9.50 ns in low-voltage mode). With the wordlines ended at
+sense enable the precharge no longer waits for the replica wordline to fall after the start flop is
+reset, and the replica block bench reads a cycle 0.3 to 0.9 ns shorter at the crossings
+(``doc/crossings.rst``).
 
 The runs of each step are in ``build/min_period``, one folder per case and period.
 
@@ -87,5 +80,5 @@ Running it
 This calls ``scripts/min_period.py --steps 6 -j 3``, which runs
 ``signoff sim signoff/kousa.toml read --corner CORNER --at temp=TEMP --at speed=SPEED --at T=PERIOD``
 for the five cases in parallel, three at a time. The temperature is always given, because the rows of the
-slow corner at 125 C would otherwise add a second read at 125 C to every run. The 30 reads took 103 CPU
-minutes and 41 minutes on three cores.
+slow corner at 125 C would otherwise add a second read at 125 C to every run. On the tree of 5906fc5 the
+30 reads took 36 minutes of wall time on three processes, beside the crossings.

@@ -109,8 +109,8 @@ out_latch input sits at the foot of its stack, so its gate load on DL and DLB do
 it holds (R4-2). With out_row holding 0 or 1 instead of reset, the
 offset mean is -0.35 to -0.07 mV and the sigma 4.83 to 4.94 mV (`make offset-states`, tree of 2927ccf).
 
-Inside the read, CLK to WLEN is 1.30 ns and CLK to the selected wordline 1.78 ns at ss_cold in fast mode.
-The WLEN delay keeps the 30% margin over the address path of the routed rom_ctrl with 0.33 ns to spare
+Inside the read, CLK to WLEN is 1.31 ns and CLK to the selected wordline 1.79 ns at ss_cold in fast mode.
+The WLEN delay keeps the 30% margin over the address path of the routed rom_ctrl with 0.36 ns to spare
 in the transistor bench and 0.177 ns of setup slack in the flow's derated timing (R2-1).
 
 A long mismatch run outside CI (`make long-decisions`, tree of 2927ccf) made 20,000 decisions at 25 mV on
@@ -149,20 +149,20 @@ The recorded runs stay outside CI and run the benches through `bench/records.tom
 
 | Target | Runs | CPU | Last run on |
 |---|---|---|---|
-| `make min-period` | least clock period at ss_cold and sf_cold in both modes and at ss 125 C in fast mode; `MIN_PERIOD_CASES="--case ss_cold,1,125"` runs one case | 103 min, 22 min for one case | the case at ss 125 C on c2f3aa6, the rest on the first drawing of the row |
-| `make crossings` | each block's shortest bench, the order bench among them, at ss 125 C, ff -40 C, sf 1.32 V -40 C, ff 0.9 V 125 C and the passive corners on tt | 32 min | 2927ccf |
+| `make min-period` | least clock period at ss_cold and sf_cold in both modes and at ss 125 C in fast mode; `MIN_PERIOD_CASES="--case ss_cold,1,125"` runs one case | 36 min of wall time on three processes | 5906fc5 |
+| `make crossings` | each block's shortest bench, the order bench among them, at ss 125 C, ff -40 C, sf 1.32 V -40 C, ff 0.9 V 125 C and the passive corners on tt | about 40 min (14 min of wall time on three processes) | 5906fc5 |
 | `make slew-ratio` | replica and real bitline slews against N, tt, ss_cold and sf_cold, both modes | 2 min | 5906fc5 |
-| `make latch-restore` | out_latch trip points at every corner in both modes and at ff, 1.32 V, -40 C, and the higher latch node after SAE_N rises in the read at sf_cold, both modes | 8 min | e5ab898 |
+| `make latch-restore` | out_latch trip points at every corner in both modes and at ff, 1.32 V, -40 C, and the higher latch node after SAE_N rises in the read at sf_cold, both modes | 8 min | 5906fc5 |
 | `make reset-release` | reads with RST_N released 0 ps to 1 ns before the first falling CLK edge, ss_cold | 22 min | the first drawing of the row |
 | `make offset-passgate` | offset sigma, extracted as in CI, and on a copied schematic with mismatch on every device and on the pass-gates only | 57 min | the first drawing of the row |
 | `make long-decisions` | 20,000 decisions at 25 mV on the extracted row (decisions bench, 1250 seeds at -40 and at 125 C, tt, 0.9 V) and the model's prediction beside them | 102 min | 2927ccf |
 | `make standby-blocks` | standby current of each block at ff_hot, operating point with RST_N low | under 1 min | 127b090 |
 | `make energy-split` | energy of a read by block supply, 16 reads in fast mode at tt and at ff, 1.32 V, -40 C | 15 min | 127b090 |
-| `make wlen-margin` | WLEN margin over the address path of the replica's kit flop and of the routed rom_ctrl, ss in fast mode at -40 and 125 C | 4 min | 2927ccf |
+| `make wlen-margin` | WLEN margin over the address path of the replica's kit flop and of the routed rom_ctrl, ss in fast mode at -40 and 125 C | 4 min | 5906fc5 |
 | `make offset-states` | offset of amplifier 0 with out_row holding 0 and holding 1, tt, 0.9 V, -40 and 125 C, 50 samples each | 29 min | 2927ccf |
 | `make lean-offset` | offset of amplifier 0 without mismatch, with 0.1 fF more from DL to each net that `make balance` weighs in turn, tt, 0.9 V, -40 C | 4 min | 5d025b1 |
 | `make suppression` | order bench and offset on the extracted row and on a copy with the pass-gates on ENSAI, tt and ss_cold at 0.9 V, offsets at -40 and 125 C | 57 min | 2927ccf |
-| `make fault-predecode` | the read at tt in fast mode on a copy with the ADDR[3:2] predecode lines swapped; fails unless the read counts wrong bits | 5 min | 2927ccf |
+| `make fault-predecode` | the read at tt in fast mode on a copy with the ADDR[3:2] predecode lines swapped; fails unless the read counts wrong bits | 5 min | 5906fc5 |
 | `make crossed-lines` | the specification's and the walking-bit read at tt in both modes on a copy with the data lines of bits 1 and 3 crossed | 19 min | 2927ccf |
 | `make fault-latch-model` | the model bench at tt, 0.9 V on the clone and on a copy with the latch pair at minimum size (below) | 9 min | 2927ccf |
 
@@ -183,10 +183,9 @@ on the copy (0 and 143 on 2927ccf, offset sigma 5.57 and 26.31 mV, 7.5 min of ng
 | DOUT[7:0] | output | Read data, held until the next read resolves. Each drives 20 fF. |
 | VDD, VSS | supply | 0.9 to 1.32 V in low-voltage mode, 1.08 to 1.32 V in fast mode, -40 to 125 C. |
 
-The benches clock at 10 ns in fast mode and 20 ns in low-voltage mode. The read fails below 7.59 ns in
-fast mode (ss, 125 C, run again on the routed rom_ctrl and the balanced row) and 13.00 ns in low-voltage
-mode (ss_cold, run on the synthesised rom_ctrl and the first drawing of the row), as the minimum clock
-period notes record; the fast and skewed corners were not run there.
+The benches clock at 10 ns in fast mode and 20 ns in low-voltage mode. The read fails below 6.72 ns in
+fast mode (ss, 125 C) and 11.50 ns in low-voltage mode (ss_cold), as the minimum clock period notes
+record (tree of 5906fc5); the fast and skewed corners were not run there.
 
 ## Repository
 
