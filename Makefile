@@ -488,9 +488,16 @@ balance: build/extracted/sa_row.spice scripts/row_balance.py
 	$(PYTHON) scripts/row_balance.py $<
 
 # tests, then every configuration, then the list of what is still open
+# The drawn blocks' configurations are short, so they run beside kousa.toml and their logs follow its own.
+SIDE_CONFIGS := $(filter-out %.limits.toml signoff/kousa.toml,$(wildcard signoff/*.toml))
 check: build/requirements.stamp netlists layout model-run test rules balance
-	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  echo "== signoff run $$config"; signoff run $$config; done
+	@mkdir -p build/check && rm -f build/check/*
+	@for config in $(SIDE_CONFIGS); do name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & done; \
+	  echo "== signoff run signoff/kousa.toml"; status=0; signoff run signoff/kousa.toml || status=1; wait; \
+	  for config in $(SIDE_CONFIGS); do name=$$(basename $$config .toml); echo "== signoff run $$config"; \
+	    cat build/check/$$name.log; [ "$$(cat build/check/$$name.status 2>/dev/null)" = 0 ] || status=1; done; \
+	  exit $$status
 	@echo "== signoff/pending"; cat signoff/pending
 
 clean:

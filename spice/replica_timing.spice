@@ -26,15 +26,16 @@ Xdel5 DEL4 DEL5 VDD VSS rt_buf
 Xwlen START SAE_N DEL5 WLEN VDD VSS dec_pre3
 
 * replica wordlines, each with a real row's predecode line and driver
-* The predecoded line carries four row inputs as in the decoder, two of them idle rows. Only the
-* mode's own wordline rises, so a fast read switches one replica wordline, not two.
+* The predecoded line carries four row inputs as in the decoder, two of them the row NAND2s of idle rows,
+* which need no driver. Only the mode's own wordline rises, so a fast read switches one replica wordline,
+* not two.
 Xrpre VDD VDD WLEN RPRE VDD VSS dec_pre3
 Xw_rpre RPRE VSS cparasitic C=4f
 Xfast_n FAST_N FAST VDD VSS sg13g2_inv_1
 Xrow1 FAST_N RPRE RWL1 VDD VSS dec_row
 Xrow2 FAST RPRE RWL2 VDD VSS dec_row
-Xidle1 VSS RPRE IDLE1 VDD VSS dec_row
-Xidle2 VSS RPRE IDLE2 VDD VSS dec_row
+Xidle1 VSS RPRE IDLE1 VDD VSS rt_idle
+Xidle2 VSS RPRE IDLE2 VDD VSS rt_idle
 
 * RWL1 pulls RBL down with N_LV = 4 cells and RWL2 with N_FAST = 7. Both keep the split at enable
 * above 140 mV at tt, ss_cold, sf_cold and ff_hot. The cells, the replica bitline and the wordlines'
