@@ -119,8 +119,9 @@ deck.
 
 .. image:: column_stack_layout.png
 
-The plot shows sa_row with rom_array abutted above it and rt_column beside the array, from the GDS built at
-d3f7227, through ``scripts/plots.py``, which ``make plots`` runs with the other plots.
+The plot shows sa_row with rom_array abutted above it and rt_column beside the array, from the GDS that
+the layout scripts of 787a707 draw, through ``scripts/plots.py``, which ``make plots`` runs with the other
+plots.
 
 ``signoff extract signoff/column.toml rom_array rt_column`` gives, summed over ground and coupling
 capacitors:

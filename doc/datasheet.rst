@@ -215,8 +215,8 @@ the distance to the limit as a share of the limit.
      - model
    * - standby_leakage (stretch)
      - at most 2 uA
-     - 6.55 uA at ff_hot, 1.32 V, 125 C, unmet
-     - -228%
+     - 6.41 uA at ff_hot, 1.32 V, 125 C, unmet
+     - -221%
      - extracted array, column and row
      - standby
    * - wrong_decisions (stretch)
@@ -322,6 +322,12 @@ The project holds rows of its own besides, in the same run.
      -
      - extracted array, column and row
      - read_walking
+   * - function_walking_short
+     - 0 wrong bits
+     - 0 over words 1 and 3 of the walking-bit image, read after reset in fast mode at tt
+     -
+     - extracted array, column and row
+     - read_walking_short
    * - power_up
      - 0 wrong bits
      - 0 for words 0, 5 and 10 after a supply ramp from 0 V with RST_N low, ss_cold, 0.9 V (first access
@@ -346,7 +352,8 @@ lies inside the range but at none of the five corners, so it is a row of its own
 drawing, and the held-output rows hold a DOUT that keeps its bit while an amplifier resolves (see
 `Sense amplifier`_). The fast process at 1.32 V and -40 C gives the shortest order gap, and mismatch
 moves it, so that point is held over 16 fixed-seed samples. The short offset row is the one that the
-planted latch fault reruns. The energy target is the project's aim of 25% under the 3 pJ limit. It is a
+planted latch fault reruns, and the short walking-bit read, whose words 1 and 3 hold their one in bits 1
+and 3, the one that the planted data-line fault reruns. The energy target is the project's aim of 25% under the 3 pJ limit. It is a
 stretch row that gates nothing, and it is unmet (see `Read energy`_).
 
 By corner, the read gives:
@@ -453,6 +460,42 @@ the restore detector letting SAE_N rise with the replica bitline at 93 to 99% of
 0.57 to 2.02 ns after ENSAII has risen, so the precharge comes back only once the pass-gates are off.
 The amplifier's order rows are on the order bench, which has no wordline, and the read at every corner
 reads 0 wrong bits with DOUT checked again just before the next edge.
+
+Array and replica column
+------------------------
+
+rom_array is 68 by 39.5 um, at the amplifier row's pitch of 8 um per bit pair, so its bitline pins abut
+sa_row's. The replica column, rt_column, is 14 by 39.5 um beside it in the same row grid. Both are drawn
+by Magic scripts of the project's own and pass the kit's DRC and LVS in ``signoff run
+signoff/column.toml``, which holds their rows on the extracted cells (``doc/array_layout.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 40 18
+
+   * - Row
+     - Limit
+     - Figure at the worst corner
+     - Level
+   * - column_discharge
+     - at least 120 mV/ns
+     - 186 mV/ns at ss_cold, 0.9 V (410 mV/ns at tt, 440 mV/ns at ff_hot), amplifier row on the
+       bitlines
+     - extracted array
+   * - enable_delay
+     - at least 0 ns of slack
+     - 0.78 ns of slack at ss_cold in fast mode (0.72 ns of 1.5 ns), 8.50 ns in low-voltage mode
+       (1.50 ns of 10.0 ns)
+     - extracted column
+   * - enable_delay_fast_ss_hot
+     - at least 0 ns of slack
+     - 0.50 ns at ss, 1.08 V, 125 C (1.00 ns of 1.5 ns)
+     - extracted column
+
+Each wordline carries 16 gates and about 11 fF of drawn poly, each bitline about 3.8 fF of wiring, and
+the replica bitline 4.6 fF. The benches extract capacitance only, so the wordline's 1.3 kOhm of poly,
+about 26 ps from its first cell to its last at tt (an RC ladder with the row driver, not kept), is not in
+them.
 
 Sense amplifier
 ---------------
@@ -608,12 +651,12 @@ copy's pass-gates, so its VS-to-turn-off time is not given for the copy.
 Standby current
 ---------------
 
-With the clock stopped after a read, the whole read path draws 6.55 uA at ff_hot (1.32 V, 125 C), from
+With the clock stopped after a read, the whole read path draws 6.41 uA at ff_hot (1.32 V, 125 C), from
 the transient of the standby bench. The specification's stretch row asks for 2 uA, so that row is unmet.
 It gates nothing and is listed as unmet in ``signoff/pending``. The table splits the current by block,
 from the operating point with RST_N low and one ammeter on each block's supply (``make standby-blocks``,
-ff_hot, extracted array, replica column and amplifier row, tree of 127b090). The operating point sums to
-6.29 uA, 4% below the transient. The last column says what cutting each block's share would cost.
+ff_hot, extracted array, replica column and amplifier row). The operating point sums to 6.15 uA, 4%
+below the transient. The last column says what cutting each block's share would cost.
 
 .. list-table::
    :header-rows: 1
@@ -632,7 +675,7 @@ ff_hot, extracted array, replica column and amplifier row, tree of 127b090). The
      - The 16 wordline drivers hold their lines low with a 4 um PMOS off in each. A narrower last stage
        slows the rise of 16 gates and 11 fF of poly, and CLK to wordline with it.
    * - replica_timing (logic and rt_column)
-     - 1.02 uA
+     - 0.88 uA
      - Copies of the predecode gate, the row drivers, the WLEN delay and the start flop, which must match
        the real path to track it.
    * - sa_row (extracted)
@@ -645,11 +688,13 @@ ff_hot, extracted array, replica column and amplifier row, tree of 127b090). The
      - 0.33 uA
      - The 2 um output drivers, sized for 20 fF.
    * - total
-     - 6.29 uA
+     - 6.15 uA
      -
 
-No cut was found that costs no row, so none was taken. The array and the row decoder draw more than
-half of the current.
+One cut cost no row. The two idle rows that load the replica's predecoded line as a real line is loaded
+were whole row drivers, whose inverters never switch. They are now the row NAND2 alone, which keeps the
+line's load and takes 0.14 uA off the replica (1.02 uA before). The other cuts would each cost a row's
+margin, so none was taken. The array and the row decoder draw more than half of the current.
 
 Logic
 -----

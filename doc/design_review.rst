@@ -169,15 +169,16 @@ DR-3, DR-5, DR-6 and DR-11 were run again on the extracted array, column and row
        in rt_column with about 16 fF of wiring against a real wordline's 11 fF. Only the mode's replica
        wordline rises.
      - Now: the replica block bench prints the replica wordline's lag behind the selected wordline at
-       VDD/2, 2.7 to 13.2 ps at the five corners and the two passive ones in both modes (replica bench,
-       extracted array and column, tree of 5906fc5).
+       VDD/2, 2.7 to 13.3 ps at the five corners and the two passive ones in both modes (replica bench,
+       extracted array and column, with the idle rows as their NAND2 alone).
    * - DR-12
      - medium
      - A planted fault caught only by a read row would add 80 CPU minutes.
      - Each planted fault aims at a short row (coupling, offset, the LU.b check, the logic bench).
      - Now: six faults in CI, each on a short row: ``pass_gates_on_ensai`` (coupling_fraction, five
        coupling runs), ``latch_minimum_size`` (offset_sigma_short, ten offset runs at tt, 0.9 V, -40 C,
-       R4-14), ``data_lines_crossed`` (function_walking, two reads at tt, R4-11), ``no_substrate_ties``
+       R4-14), ``data_lines_crossed`` (function_walking_short, a read of words 1 and 3 of the walking-bit
+       image at tt in fast mode, R4-11), ``no_substrate_ties``
        (the project's LU.b check, seconds), ``array_bits_reversed`` (the array script reading each word
        from its top bit, LVS of rom_array in ``signoff/column.toml``, seconds) and ``reset_rising`` (the
        reset synchroniser clocked on the rising edge, logic_bench, two Icarus runs of under a second; 12
@@ -370,7 +371,10 @@ DR-3, DR-5, DR-6 and DR-11 were run again on the extracted array, column and row
        function_walking, tt, both modes).
      - Now: function_walking in CI, 0 wrong bits. The planted fault ``data_lines_crossed`` crosses bits 1
        and 3 into out_row and fails it with 8 wrong bits in each mode, while the specification's read of
-       the same copy reads 0 (``make crossed-lines``, extracted row, tree of 2927ccf).
+       the same copy reads 0 (``make crossed-lines``, extracted row, tree of 2927ccf). In CI the fault
+       reruns function_walking_short, a read of words 1 and 3 of the walking-bit image at tt in fast mode
+       (about 40 s against about 250 s for a whole read), which it fails with 4 wrong bits (a copy of
+       886625a, not kept).
    * - R4-12
      - medium
      - ``make read-images`` and ``make fault-predecode`` made only the netlists in their copies, so the

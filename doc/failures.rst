@@ -521,3 +521,14 @@ the floating tail node takes charge from both lines. The first cut of the column
 the 10 fF copy. The row now holds the drawn array with the amplifiers on it, against a floor taken from
 the access budget, and the cell's schematic gives the drawn column's figures. The read had always
 carried the real load, so no access or split figure changes.
+
+CI close to its 30 minutes
+--------------------------
+
+With the array and the replica column extracted, each transistor read took about 14% longer (read bench,
+11 runs, 2731 s against 2388 s in all, sign-off runs of 5906fc5 and 14ce010), and ``.ci/run`` on a clean
+clone of 72cfbb1 took 1742 s, 58 s inside its 30 minutes. The planted data-line fault reran the two
+walking-bit reads at the end, about 270 s with six cores idle, and the two configurations of the drawn
+blocks ran one after the other behind kousa.toml. The fault now reruns a read of two words of the
+walking-bit image (own row function_walking_short, about 40 s), which it fails with 4 wrong bits, and
+``make check`` runs the drawn blocks' configurations beside kousa.toml.

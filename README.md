@@ -66,7 +66,7 @@ The figures below come from the `signoff run` of `make check` on the tree of 590
 | model_agreement | at most 10% | 1.01% fast, 0.68% low-voltage | 2.78% at ss_cold, low-voltage mode | model against extracted blocks | model |
 | logic_bench, logic_reset | 0 | 0 failed checks, 0 unknown outputs | no corner | RTL in Icarus | logic |
 | flow_setup, flow_hold, flow_violations | at least 0 ns, 0 | | 0.177 ns setup (slow), 0.132 ns hold (fast), 0 violations | routed rom_ctrl | flow |
-| standby_leakage (stretch) | at most 2 uA | | 6.55 uA at ff_hot, 1.32 V, 125 C, unmet | extracted array, column and row | standby |
+| standby_leakage (stretch) | at most 2 uA | | 6.41 uA at ff_hot, 1.32 V, 125 C, unmet | extracted array, column and row | standby |
 | wrong_decisions (stretch) | reported | 0 wrong in 100 samples of eight decisions at -40 C and at 125 C (0.9 V, 25 mV) | only typical process | extracted row | decisions |
 | access_fast_ss_hot (own) | at most 4 ns | | 3.49 ns at ss, 1.08 V, 125 C | extracted array, column and row | read |
 | split_fast_ss_hot (own) | at least 80 mV | | 138 mV at ss, 1.08 V, 125 C | extracted array, column and row | read |
@@ -81,6 +81,7 @@ The figures below come from the `signoff run` of `make check` on the tree of 590
 | dout_held_ff_cold (own) | at most 10% of VDD | | 0.0054% at ff, 1.32 V, -40 C (16 samples) | extracted row | order |
 | offset_sigma_short (own) | at most 10 mV | 4.37 mV (0.9 V, -40 C, 10 samples) | only typical process | extracted row | offset |
 | function_walking (own) | 0 wrong bits | 0 in both modes (walking-bit image) | only typical | extracted array, column and row | read_walking |
+| function_walking_short (own) | 0 wrong bits | 0 in fast mode (words 1 and 3 of the walking-bit image) | only typical | extracted array, column and row | read_walking_short |
 | power_up (own) | 0 wrong bits | | 0 at ss_cold, 0.9 V, words 0, 5 and 10 after a supply ramp with RST_N low (first access 6.28 ns) | extracted array, column and row | power_up |
 | energy_target (own, stretch) | at most 2.25 pJ | 2.72 pJ per access (1.2 V, fast mode), unmet | only typical | extracted array, column and row | read |
 
@@ -156,7 +157,7 @@ The recorded runs stay outside CI and run the benches through `bench/records.tom
 | `make reset-release` | reads with RST_N released 0 ps to 1 ns before the first falling CLK edge, ss_cold | 22 min | the first drawing of the row |
 | `make offset-passgate` | offset sigma, extracted as in CI, and on a copied schematic with mismatch on every device and on the pass-gates only | 57 min | the first drawing of the row |
 | `make long-decisions` | 20,000 decisions at 25 mV on the extracted row (decisions bench, 1250 seeds at -40 and at 125 C, tt, 0.9 V) and the model's prediction beside them | 102 min | 2927ccf |
-| `make standby-blocks` | standby current of each block at ff_hot, operating point with RST_N low | under 1 min | 127b090 |
+| `make standby-blocks` | standby current of each block at ff_hot, operating point with RST_N low | under 1 min | 886625a |
 | `make energy-split` | energy of a read by block supply, 16 reads in fast mode at tt and at ff, 1.32 V, -40 C | 15 min | 127b090 |
 | `make wlen-margin` | WLEN margin over the address path of the replica's kit flop and of the routed rom_ctrl, ss in fast mode at -40 and 125 C | 4 min | 5906fc5 |
 | `make offset-states` | offset of amplifier 0 with out_row holding 0 and holding 1, tt, 0.9 V, -40 and 125 C, 50 samples each | 29 min | 2927ccf |
