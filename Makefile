@@ -434,7 +434,7 @@ test: build/requirements.stamp layout
 	$(PYTHON) -m pytest -q tests
 
 # recorded run, outside CI: the energy of a read by block supply, 16 reads in fast mode at tt (1.2 V, 27 C)
-# and at ff, 1.32 V, -40 C, where it is highest in the range
+# and at ff, 1.32 V, -40 C
 ENERGY := build/records/energy
 energy-split: netlists layout build/records/read_energy.spice build/records/kousa_blocks.spice
 	rm -rf $(ENERGY) && mkdir -p $(ENERGY)

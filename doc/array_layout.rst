@@ -155,8 +155,10 @@ Benches
 -------
 
 Both benches simulate the extracted cell (``parasitics = "c"``) with schematic leaves of ``build/sch``
-around it, at the configuration's three corners. The figures below come from ``signoff sim
-signoff/column.toml`` on the tree of 5906fc5, and the same runs of ``make check`` there.
+around it, at the configuration's three corners. The figures below come from ``signoff run
+signoff/column.toml`` in CI on a clean clone of 5903c67, and those at ss, 1.08 V, 125 C from ``signoff sim
+signoff/column.toml column replica_column --corner ss_cold --at temp=125 --at vdd=1.08`` on the tree of
+5906fc5, whose array and column are the same.
 
 ``bench/column.spice`` precharges rom_array, raises row 0 through the decoder's ``dec_row`` driver, and
 times each discharged bitline from 50 to 150 mV below its level at the wordline's VDD/2 crossing. Word 0

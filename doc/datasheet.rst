@@ -258,8 +258,8 @@ The project holds rows of its own besides, in the same run.
      - read
    * - model_agreement_fast_ss_hot
      - at most 10%
-     - 0.81% at ss, 1.08 V, 125 C
-     - 92%
+     - 0.86% at ss, 1.08 V, 125 C
+     - 91%
      - model against extracted blocks
      - model
    * - model_agreement_less_dec
@@ -270,8 +270,8 @@ The project holds rows of its own besides, in the same run.
      - model
    * - model_agreement_less_dec_fast_ss_hot
      - at most 10%
-     - 1.63% at ss, 1.08 V, 125 C
-     - 84%
+     - 1.72% at ss, 1.08 V, 125 C
+     - 83%
      - model against extracted blocks
      - model
    * - offset_margin
@@ -376,8 +376,8 @@ By corner, the read gives:
    * - ss_cold (1.08 / 0.9 V, -40 C)
      - 3.24 ns
      - 6.41 ns
-     - 153 mV
-     - 203 mV
+     - 152 mV
+     - 204 mV
      - 1.79 ns
    * - sf_cold (1.08 / 0.9 V, -40 C)
      - 2.56 ns
@@ -410,8 +410,8 @@ Read energy
 -----------
 
 A read in fast mode takes 2.72 pJ at tt (1.2 V, 27 C), against the specification's 3 pJ there, 2.11 pJ at
-ss_cold and 3.73 pJ at ff_hot (read bench of the sign-off run), and 3.38 pJ at ff, 1.32 V, -40 C, where
-it is highest in the range. ``make energy-split`` runs a copy of the read bench with an ammeter on each
+ss_cold and 3.73 pJ at ff_hot (read bench of the sign-off run), and 3.38 pJ at ff, 1.32 V, -40 C.
+``make energy-split`` runs a copy of the read bench with an ammeter on each
 block's supply and takes each block's energy over the 16 in-order reads, as the read bench takes the
 total (extracted array, replica column and amplifier row, tree of 127b090, which differs from the
 sign-off tree in benches and documents only):
@@ -444,20 +444,21 @@ sign-off tree in benches and documents only):
      - 2.716 pJ
      - 3.379 pJ
 
-Most of the energy is the amplifier row's. Each amplifier charges its ENSAI node (about 20 fF of drawn
-wiring besides the tail's gate and MPI1's drain) and the pass-gate gates on ENSAII, the replica drives
-SAE_N into eight 6 um MPI1 gates, and the latch node that loses is restored from the precharged bitline
-through its pass-gate, which is most of the array's share. Those are set by the offset (the latch area),
-by the order of the tail against MP5 and by the drawing of the row. Only the mode's replica wordline
-rises, and the wordlines end at sense enable, so a fast read switches the selected wordline and one
-replica wordline. The project's target of 2.25 pJ, a quarter under the limit, is a stretch row and is
+The amplifier row and the replica take the largest shares. By the extracted capacitances (an estimate,
+not a run), each amplifier charges its ENSAI node (19.6 fF of drawn wiring besides the tail's gate and
+MPI1's drain) and the pass-gate gates on ENSAII, the replica drives SAE_N into eight 6 um MPI1 gates, and
+the latch node that loses is restored from the precharged bitline through its pass-gate. Those are set by
+the offset (the latch area), by the order of the tail against MP5 and by the drawing of the row. Only
+the mode's replica wordline rises, and the wordlines end at sense enable, so a fast read switches the
+selected wordline and one replica wordline. The project's target of 2.25 pJ, a quarter under the limit, is a stretch row and is
 unmet; ``doc/failures.rst`` gives the attempts.
 
-Ending the wordline at enable leaves the rest of the cycle as it was. The replica block bench at the
-five corners and the two passive ones, in both modes (extracted array and column, tree of 5906fc5),
+Ending the wordline at enable leaves the rest of the cycle in order. The replica block bench at the
+five corners and the two passive ones, in both modes (extracted array and column, tree of 886625a),
 shows the enable latch holding SAE_N low until the restore, with a second read following in every run,
 the restore detector letting SAE_N rise with the replica bitline at 93 to 99% of VDD, and PCH_N falling
-0.57 to 2.02 ns after ENSAII has risen, so the precharge comes back only once the pass-gates are off.
+0.57 to 2.02 ns after ENSAII has risen, so the precharge comes back only once the pass-gates are off
+(0.48 ns at ff, 1.32 V, -40 C, ``doc/crossings.rst``).
 The amplifier's order rows are on the order bench, which has no wordline, and the read at every corner
 reads 0 wrong bits with DOUT checked again just before the next edge.
 
@@ -775,51 +776,51 @@ rate below.
      - 164.7 mV
      - 0.26, 5.81 mV
      - 8.7e-06
-     - 255 s
+     - 290 s
    * - tt
      - low-voltage, 1.2 V
      - 2.338 ns
      - 2.354 ns
-     - 0.68%
-     - 1.32%
+     - 0.66%
+     - 1.30%
      - 237.3 mV
-     - 242.8 mV
+     - 242.7 mV
      - 0.26, 5.81 mV
      - 8.7e-06
-     - 272 s
+     - 324 s
    * - ss_cold
      - fast, 1.08 V
-     - 3.242 ns
+     - 3.243 ns
      - 3.287 ns
-     - 1.38%
-     - 3.42%
-     - 153.4 mV
-     - 157.0 mV
+     - 1.37%
+     - 3.39%
+     - 153.3 mV
+     - 157.1 mV
      - 0.14, 5.62 mV
      - 4.4e-06
-     - 237 s
+     - 270 s
    * - ss_cold
      - low-voltage, 0.9 V
      - 6.342 ns
-     - 6.518 ns
+     - 6.519 ns
      - 2.78%
      - 4.09%
      - 202.2 mV
      - 208.4 mV
      - 0.14, 5.43 mV
      - 2.1e-06
-     - 234 s
+     - 258 s
    * - sf_cold
      - fast, 1.08 V
-     - 2.559 ns
+     - 2.561 ns
      - 2.594 ns
-     - 1.34%
-     - 2.79%
+     - 1.28%
+     - 2.66%
      - 148.2 mV
      - 151.3 mV
      - 0.14, 5.63 mV
      - 4.5e-06
-     - 255 s
+     - 288 s
    * - sf_cold
      - low-voltage, 0.9 V
      - 4.669 ns
@@ -830,7 +831,7 @@ rate below.
      - 195.0 mV
      - 0.14, 5.57 mV
      - 3.7e-06
-     - 248 s
+     - 282 s
    * - fs_hot
      - fast, 1.08 V
      - 2.784 ns
@@ -841,73 +842,73 @@ rate below.
      - 152.0 mV
      - 0.33, 5.74 mV
      - 6.9e-06
-     - 238 s
+     - 305 s
    * - fs_hot
      - low-voltage, 0.9 V
      - 4.473 ns
      - 4.485 ns
      - 0.26%
      - 0.74%
-     - 192.8 mV
+     - 192.9 mV
      - 198.0 mV
      - 0.29, 5.58 mV
      - 3.9e-06
-     - 237 s
+     - 303 s
    * - ff_hot
      - fast, 1.32 V
      - 1.669 ns
      - 1.670 ns
      - 0.10%
      - 0.19%
-     - 169.1 mV
+     - 169.2 mV
      - 172.6 mV
      - 0.57, 6.09 mV
      - 2.2e-05
-     - 251 s
+     - 285 s
    * - ff_hot
      - low-voltage, 1.32 V
-     - 1.958 ns
+     - 1.959 ns
      - 1.957 ns
-     - 0.04%
-     - 0.06%
-     - 264.9 mV
+     - 0.07%
+     - 0.01%
+     - 265.1 mV
      - 269.3 mV
      - 0.57, 6.09 mV
      - 2.2e-05
-     - 272 s
+     - 310 s
    * - ss at 125 C
      - fast, 1.08 V
-     - 3.497 ns
+     - 3.496 ns
      - 3.526 ns
-     - 0.81%
-     - 1.63%
+     - 0.86%
+     - 1.72%
      - 138.1 mV
      - 141.1 mV
      - 0.25, 5.66 mV
      - 5.0e-06
-     - 235 s
+     - 302 s
    * - ff at -40 C
      - low-voltage, 1.32 V
-     - 1.509 ns
+     - 1.508 ns
      - 1.518 ns
-     - 0.66%
-     - 1.26%
-     - 265.9 mV
+     - 0.71%
+     - 1.34%
+     - 265.6 mV
      - 271.5 mV
      - 0.29, 5.93 mV
      - 1.3e-05
-     - 280 s
+     - 358 s
    * - sf at 1.32 V
      - low-voltage, 1.32 V
      - 1.844 ns
      - 1.855 ns
-     - 0.64%
-     - 1.34%
+     - 0.62%
+     - 1.32%
      - 250.3 mV
-     - 255.8 mV
+     - 255.9 mV
      - 0.20, 5.81 mV
      - 8.7e-06
-     - 285 s
+     - 361 s
 
 The last two lines are the runs of offset_margin_high_cold, at -40 C. The error stays below 2.8% against
 the specification's 10%, and below 4.1% on the access less t_dec. The model's t_dec comes from the
@@ -976,17 +977,18 @@ abutted above it and rt_column beside the array.
 Sign-off run
 ------------
 
-The figures of this datasheet that name no other run come from ``make check`` on the tree of 5906fc5.
-It built every netlist, the layouts of sa_row, the two arrays and the replica column, and the routed
-rom_ctrl from source, ran 310 pytest cases and the project's LU.b, wide-metal and wiring-balance checks,
-and then ``signoff run`` on each configuration. The plots were drawn from its run folders, and the
-layouts from the GDS that its build drew. ``signoff/kousa.toml`` ended in ``SIGNOFF PASS``: every row of
-the specification was measured, every binding row and every row of the project's own (28 of 28) was met,
-and its four planted faults were caught. The standby and energy-target stretch rows are printed as missed
-and gate nothing. ``signoff/sense_row.toml`` ended in ``SIGNOFF PASS`` (0 DRC errors, LVS match, resolve
-time of the extracted row within 1 ns at tt, ss_cold and ff_hot) and caught its layout fault (substrate
-ties left out). ``signoff/column.toml`` ended in ``SIGNOFF PASS`` (0 DRC errors and LVS match on both
-arrays and the replica column, the column discharge and the replica's enable delay) and caught its
-layout fault (the array drawn with each word's bits reversed). ``signoff/pending`` lists what stays open:
-the standby and energy-target stretch rows and the replica slew ratio of DR-3, a design criterion of the
-project's own. The README gives the time that CI takes.
+The figures of this datasheet that name no other run come from the sign-off run of ``.ci/run`` on a clean
+clone of 5903c67 with an empty HOME. It built every netlist, the layouts of sa_row, the two arrays and the
+replica column, and the routed rom_ctrl from source, ran 310 pytest cases and the project's LU.b,
+wide-metal and wiring-balance checks, and then ``signoff run`` on each configuration. The plots were
+drawn from its run folders, and the layouts from the GDS that its build drew. ``signoff/kousa.toml``
+ended in ``SIGNOFF PASS``: every row of the specification was measured, every binding row and every row
+of the project's own (29 of 29) was met, and its four planted faults were caught. The standby and
+energy-target stretch rows are printed as missed and gate nothing. ``signoff/sense_row.toml`` ended in
+``SIGNOFF PASS`` (0 DRC errors, LVS match, resolve time of the extracted row within 1 ns at tt, ss_cold
+and ff_hot) and caught its layout fault (substrate ties left out). ``signoff/column.toml`` ended in
+``SIGNOFF PASS`` (0 DRC errors and LVS match on both arrays and the replica column, the column discharge
+and the replica's enable delay) and caught its layout fault (the array drawn with each word's bits
+reversed). ``signoff/pending`` lists what stays open: the standby and energy-target stretch rows and the
+replica slew ratio of DR-3, a design criterion of the project's own. The README gives the time that CI
+takes.

@@ -501,12 +501,12 @@ of the replica with one supply for each group of devices (tt, fast mode, before 
 showed 0.25 pJ in its two wordlines, 0.20 pJ in driving SAE_N to the eight amplifiers, 0.14 pJ in the
 WLEN delay, 0.10 pJ in the start flop and 0.08 pJ in PCH_N.
 
-The rest is the amplifier row's own: its 0.76 pJ is mostly the ENSAI node of each amplifier (about
-20 fF of drawn wiring, the tail's gate and MPI1's drain), the pass-gate gates on ENSAII, and SAE_N into
-MPI1's 6 um gate, which the replica pays. The latch node that loses is restored through its pass-gate
-from the precharged bitline, about 0.3 pJ of the array's 0.48 pJ. These are set by the offset (the latch
-area), the order of the tail against MP5 and the drawn ENSAI wiring, so the target would need a new
-amplifier row. The read takes 2.72 pJ (9.5% under the limit), and the target stays a stretch row,
+The rest belongs to the amplifier row. By the extracted capacitances (an estimate, not a run), its
+0.76 pJ charges the ENSAI node of each amplifier (19.6 fF of drawn wiring besides the tail's gate and
+MPI1's drain) and the pass-gate gates on ENSAII, and the replica pays for SAE_N into MPI1's 6 um gates.
+The latch node that loses is restored through its pass-gate from the precharged bitline, which we
+estimate at about 0.3 pJ of the array's 0.48 pJ. These are set by the offset (the latch area), the order
+of the tail against MP5 and the drawn ENSAI wiring, so the target would need a new amplifier row. The read takes 2.72 pJ (9.5% under the limit), and the target stays a stretch row,
 unmet, in ``signoff/pending``.
 
 Column discharge criterion set on an estimate

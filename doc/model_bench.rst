@@ -10,7 +10,8 @@ and runs the model on the same words and period. The figure that the model_agree
 
 with a limit of 10% at every corner in both modes. ``scripts/model_bench.py`` is a command bench of
 ``signoff/kousa.toml``, so signoff runs it once per corner and mode and hands it the corner's header and
-the netlists of rom_ctrl, row_decoder, rom_array, replica_timing, out_row and the extracted sa_row.
+the netlists of rom_ctrl, row_decoder, replica_timing and out_row and the extracted rom_array, rt_column
+and sa_row.
 
 Block runs
 ----------
@@ -43,13 +44,15 @@ CLK to wordline taken in a smaller deck rather than a prediction from a separate
      - Gives
      - CPU
    * - ``decoder.spice``
-     - rom_ctrl, the whole of replica_timing, row_decoder and rom_array with an idle sa_row and out_row
+     - rom_ctrl, the whole of replica_timing with rt_column, row_decoder and rom_array with an idle sa_row
+       and out_row
        on RESET_N, words 0, 15, 10 and 5 after a reset
      - the run's
      - ``t_dec``
      - 40 to 55 s
    * - ``replica.spice``, twice
-     - replica_timing with the WLEN predecode gates, the row driver of row 0, rom_array, sa_row, out_row
+     - replica_timing and rt_column with the WLEN predecode gates, the row driver of row 0, rom_array,
+       sa_row, out_row
        and the clock load of rom_ctrl, one read
      - each mode, both at the run's supply
      - ``t_rep_fast``, ``t_rep_lv``, ``slew``, ``t_cycle_fast``, ``t_cycle_lv``

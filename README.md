@@ -52,7 +52,7 @@ sa_row as drawn (left) and the column stack (right): sa_row with rom_array abutt
 beside the array, plotted by `make plots` from the GDS that `make layout` builds from the layout scripts
 of 5d025b1 (sa_row) and 787a707 (array and column).
 
-The figures below come from the `signoff run` of `make check` on the tree of 5906fc5 (see Runtime).
+The figures below come from the `signoff run` of CI on a clean clone of 5903c67 (see Runtime).
 
 | Row | Limit | Typical (tt) | Worst corner | Level | Run |
 |---|---|---|---|---|---|
@@ -63,16 +63,16 @@ The figures below come from the `signoff run` of `make check` on the tree of 590
 | offset_sigma | at most 10 mV | 4.94 mV at -40 C, 4.87 mV at 125 C (0.9 V, 50 samples) | only typical process | extracted row | offset |
 | coupling_fraction | at least 90% | 805% (0.9 V, -40 C) | 676% at sf (0.9 V, -40 C) | schematic | coupling |
 | energy | at most 3 pJ | 2.72 pJ per access (1.2 V, fast mode) | only typical | extracted array, column and row | read |
-| model_agreement | at most 10% | 1.01% fast, 0.68% low-voltage | 2.78% at ss_cold, low-voltage mode | model against extracted blocks | model |
+| model_agreement | at most 10% | 1.01% fast, 0.66% low-voltage | 2.78% at ss_cold, low-voltage mode | model against extracted blocks | model |
 | logic_bench, logic_reset | 0 | 0 failed checks, 0 unknown outputs | no corner | RTL in Icarus | logic |
 | flow_setup, flow_hold, flow_violations | at least 0 ns, 0 | | 0.177 ns setup (slow), 0.132 ns hold (fast), 0 violations | routed rom_ctrl | flow |
 | standby_leakage (stretch) | at most 2 uA | | 6.41 uA at ff_hot, 1.32 V, 125 C, unmet | extracted array, column and row | standby |
 | wrong_decisions (stretch) | reported | 0 wrong in 100 samples of eight decisions at -40 C and at 125 C (0.9 V, 25 mV) | only typical process | extracted row | decisions |
 | access_fast_ss_hot (own) | at most 4 ns | | 3.49 ns at ss, 1.08 V, 125 C | extracted array, column and row | read |
 | split_fast_ss_hot (own) | at least 80 mV | | 138 mV at ss, 1.08 V, 125 C | extracted array, column and row | read |
-| model_agreement_fast_ss_hot (own) | at most 10% | | 0.81% at ss, 1.08 V, 125 C | model against extracted blocks | model |
-| model_agreement_less_dec (own) | at most 10% | 1.83% fast, 1.32% low-voltage | 4.09% at ss_cold, low-voltage mode | model against extracted blocks | model |
-| model_agreement_less_dec_fast_ss_hot (own) | at most 10% | | 1.63% at ss, 1.08 V, 125 C | model against extracted blocks | model |
+| model_agreement_fast_ss_hot (own) | at most 10% | | 0.86% at ss, 1.08 V, 125 C | model against extracted blocks | model |
+| model_agreement_less_dec (own) | at most 10% | 1.83% fast, 1.30% low-voltage | 4.09% at ss_cold, low-voltage mode | model against extracted blocks | model |
+| model_agreement_less_dec_fast_ss_hot (own) | at most 10% | | 1.72% at ss, 1.08 V, 125 C | model against extracted blocks | model |
 | offset_margin (own) | at most 20 mV | 17.7 mV | 18.8 mV at ff_hot (mean 0.57 mV, sigma 6.09 mV) | extracted row | model |
 | offset_margin_high_cold (own) | at most 20 mV | | 18.1 mV at ff, 1.32 V, -40 C (mean 0.29 mV, sigma 5.93 mV); 17.6 mV at sf | extracted row | model |
 | order_vs_lead (own) | at least 50 ps | 86.4 ps | 71.9 ps at ff_hot | extracted row | order |
@@ -207,50 +207,49 @@ record (tree of 5906fc5); the fast and skewed corners were not run there.
 
 ## Runtime
 
-The figures above come from `make check` on the tree of 2927ccf, built from an empty `build/`, which
-ended in `SIGNOFF PASS` for both `kousa.toml` (28 of 28 rows, four planted faults caught) and
-`sense_row.toml`. That run shared the eight cores with recorded runs, so its times are not given. The
-times below come from `make check` on 14ce010, built from an empty `build/` on an otherwise idle machine
-with 8 cores: 1376 s (23 minutes) of wall time, of which the benches of `kousa.toml` took 1038 s, its
-four planted faults 241 s, `sense_row.toml` about 15 s and the build, tests and layout checks the rest. 2927ccf
-differs from 14ce010 in MP5's size and in the two runs of offset_margin_high_cold, about 570 s of CPU.
+The whole of `.ci/run` on a clean clone of main (5903c67) with an empty HOME took 1558 s (26 minutes) of
+wall time on 8 cores, and ended in `SIGNOFF PASS` for all three configurations: `kousa.toml` with 29 of
+29 rows and four planted faults caught, `sense_row.toml` and `column.toml` with their layout faults
+caught. The benches of `kousa.toml` took 1384 s there and its planted faults 61 s, while `column.toml` and
+`sense_row.toml` ran beside it. CI on 72cfbb1, with the data-line fault still on the two whole
+walking-bit reads and the configurations one after another, took 1742 s (benches 1305 s, faults 267 s).
+Earlier trees took 1494 to 1753 s, and the time of one tree moves by about 9% from run to run.
 
-The whole of `.ci/run` on a clean clone of main (da12ac9) with an empty HOME took 1626 s (27 minutes) of
-wall time and 159 minutes of CPU on 8 cores, and ended in `SIGNOFF PASS` for both configurations, with
-every figure equal to those of the run on 2927ccf above. The benches of `kousa.toml` took 1278 s there and
-its planted faults 254 s. The same CI on 141166b, which differs only in comments, names and documents,
-took 1494 s (benches 1140 s, faults 264 s), so the time of one tree moves by about 9% from run to run. The run before it, on ea260a3, ran `make read`
-alone ahead of the sign-off (237 s with six cores idle) and took 1753 s; `.ci/run` now runs it beside
-`make check`.
+`make check` on 5906fc5, after a build on an otherwise idle machine, took 1560 s of wall time and 150
+minutes of CPU, with the configurations one after another and the data-line fault on the whole reads;
+the benches of `kousa.toml` took 1192 s and its faults 275 s. Its figures agree with the CI run's to the
+digits given above, but for the standby current (6.55 uA), the model's errors at ss, 1.08 V, 125 C (0.81%
+and 1.63% against 0.86% and 1.72%) and the low-voltage split at ss_cold (203 against 204 mV). Between the
+two trees the replica's idle rows lost their inverters (886625a).
 
-Each bench's time below is the sum of its runs' wall times in the run on 14ce010, with eight processes
+Each bench's time below is the sum of its runs' wall times in the run on 5906fc5, with eight processes
 sharing the eight cores, so it is close to the bench's CPU. The model bench runs two ngspice processes at
 a time and its ngspice CPU is given instead.
 
 | Bench or fault | Runs | Time |
 |---|---|---|
-| read | 11 (five corners in both modes, and ss at 125 C in fast mode) | 2388 s, 186 to 250 s a run |
-| read_walking | 2 (tt, both modes) | 513 s |
-| model | 13 (11 at the corners, and 2 of offset_margin_high_cold at 1.32 V and -40 C) | 2571 s of ngspice CPU for the 11, 215 to 263 s a run; the 2 new runs took 283 and 290 s on 2927ccf, on a loaded machine |
-| offset | 100 (50 samples at -40 and at 125 C; offset_sigma_short takes the first ten at -40 C) | 815 s |
-| decisions | 200 | 455 s |
-| order | 26 (five corners in both modes, and 16 samples at ff, 1.32 V, -40 C) | 287 s, 9 to 15 s a run |
-| coupling | 5 | 56 s |
-| power_up | 1 | 62 s |
-| standby | 1 | 20 s |
+| read | 11 (five corners in both modes, and ss at 125 C in fast mode) | 2731 s, 208 to 285 s a run |
+| read_walking | 2 (tt, both modes) | 481 s |
+| read_walking_short | 1 (tt, fast mode) | about 40 s |
+| model | 13 (11 at the corners, and 2 of offset_margin_high_cold at 1.32 V and -40 C) | 3298 s of ngspice CPU, 234 to 285 s a run |
+| offset | 100 (50 samples at -40 and at 125 C; offset_sigma_short takes the first ten at -40 C) | 916 s |
+| decisions | 200 | 454 s |
+| order | 26 (five corners in both modes, and 16 samples at ff, 1.32 V, -40 C) | 339 s, 8 to 21 s a run |
+| coupling | 5 | 58 s |
+| power_up | 1 | 54 s |
+| standby | 1 | 23 s |
 | logic, flow | 1 each | under 1 s each |
-| fault `data_lines_crossed` (function_walking) | 2 reads | 453 s |
-| fault `latch_minimum_size` (offset_sigma_short) | 10 offset runs | 82 s |
-| fault `pass_gates_on_ensai` (coupling_fraction) | 5 coupling runs | 57 s |
+| fault `data_lines_crossed` (function_walking_short) | 1 short read | about 40 s (two whole reads, 493 s, on 5906fc5) |
+| fault `latch_minimum_size` (offset_sigma_short) | 10 offset runs | 85 s |
+| fault `pass_gates_on_ensai` (coupling_fraction) | 5 coupling runs | 58 s |
 | fault `reset_rising` (logic_bench) | 2 Icarus runs | 1 s |
-| fault `no_substrate_ties` (`make rules`, in `sense_row.toml`) | 1 | 4 s |
-| column (`column.toml`) | 3 (tt, ss_cold, ff_hot) | 39 s, 12 to 14 s a run |
-| replica_column (`column.toml`) | 6 (three corners in both modes) | 29 s, 4 to 6 s a run |
+| fault `no_substrate_ties` (`make rules`, in `sense_row.toml`) | 1 | 36 s with the copy and its layout |
+| column (`column.toml`) | 3 (tt, ss_cold, ff_hot) | 34 s, 11 to 13 s a run |
+| replica_column (`column.toml`) | 7 (three corners in both modes, and ss at 1.08 V and 125 C in fast mode) | 32 s, 4 to 5 s a run |
+| fault `array_bits_reversed` (LVS of rom_array, in `column.toml`) | 1 | 2 s |
 
-`column.toml` came after those runs. `signoff run signoff/column.toml -j 3` on d3f7227 took 27 s of wall
-time and 78 s of CPU on a machine shared with other jobs. Its nine bench runs, run again alone one after
-another, took the times in the table above, and DRC, LVS and extraction of the three cells took 7 s.
-`make check` runs it with signoff's default cores, like the other configurations.
+`column.toml` and `sense_row.toml` run beside `kousa.toml` in `make check`; DRC, LVS and extraction of
+their cells take under 10 s each.
 
-The whole of CI is 143 to 159 minutes of CPU, so on a 2-core machine it takes about 80 minutes, within the
-120 allowed. `column.toml` adds about 1.3 minutes of CPU to that.
+The whole of CI is about 160 minutes of CPU (150 for `make check`, with the build and `make read`
+besides), so on a 2-core machine it takes about 80 minutes, within the 120 allowed.
