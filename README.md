@@ -211,8 +211,10 @@ The whole of `.ci/run` on a clean clone of main (5903c67) with an empty HOME too
 wall time on 8 cores, and ended in `SIGNOFF PASS` for all three configurations: `kousa.toml` with 29 of
 29 rows and four planted faults caught, `sense_row.toml` and `column.toml` with their layout faults
 caught. The benches of `kousa.toml` took 1384 s there and its planted faults 61 s, while `column.toml` and
-`sense_row.toml` ran beside it. CI on 72cfbb1, with the data-line fault still on the two whole
-walking-bit reads and the configurations one after another, took 1742 s (benches 1305 s, faults 267 s).
+`sense_row.toml` ran beside it. CI on 305c511, which differs from 5903c67 in documents and one Makefile
+comment, took 1614 s (benches 1458 s, faults 54 s) with every figure equal. CI on 72cfbb1, with the
+data-line fault still on the two whole walking-bit reads and the configurations one after another, took
+1742 s (benches 1305 s, faults 267 s).
 Earlier trees took 1494 to 1753 s, and the time of one tree moves by about 9% from run to run.
 
 `make check` on 5906fc5, after a build on an otherwise idle machine, took 1560 s of wall time and 150
