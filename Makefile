@@ -17,7 +17,7 @@ CELLS := rom_ctrl row_decoder rom_array replica_timing sense_amp sa_row out_row 
 CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 WALKING := build/walking
 WALKING_FILES := build/cells/rom_array_walking.spice $(WALKING)/row_map.csv $(WALKING)/kousa_walking.spice \
-  $(WALKING)/read.spice
+  $(WALKING)/read.spice $(WALKING)/read_short.spice
 
 leaves = $(patsubst xschem/%.sch,build/sch/%.spice,$(wildcard $(patsubst %,xschem/%.sch,$(1))))
 
@@ -68,6 +68,14 @@ $(WALKING)/read.spice: bench/read.spice
 	  -e 's/ kousa$$/ kousa_walking/' $< > $@
 	@test "$$(grep -c '^\.include kousa_walking\.spice$$' $@) $$(grep -c ' kousa_walking$$' $@)" = "1 1" || \
 	  { echo "$@: bench/read.spice no longer includes kousa.spice and instantiates kousa once"; rm -f $@; exit 1; }
+
+# the same read cut to two words, for the data-line fault
+$(WALKING)/read_short.spice: bench/read.spice bench/read_walking_short.sed
+	@mkdir -p $(@D)
+	sed -f bench/read_walking_short.sed $< > $@
+	@test "$$(grep -c '^\.include kousa_walking\.spice$$' $@) $$(grep -c ' kousa_walking$$' $@) $$(grep -c '^Va[0-3] ' $@)" = "1 1 4" \
+	  && grep -q '^\.param tstop = {4\.5\*T}$$' $@ || \
+	  { echo "$@: bench/read_walking_short.sed no longer matches bench/read.spice"; rm -f $@; exit 1; }
 
 # rom_ctrl, routed by the ORFS flow, with the extracted wire capacitance of each net
 ROUTED := build/flow/results/ihp-sg13g2/rom_ctrl/base
@@ -144,13 +152,13 @@ define magic_run
 	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
 endef
 
-build/layout/sa_row.gds: layout/sa_row.tcl
+build/layout/sa_row.gds: layout/sa_row.tcl layout/paint.tcl
 	$(call magic_run)
-build/layout/rom_array.gds: layout/rom_array.tcl layout/rom_cells.tcl rom/image.hex
+build/layout/rom_array.gds: layout/rom_array.tcl layout/rom_cells.tcl layout/paint.tcl rom/image.hex
 	$(call magic_run,ROM_IMAGE=rom/image.hex ROM_CELL=rom_array)
-build/layout/rom_array_walking.gds: layout/rom_array.tcl layout/rom_cells.tcl tests/cases/image_walking.hex
+build/layout/rom_array_walking.gds: layout/rom_array.tcl layout/rom_cells.tcl layout/paint.tcl tests/cases/image_walking.hex
 	$(call magic_run,ROM_IMAGE=tests/cases/image_walking.hex ROM_CELL=rom_array_walking)
-build/layout/rt_column.gds: layout/rt_column.tcl layout/rom_cells.tcl
+build/layout/rt_column.gds: layout/rt_column.tcl layout/rom_cells.tcl layout/paint.tcl
 	$(call magic_run)
 
 # Python packages the scripts import, installed once per change of requirements.txt
@@ -411,8 +419,10 @@ crossing_tt_rc_wcs := --corner tt_rc_wcs
 crossing_tt_rc_bcs := --corner tt_rc_bcs
 
 define crossing
-	signoff sim bench/records.toml decoder replica --at speed=0,1 $(crossing_$(1)) $(fast_$(1)) -j 3 \
+	signoff sim bench/records.toml decoder replica replica_column --at speed=0,1 $(crossing_$(1)) $(fast_$(1)) -j 3 \
 	  --out build/crossings/$(1)/blocks > build/crossings/$(1)_blocks.log 2>&1 || echo "$(1) blocks" >> build/crossings/failed
+	signoff sim bench/records.toml column $(crossing_$(1)) -j 3 \
+	  --out build/crossings/$(1)/column > build/crossings/$(1)_column.log 2>&1 || echo "$(1) column" >> build/crossings/failed
 	signoff sim bench/records.toml sense_path coupling $(crossing_$(1)) -j 3 \
 	  --out build/crossings/$(1)/amplifier > build/crossings/$(1)_amplifier.log 2>&1 || echo "$(1) amplifier" >> build/crossings/failed
 	signoff sim bench/records.toml offset --samples 10 $(crossing_$(1)) -j 3 \
