@@ -45,7 +45,9 @@ Each cell's gate is 1.5 um of poly over its channel and runs 0.18 um past the ac
 (Gat.c). Between the cells the wordline narrows to 0.3 um of poly on the gates' centre line, from its pin
 on Metal1 at the left edge, where the row drivers will sit, to the last column. At 0.3 um a poly contact
 still fits in the line (0.16 um with 0.07 um of poly round it), and fringe is already about three
-quarters of the line's capacitance, so a narrower line would save little and add resistance fast:
+quarters of the line's capacitance, so a narrower line would save little and add resistance fast
+(extracted wiring of WL0 with ``signoff extract`` on copies of the array script at each width, 787a707,
+not kept):
 
 .. list-table::
    :header-rows: 1
@@ -75,8 +77,8 @@ quarters of the line's capacitance, so a narrower line would save little and add
 A wordline carries about 10.9 fF of wiring besides its 16 gates. From the pin's contact to the last cell
 it is about 190 squares, 1.3 kOhm at the kit's 7 Ohm per square (1.1 to 1.5 kOhm over its resistor
 corners), against about 29 fF of gates at tt, 1.2 V. Spread along the line, that puts the last cell's
-gate about 25 ps behind the first one's, small beside the driver's own rise, so the wordline has no
-strap. Each pair's sources share a 0.3 um Metal1 VSS line with substrate ties midway between the columns,
+gate about 26 ps behind the first one's (an RC ladder with the row driver, not kept), small beside the
+driver's own rise, so the wordline has no strap. Each pair's sources share a 0.3 um Metal1 VSS line with substrate ties midway between the columns,
 and the lines meet on Metal2 straps at both ends. Every N+ area lies within 2.7 um of a tie (LU.b).
 
 MP1 and MP2 sit at the top of their bitlines with their drains on the bitline vias and their sources
@@ -124,7 +126,7 @@ the layout scripts of 787a707 draw, through ``scripts/plots.py``, which ``make p
 plots.
 
 ``signoff extract signoff/column.toml rom_array rt_column`` gives, summed over ground and coupling
-capacitors:
+capacitors (extracted layout, scripts of 787a707):
 
 .. list-table::
    :header-rows: 1
@@ -184,13 +186,18 @@ bitlines through the open pass-gates and the amplifiers' floating tail nodes tak
    * - ss, 1.08 V, 125 C
      - 194.2 to 194.9 mV/ns
      - not run
+   * - ss, 0.9 V, 125 C
+     - 125.8 mV/ns and up
+     - not run
 
 A weaker cell slows the replica as much as the bitline, since both are the same cell, so the slew floor
 follows from the access. At ss, 1.08 V, 125 C, the slowest point of fast mode, the replica takes 1.00 ns
 from its wordline to SAE_N and the read leaves 0.51 ns of access margin (3.49 ns against 4 ns), so the
 cell may become 1.00 / 1.51 = 0.66 times as strong, and the slew at ss_cold may fall from 186 to about
 123 mV/ns. The row ``column_discharge`` holds every discharged line at least 120 mV/ns at all three
-corners.
+corners. At ss, 0.9 V, 125 C, which is none of them, the column is slowest, 125.8 mV/ns (``make
+crossings``, tree of 80713bf), so ``column_discharge_ss_hot`` holds the same floor
+there.
 
 ``bench/replica_column.spice`` drives one replica wordline through ``dec_row``, RWL1 in low-voltage mode
 and RWL2 in fast mode, while the other row driver holds its line low. RBL carries the idle amplifier input

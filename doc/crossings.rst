@@ -46,7 +46,10 @@ drawn. The offset, order and read benches simulate the extracted sense-amplifier
 replica and read benches the extracted array and replica column. The replica, sense path and coupling
 benches use the sense_amp schematic with the drawn row's wire loads. Every other block is a schematic.
 The sense path, coupling, offset and order benches hold neither the array nor the replica, and read the
-same figures as on the tree of 2927ccf. Where a block bench runs in both modes, the figures are given as low-voltage / fast. The
+same figures as on the tree of 2927ccf. The decoder, replica, column and replica column benches were run
+again at every crossing on the tree of 80713bf, with the idle rows of the replica cut to their NAND2: the
+decoder and replica figures below agree with those of 5906fc5, and the column benches' figures are from
+that run. Where a block bench runs in both modes, the figures are given as low-voltage / fast. The
 decoder bench is judged on its wrong-wordline and wrong-bit counts, the replica bench on both of its
 reads resolving with a positive WLEN slack (the R2-1 margin of three buffer delays beyond 30%), and the
 sense path bench on its DOUT errors. The coupling, offset, order and read benches are judged on the rows
@@ -131,6 +134,67 @@ of the specification and the project's own.
      - passives bcs
      - Both reads resolve. Split 229 / 154 mV, WLEN slack 72 / 72 ps, restore 94.9 / 95.0%, ENSAII
        to PCH_N 0.74 / 0.72 ns, cycle 3.51 / 3.28 ns.
+     - yes
+     - tt_rc_bcs/blocks
+   * - column
+     - ss at 125 C
+     - Least slew of a discharged bitline with the amplifier row on it 125.8 mV/ns (at least 120), 0.9 V.
+       The least of the crossings, held in CI (column_discharge_ss_hot).
+     - yes
+     - ss_hot/column
+   * - column
+     - ff at -40 C
+     - 737 mV/ns, 1.32 V.
+     - yes
+     - ff_cold/column
+   * - column
+     - sf, 1.32 V, -40 C
+     - 543 mV/ns.
+     - yes
+     - sf_high_cold/column
+   * - column
+     - ff, low supply, 125 C
+     - 214 mV/ns, 0.9 V.
+     - yes
+     - ff_low_hot/column
+   * - column
+     - passives wcs
+     - 401 mV/ns.
+     - yes
+     - tt_rc_wcs/column
+   * - column
+     - passives bcs
+     - 420 mV/ns.
+     - yes
+     - tt_rc_bcs/column
+   * - replica_column
+     - ss at 125 C
+     - Wordline to SAE_N 1.96 / 1.00 ns, slack 8.04 / 0.50 ns against the 10.0 / 1.5 ns budgets.
+     - yes
+     - ss_hot/blocks
+   * - replica_column
+     - ff at -40 C
+     - 0.52 / 0.36 ns, slack 9.48 / 1.14 ns.
+     - yes
+     - ff_cold/blocks
+   * - replica_column
+     - sf, 1.32 V, -40 C
+     - 0.66 / 0.46 ns, slack 9.35 / 1.05 ns.
+     - yes
+     - sf_high_cold/blocks
+   * - replica_column
+     - ff, low supply, 125 C
+     - 1.25 / 0.69 ns, slack 8.76 / 0.81 ns.
+     - yes
+     - ff_low_hot/blocks
+   * - replica_column
+     - passives wcs
+     - 0.83 / 0.57 ns, slack 9.18 / 0.93 ns.
+     - yes
+     - tt_rc_wcs/blocks
+   * - replica_column
+     - passives bcs
+     - 0.81 / 0.56 ns, slack 9.20 / 0.94 ns.
      - yes
      - tt_rc_bcs/blocks
    * - sense_path
@@ -284,12 +348,13 @@ Running it
     make crossings
 
 The target runs ``signoff sim bench/records.toml BENCH --corner CORNER --at ... --out
-build/crossings/NAME/GROUP`` for the decoder and replica benches in both modes, the sense path and
-coupling benches, the offset bench with ``--samples 10`` and the order bench in both modes at each
-crossing, then the read bench at ss and 125 C in fast mode. The fast mode's supply of a crossing goes
+build/crossings/NAME/GROUP`` for the decoder, replica and replica column benches in both modes, the
+column bench, the sense path and coupling benches, the offset bench with ``--samples 10`` and the order
+bench in both modes at each crossing, then the read bench at ss and 125 C in fast mode. The fast mode's supply of a crossing goes
 only to the benches that have a mode. The runs and logs are under ``build/crossings``. The passive
 corners are the corners ``tt_rc_wcs`` and ``tt_rc_bcs`` of ``bench/records.toml``. On the tree of
-5906fc5 it took 14 minutes of wall time on three processes, beside the minimum-period runs.
+5906fc5 it took 14 minutes of wall time on three processes, beside the minimum-period runs, before the
+column benches joined it; they take under a minute at each crossing.
 
 A first run of the target, on the schematic of the amplifier before its loads came from the drawn row,
 stopped at once at ff, 0.9 V and 125 C, because the fast mode's supply override reached benches that have

@@ -483,6 +483,11 @@ signoff/column.toml``, which holds their rows on the extracted cells (``doc/arra
      - 186 mV/ns at ss_cold, 0.9 V (410 mV/ns at tt, 440 mV/ns at ff_hot), amplifier row on the
        bitlines
      - extracted array
+   * - column_discharge_ss_hot
+     - at least 120 mV/ns
+     - 126 mV/ns at ss, 0.9 V, 125 C, the slowest point of the range (``make crossings``, tree of
+       80713bf)
+     - extracted array
    * - enable_delay
      - at least 0 ns of slack
      - 0.78 ns of slack at ss_cold in fast mode (0.72 ns of 1.5 ns), 8.50 ns in low-voltage mode

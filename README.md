@@ -42,7 +42,7 @@ within 0.02 fF (`make balance`, `doc/layout.rst`).
 `signoff run signoff/column.toml` checks DRC and LVS of the drawn array, its walking-bit copy and the
 replica column, and holds rows on the extracted array and column with schematic leaves around them: the
 column discharge with the amplifier row on the bitlines, 186 to 441 mV/ns against at least 120 mV/ns over
-its three corners, and the replica's enable delay, wordline to SAE_N, against its share of the access in
+its three corners and 126 mV/ns at ss, 0.9 V, 125 C, a row of its own, and the replica's enable delay, wordline to SAE_N, against its share of the access in
 each mode, with 0.50 ns to spare at ss, 1.08 V, 125 C in fast mode (`doc/array_layout.rst`). Its planted
 fault, an array script that reads each word from its top bit, fails LVS of rom_array.
 
@@ -151,7 +151,7 @@ The recorded runs stay outside CI and run the benches through `bench/records.tom
 | Target | Runs | CPU | Last run on |
 |---|---|---|---|
 | `make min-period` | least clock period at ss_cold and sf_cold in both modes and at ss 125 C in fast mode; `MIN_PERIOD_CASES="--case ss_cold,1,125"` runs one case | 36 min of wall time on three processes | 5906fc5 |
-| `make crossings` | each block's shortest bench, the order bench among them, at ss 125 C, ff -40 C, sf 1.32 V -40 C, ff 0.9 V 125 C and the passive corners on tt | about 40 min (14 min of wall time on three processes) | 5906fc5 |
+| `make crossings` | each block's shortest bench, the order and column benches among them, at ss 125 C, ff -40 C, sf 1.32 V -40 C, ff 0.9 V 125 C and the passive corners on tt | about 40 min (14 min of wall time on three processes) | 5906fc5 |
 | `make slew-ratio` | replica and real bitline slews against N, tt, ss_cold and sf_cold, both modes | 2 min | 5906fc5 |
 | `make latch-restore` | out_latch trip points at every corner in both modes and at ff, 1.32 V, -40 C, and the higher latch node after SAE_N rises in the read at sf_cold, both modes | 8 min | 5906fc5 |
 | `make reset-release` | reads with RST_N released 0 ps to 1 ns before the first falling CLK edge, ss_cold | 22 min | the first drawing of the row |
@@ -246,7 +246,7 @@ a time and its ngspice CPU is given instead.
 | fault `pass_gates_on_ensai` (coupling_fraction) | 5 coupling runs | 58 s |
 | fault `reset_rising` (logic_bench) | 2 Icarus runs | 1 s |
 | fault `no_substrate_ties` (`make rules`, in `sense_row.toml`) | 1 | 36 s with the copy and its layout |
-| column (`column.toml`) | 3 (tt, ss_cold, ff_hot) | 34 s, 11 to 13 s a run |
+| column (`column.toml`) | 4 (tt, ss_cold, ff_hot, and ss at 0.9 V and 125 C) | 34 s for the three corners, 11 to 13 s a run |
 | replica_column (`column.toml`) | 7 (three corners in both modes, and ss at 1.08 V and 125 C in fast mode) | 32 s, 4 to 5 s a run |
 | fault `array_bits_reversed` (LVS of rom_array, in `column.toml`) | 1 | 2 s |
 
