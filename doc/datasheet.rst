@@ -485,8 +485,8 @@ signoff/column.toml``, which holds their rows on the extracted cells (``doc/arra
      - extracted array
    * - column_discharge_ss_hot
      - at least 120 mV/ns
-     - 126 mV/ns at ss, 0.9 V, 125 C, the slowest point of the range (``make crossings``, tree of
-       80713bf)
+     - 126 mV/ns at ss, 0.9 V, 125 C, the slowest point of the range (sign-off run of CI on a5eb590,
+       which gave every other figure of this datasheet as on 5903c67)
      - extracted array
    * - enable_delay
      - at least 0 ns of slack

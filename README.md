@@ -212,10 +212,11 @@ wall time on 8 cores, and ended in `SIGNOFF PASS` for all three configurations: 
 29 rows and four planted faults caught, `sense_row.toml` and `column.toml` with their layout faults
 caught. The benches of `kousa.toml` took 1384 s there and its planted faults 61 s, while `column.toml` and
 `sense_row.toml` ran beside it. CI on 305c511, which differs from 5903c67 in documents and one Makefile
-comment, took 1614 s (benches 1458 s, faults 54 s) with every figure equal. CI on 72cfbb1, with the
-data-line fault still on the two whole walking-bit reads and the configurations one after another, took
-1742 s (benches 1305 s, faults 267 s).
-Earlier trees took 1494 to 1753 s, and the time of one tree moves by about 9% from run to run.
+comment, took 1614 s (benches 1458 s, faults 54 s) with every figure equal, and CI on a5eb590, which
+shares the drawing helpers between the Magic scripts and adds the row column_discharge_ss_hot (126 mV/ns
+against 120 mV/ns), took 1452 s (benches 1311 s, faults 50 s) with every other figure equal. CI on
+72cfbb1, with the data-line fault still on the two whole walking-bit reads and the configurations one
+after another, took 1742 s (benches 1305 s, faults 267 s). Earlier trees took 1494 to 1753 s, and the time of one tree moves by about 9% from run to run.
 
 `make check` on 5906fc5, after a build on an otherwise idle machine, took 1560 s of wall time and 150
 minutes of CPU, with the configurations one after another and the data-line fault on the whole reads;
