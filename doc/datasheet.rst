@@ -30,7 +30,7 @@ Pins
    * - CLK
      - input
      - A rising edge registers A and SPEED and starts a read. The read is self-timed after that edge,
-       so the CLK high time does not matter.
+       so the CLK high time does not matter once reset has been released.
    * - RST_N
      - input
      - Active low, asynchronous assert. Releases on a falling CLK edge through two flops. In reset the
@@ -87,9 +87,12 @@ A and SPEED can change right at the rising edge, so the pins need no hold time. 
 arriving half a period before the rising edge, as the benches drive them, and meets that with slack to
 spare. RST_N may be released at any time:
 the synchroniser takes it on a falling edge, and the first read after release is the first rising edge
-after that. If the release falls within about 0.2 ns of the falling edge (the flop's recovery window at
-ss_cold, 0.9 V), it is taken one falling edge later and the first rising edge after release makes no
-read.
+after that. RESET_N rises in the CLK low phase after the release, and must reach the start flop before
+the next rising edge. With CLK low for only 2 ns (20 ns period) at ss_cold, 0.9 V, the first rising edge
+after release makes no read and DOUT stays 0 (one run in low-voltage mode with the extracted array,
+replica column and amplifier row; the run is not one of the project's benches). If the release falls
+within about 0.2 ns of the falling edge (the flop's recovery window at ss_cold, 0.9 V), it is taken one
+falling edge later and the first rising edge after release makes no read.
 
 .. image:: read_ss_cold_lv.png
 

@@ -3,7 +3,8 @@ Logic bench and reset test
 
 rom_ctrl registers the address and the mode for the analog read path and synchronises the reset. RST_N
 asserts at once and is released through two flops clocked on the falling CLK edge, so RESET_N and the
-five kit flops (``sg13g2_dfrbp_1``) leave reset half a period before the rising edge of the first read.
+five kit flops (``sg13g2_dfrbp_1``) leave reset one CLK low phase before the rising edge of the first
+read (half a period at 50% duty).
 
 .. list-table::
    :header-rows: 1

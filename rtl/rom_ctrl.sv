@@ -1,6 +1,7 @@
 // rom_ctrl: address and mode registers of the kousa read path, with the reset synchroniser.
 // RST_N asserts at once and is released through two flops on the falling CLK edge, so the
-// registers and the analog start flop leave reset half a period before the first rising edge.
+// registers and the analog start flop leave reset one CLK low phase before the first rising
+// edge (half a period at 50% duty).
 // The five registers are kit flops instantiated by name, because the row decoder takes its
 // complement lines straight from Q_N and synthesis would otherwise add inverters there.
 `timescale 1ns / 1ps
